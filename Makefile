@@ -1,0 +1,41 @@
+# Layouts and netlists are built from source; only the small views are committed.
+
+PYTHON ?= python3
+HASMIR ?= $(PYTHON) -m hasmir.cli
+CELL ?= prims
+SOURCES := $(shell find hasmir -name '*.py') pyproject.toml
+
+PRIM_CELLS := hbt_pair_e4_abba_ptap hbt_pair_e4_abba_nwell hbt_pair_e4_abba_nwell_d1 ring_ptap_10x10 ring_nwell_10x10
+PRIM_GDS := $(PRIM_CELLS:%=build/prims/%.gds)
+
+.PHONY: all prims views signoff test clean
+
+all: prims
+
+prims: $(PRIM_GDS)
+
+build/prims/hbt_pair_e4_abba_ptap.gds: $(SOURCES)
+	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring ptap -o $@
+
+build/prims/hbt_pair_e4_abba_nwell.gds: $(SOURCES)
+	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring nwell -o $@
+
+build/prims/hbt_pair_e4_abba_nwell_d1.gds: $(SOURCES)
+	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring nwell --dummies 1 -o $@
+
+build/prims/ring_%_10x10.gds: $(SOURCES)
+	$(HASMIR) prim ring --type $* --around 10 10 -o $@
+
+# The committed SPICE and LEF views are copies of the built ones; signoff's rebuilt check compares them.
+views: prims
+	mkdir -p views/prims
+	cp $(PRIM_GDS:.gds=.spice) $(PRIM_GDS:.gds=.lef) views/prims/
+
+signoff: $(CELL)
+	signoff run signoff/$(CELL).toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

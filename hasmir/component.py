@@ -1,0 +1,152 @@
+"""Component: a generated layout with its ports, devices and views."""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from .pdk import layers
+from .pdk.rules import GRID
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    net: str
+    layer: tuple
+    rect: tuple
+    direction: str = "inout"
+
+    @property
+    def center(self):
+        (x0, y0, x1, y1) = self.rect
+        return ((x0 + x1) / 2, (y0 + y1) / 2)
+
+
+@dataclass
+class Device:
+    """One kit device instance. nets follow the kit model's terminal order."""
+
+    name: str
+    device: str
+    group: str
+    nets: tuple
+    params: dict = field(default_factory=dict)
+    origin: tuple = (0.0, 0.0)
+    spice_params: dict = field(default_factory=dict)
+
+    def spice(self):
+        words = [f"X{self.name}", *self.nets, self.device]
+        words += [f"{key}={value}" for key, value in self.spice_params.items()]
+        return " ".join(words)
+
+
+class Ports(dict):
+    """Ports by name, in the fixed order of the primitive type."""
+
+    def names(self):
+        return list(self)
+
+
+class Component:
+    def __init__(self, name, cell, library, ports, devices, kit_cells=()):
+        self.name = name
+        self.cell = cell
+        self.library = library
+        self.ports = Ports((port.name, port) for port in ports)
+        self.devices = list(devices)
+        self.kit_cells = list(kit_cells)
+
+    @property
+    def bbox(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return (snap(x0), snap(y0), snap(x1), snap(y1))
+
+    @property
+    def area_um2(self):
+        x0, y0, x1, y1 = self.bbox
+        return (x1 - x0) * (y1 - y0)
+
+    def netlist(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.spice() for device in self.devices]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write(self, stem):
+        stem = Path(stem)
+        if stem.suffix == ".gds":
+            stem = stem.with_suffix("")
+        stem.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(str(stem.with_suffix(".gds")))
+        header = f"* {self.name}, written by the hasmir generator; do not edit\n"
+        stem.with_suffix(".spice").write_text(header + self.netlist())
+        from .lef import lef
+        stem.with_suffix(".lef").write_text(lef(self))
+        return stem
+
+
+class Drawing:
+    """A gdstk cell being drawn, with the helpers the generators share."""
+
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+        self.ports = []
+        self.kit_cells = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        return (x0, y0, x1, y1)
+
+    def place(self, kit_cell, x, y):
+        if kit_cell.name not in self.kit_cells:
+            self.kit_cells[kit_cell.name] = kit_cell
+            self.library.add(kit_cell)
+        self.cell.add(gdstk.Reference(kit_cell, (snap(x), snap(y))))
+
+    def port(self, name, layer, rect, net=None, direction="inout"):
+        rect = self.rect(layers.pin(layer), *rect)
+        x, y = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
+        self.cell.add(gdstk.Label(name, (x, y), layer=layers.label(layer)[0], texttype=layers.label(layer)[1]))
+        self.ports.append(Port(name, net or name, layer, rect, direction))
+
+    def contacts(self, x0, y0, x1, y1, layer=layers.CONT, size=None, space=None):
+        """An array of cuts centred in the box, as many as fit."""
+        from .pdk import rules
+        size = size or rules.CONT_SIZE
+        space = space or rules.CONT_SPACE
+        pitch = size + space
+        across = max(1, math.floor((x1 - x0 - size) / pitch + 1e-9) + 1)
+        up = max(1, math.floor((y1 - y0 - size) / pitch + 1e-9) + 1)
+        left = (x0 + x1) / 2 - ((across - 1) * pitch + size) / 2
+        bottom = (y0 + y1) / 2 - ((up - 1) * pitch + size) / 2
+        for i in range(across):
+            for j in range(up):
+                x = snap(left + i * pitch)
+                y = snap(bottom + j * pitch)
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via(self, lower, upper, cut, x, y, across=1, up=1):
+        """Vias centred on (x, y), with metal around them on both layers."""
+        from .pdk import rules
+        pitch = rules.VIA_SIZE + rules.VIA_SPACE
+        width = (across - 1) * pitch + rules.VIA_SIZE
+        height = (up - 1) * pitch + rules.VIA_SIZE
+        x0, y0 = x - width / 2, y - height / 2
+        for i in range(across):
+            for j in range(up):
+                self.rect(cut, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + rules.VIA_SIZE, y0 + j * pitch + rules.VIA_SIZE)
+        margin = rules.METAL_ENCLOSE_VIA
+        for layer in (lower, upper):
+            self.rect(layer, x0 - margin, y0 - margin, x0 + width + margin, y0 + height + margin)
+
+    def component(self, name, devices):
+        return Component(name, self.cell, self.library, self.ports, devices, self.kit_cells.values())

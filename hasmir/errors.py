@@ -1,0 +1,2 @@
+class ParameterError(ValueError):
+    """A generator was given parameters it cannot build. Nothing has been written."""

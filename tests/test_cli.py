@@ -1,0 +1,49 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+BAD = [
+    (["prim", "hbt-pair", "--emitters", "0"], "even number"),
+    (["prim", "hbt-pair", "--emitters", "3", "--pattern", "ABA"], "even number"),
+    (["prim", "hbt-pair", "--emitters", "4", "--pattern", "ABA"], "must have 4 letters"),
+    (["prim", "hbt-pair", "--emitters", "4", "--pattern", "ABCA"], "each A or B"),
+    (["prim", "hbt-pair", "--emitters", "4", "--pattern", "AAAB"], "as many A as B"),
+    (["prim", "hbt-pair", "--ring", "pwell"], "unknown ring type"),
+    (["prim", "hbt-pair", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["prim", "hbt-pair", "--dummies", "-1"], "dummies"),
+    (["prim", "hbt-pair", "--emitters", "four"], "invalid int"),
+    (["prim", "ring", "--type", "pwell"], "unknown ring type"),
+    (["prim", "ring", "--around", "0", "3"], "positive size"),
+    (["prim", "ring", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["prim", "nothing"], "invalid choice"),
+]
+
+
+def run(args, cwd):
+    return subprocess.run([sys.executable, "-m", "hasmir.cli", *args], cwd=cwd, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT)})
+
+
+@pytest.mark.parametrize("args, words", BAD, ids=[" ".join(args[1:]) for args, _ in BAD])
+def test_bad_parameters_stop_with_one_message_and_write_nothing(tmp_path, args, words):
+    result = run([*args, "-o", "out/x.gds"] if args[1] != "nothing" else args, tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and words in lines[0], result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_pair_without_output_goes_to_build_under_its_parameters(tmp_path):
+    result = run(["prim", "hbt-pair", "--emitters", "2", "--pattern", "AB", "--ring", "nwell"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    for suffix in ("gds", "spice", "lef"):
+        assert (tmp_path / "build" / f"hbt_pair_e2_ab_nwell.{suffix}").is_file()
+
+
+def test_ring_with_output(tmp_path):
+    result = run(["prim", "ring", "--type", "ptap", "--around", "4", "3", "-o", "r/ring.gds"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert {path.name for path in (tmp_path / "r").iterdir()} == {"ring.gds", "ring.spice", "ring.lef"}

@@ -1,0 +1,84 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hbt_pair_e4_abba_nwell_d1
+  CLASS BLOCK ;
+  ORIGIN 5.730 8.710 ;
+  SIZE 44.960 BY 17.870 ;
+  SYMMETRY X Y ;
+  PIN CA
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT -3.350 4.180 36.850 4.780 ;
+    END
+  END CA
+  PIN CB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT -3.350 5.180 36.850 5.780 ;
+    END
+  END CB
+  PIN BA
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT -3.350 -4.330 36.850 -3.730 ;
+    END
+  END BA
+  PIN BB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT -3.350 -5.330 36.850 -4.730 ;
+    END
+  END BB
+  PIN EA
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT -3.350 6.180 36.850 6.780 ;
+    END
+  END EA
+  PIN EB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT -3.350 -6.330 36.850 -5.730 ;
+    END
+  END EB
+  PIN RING
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT -5.420 -8.400 38.920 -8.000 ;
+    END
+  END RING
+  PIN SUB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT -4.180 7.210 37.680 7.610 ;
+    END
+  END SUB
+  OBS
+    LAYER Metal1 ;
+      RECT -5.420 -8.400 38.920 8.850 ;
+    LAYER Metal2 ;
+      RECT -3.350 -5.330 36.850 5.780 ;
+    LAYER Metal3 ;
+      RECT -3.350 -6.330 36.850 6.780 ;
+  END
+END hbt_pair_e4_abba_nwell_d1
+
+END LIBRARY

@@ -1,0 +1,9 @@
+* hbt_pair_e4_abba_nwell_d1, written by the hasmir generator; do not edit
+.subckt hbt_pair_e4_abba_nwell_d1 CA CB BA BB EA EB RING SUB
+XQD1 SUB SUB SUB SUB npn13G2 Nx=1 le=0.9u we=0.07u
+XQA1 CA BA EA SUB npn13G2 Nx=1 le=0.9u we=0.07u
+XQB1 CB BB EB SUB npn13G2 Nx=1 le=0.9u we=0.07u
+XQB2 CB BB EB SUB npn13G2 Nx=1 le=0.9u we=0.07u
+XQA2 CA BA EA SUB npn13G2 Nx=1 le=0.9u we=0.07u
+XQD2 SUB SUB SUB SUB npn13G2 Nx=1 le=0.9u we=0.07u
+.ends hbt_pair_e4_abba_nwell_d1

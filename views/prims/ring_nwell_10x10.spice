@@ -1,0 +1,3 @@
+* ring_nwell_10x10, written by the hasmir generator; do not edit
+.subckt ring_nwell_10x10 RING
+.ends ring_nwell_10x10
