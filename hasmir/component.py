@@ -6,7 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from .pdk import layers
+from .lef import lef
+from .pdk import layers, rules
 from .pdk.rules import GRID
 
 
@@ -38,11 +39,10 @@ class Device:
     nets: tuple
     params: dict = field(default_factory=dict)
     origin: tuple = (0.0, 0.0)
-    spice_params: dict = field(default_factory=dict)
 
     def spice(self):
         words = [f"X{self.name}", *self.nets, self.device]
-        words += [f"{key}={value}" for key, value in self.spice_params.items()]
+        words += [f"{key}={value}" for key, value in self.params.items()]
         return " ".join(words)
 
 
@@ -86,7 +86,6 @@ class Component:
         self.library.write_gds(str(stem.with_suffix(".gds")))
         header = f"* {self.name}, written by the hasmir generator; do not edit\n"
         stem.with_suffix(".spice").write_text(header + self.netlist())
-        from .lef import lef
         stem.with_suffix(".lef").write_text(lef(self))
         return stem
 
@@ -120,7 +119,6 @@ class Drawing:
 
     def contacts(self, x0, y0, x1, y1, layer=layers.CONT, size=None, space=None):
         """An array of cuts centred in the box, as many as fit."""
-        from .pdk import rules
         size = size or rules.CONT_SIZE
         space = space or rules.CONT_SPACE
         pitch = size + space
@@ -136,7 +134,6 @@ class Drawing:
 
     def via(self, lower, upper, cut, x, y, across=1, up=1):
         """Vias centred on (x, y), with metal around them on both layers."""
-        from .pdk import rules
         pitch = rules.VIA_SIZE + rules.VIA_SPACE
         width = (across - 1) * pitch + rules.VIA_SIZE
         height = (up - 1) * pitch + rules.VIA_SIZE

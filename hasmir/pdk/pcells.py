@@ -15,8 +15,8 @@ from ..errors import ParameterError
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 RUNNER = Path(__file__).with_name("pcell_runner.klayout.py")
-DEVICES = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cmim", "ptap1", "ntap1")
-PCELL_NAMES = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+DEVICES = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "ptap1", "ntap1")
+PCELL_NAMES = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim"}
 
 
 @dataclass(frozen=True)

@@ -1,18 +1,19 @@
 """Matched npn13G2 pair: one Nx=1 instance per emitter, placed in a pattern."""
 
+import gdstk
+
 from ..component import Device, Drawing
 from ..errors import ParameterError
-from ..pdk import KIT, check_kit, layers, pcells
+from ..pdk import KIT, check_kit, layers, pcells, rules
 from . import ring as rings
 
 PORTS = ("CA", "CB", "BA", "BB", "EA", "EB", "RING", "SUB")
-LE, WE = "0.9u", "0.07u"
+PARAMS = {"Nx": "1", "le": "0.9u", "we": "0.07u"}
 
 # npn13G2 PCell geometry about its origin, as the kit draws it for Nx=1
 BOX = (-3.35, -3.33, 3.35, 3.78)
 COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
 BASE = (-0.975, -1.26, 0.975, -1.02)
-EMITTER = (-0.925, -0.785, 0.925, 0.77)
 
 PITCH = BOX[2] - BOX[0]
 BUS = 0.6
@@ -43,8 +44,7 @@ def default_name(emitters, pattern, ring, dummies):
 def hbt_pair(emitters=4, pattern="ABBA", ring="ptap", kit=KIT, dummies=0, name=None):
     pattern = check(emitters, pattern, ring, kit, dummies)
     name = name or default_name(emitters, pattern, ring, dummies)
-    variant = pcells.Variant.of("npn13G2", Nx="1", le=LE, we=WE)
-    import gdstk
+    variant = pcells.Variant.of("npn13G2", **PARAMS)
     source = gdstk.read_gds(str(pcells.make([variant], kit)))
     kit_cell = next(cell for cell in source.cells if cell.name == variant.cell_name)
 
@@ -52,12 +52,11 @@ def hbt_pair(emitters=4, pattern="ABBA", ring="ptap", kit=KIT, dummies=0, name=N
     slots = ["D"] * dummies + list(pattern) + ["D"] * dummies
     xs = [i * PITCH for i in range(len(slots))]
 
-    # buses, from the devices outward: C above, B below, then E on Metal3
-    top, bottom = BOX[3], BOX[1]
-    y_ca = top + GAP
+    # buses, from the devices outward: collectors above, bases below, emitters outermost on Metal3
+    y_ca = BOX[3] + GAP
     y_cb = y_ca + BUS + GAP
     y_ea = y_cb + BUS + GAP
-    y_ba = bottom - GAP - BUS
+    y_ba = BOX[1] - GAP - BUS
     y_bb = y_ba - GAP - BUS
     y_eb = y_bb - GAP - BUS
     left, right = xs[0] + BOX[0], xs[-1] + BOX[2]
@@ -65,36 +64,33 @@ def hbt_pair(emitters=4, pattern="ABBA", ring="ptap", kit=KIT, dummies=0, name=N
         "CA": (layers.METAL2, y_ca), "CB": (layers.METAL2, y_cb), "EA": (layers.METAL3, y_ea),
         "BA": (layers.METAL2, y_ba), "BB": (layers.METAL2, y_bb), "EB": (layers.METAL3, y_eb),
     }
-    bus_rects = {net: drawing.rect(layer, left, y, right, y + BUS) for net, (layer, y) in bus.items()}
+    rects = {net: drawing.rect(layer, left, y, right, y + BUS) for net, (layer, y) in bus.items()}
+    clear = (left - GAP, y_eb - GAP, right + GAP, y_ea + BUS + GAP)
 
     devices = []
     count = {"A": 0, "B": 0, "D": 0}
-    box = (left - GAP, y_eb - GAP, right + GAP, y_ea + BUS + GAP)
-    for x, slot in zip(xs, slots):
+    for index, (x, slot) in enumerate(zip(xs, slots)):
         drawing.place(kit_cell, x, 0.0)
         count[slot] += 1
         if slot == "D":
-            devices.append(Device(f"QD{count['D']}", "npn13G2", "dummy", ("SUB",) * 4, {"Nx": "1", "le": LE, "we": WE}, (x, 0.0),
-                                  {"Nx": 1, "le": LE, "we": WE}))
-            _tie_dummy(drawing, x, box)
+            devices.append(Device(f"QD{count[slot]}", "npn13G2", "dummy", ("SUB",) * 4, dict(PARAMS), (x, 0.0)))
+            _tie_dummy(drawing, x, clear, to_left=index < dummies)
             continue
-        side = slot
-        devices.append(Device(f"Q{side}{count[side]}", "npn13G2", side, (f"C{side}", f"B{side}", f"E{side}", "SUB"),
-                              {"Nx": "1", "le": LE, "we": WE}, (x, 0.0), {"Nx": 1, "le": LE, "we": WE}))
-        _collector_and_base(drawing, x, bus[f"C{side}"][1], bus[f"B{side}"][1])
-        _emitter(drawing, x, bus[f"E{side}"][1])
+        devices.append(Device(f"Q{slot}{count[slot]}", "npn13G2", slot, (f"C{slot}", f"B{slot}", f"E{slot}", "SUB"),
+                              dict(PARAMS), (x, 0.0)))
+        _collector_and_base(drawing, x, bus[f"C{slot}"][1], bus[f"B{slot}"][1])
+        _emitter(drawing, x, bus[f"E{slot}"][1])
 
-    sub_bottom, sub_top = rings.draw_ring(drawing, "ptap", *box)
+    # The inner ptap ring is the substrate tie; an nwell ring goes around it as RING.
+    rings_bottom, rects["SUB"] = rings.draw_ring(drawing, "ptap", *clear)
     if ring == "nwell":
-        grow = rings.width("ptap") + 0.5
-        ring_bottom, _ = rings.draw_ring(drawing, "nwell", box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow)
-    else:
-        ring_bottom = sub_bottom
+        grow = rings.width("ptap") + rules.WELL_GAP
+        rings_bottom, _ = rings.draw_ring(drawing, "nwell", clear[0] - grow, clear[1] - grow, clear[2] + grow, clear[3] + grow)
+    rects["RING"] = rings_bottom
 
-    rects = dict(bus_rects, RING=ring_bottom, SUB=sub_top)
     for port in PORTS:
         layer = layers.METAL1 if port in ("RING", "SUB") else bus[port][0]
-        drawing.port(port, layer, rects[port], direction="inout")
+        drawing.port(port, layer, rects[port])
     return drawing.component(name, devices)
 
 
@@ -107,14 +103,13 @@ def _collector_and_base(drawing, x, y_c, y_b):
 
 def _emitter(drawing, x, y_e):
     drawing.via(layers.METAL2, layers.METAL3, layers.VIA2, x, 0.0, across=2, up=2)
-    low, high = sorted((0.0, y_e + BUS / 2))
-    drawing.rect(layers.METAL3, x - BUS / 2, min(low, y_e), x + BUS / 2, max(high, y_e + BUS))
+    drawing.rect(layers.METAL3, x - BUS / 2, 0.0, x + BUS / 2, y_e + BUS if y_e > 0 else y_e)
 
 
-def _tie_dummy(drawing, x, box):
-    """Collector, base and emitter of a dummy go to the substrate ring on Metal1."""
+def _tie_dummy(drawing, x, clear, to_left):
+    """Collector, base and emitter of a dummy run to the substrate ring on Metal1."""
     reach = rings.implant_margin("ptap") + rings.ACTIV_WIDTH / 2
-    drawing.rect(layers.METAL1, x - STUB / 2, COLLECTOR[1], x + STUB / 2, box[3] + reach)
-    drawing.rect(layers.METAL1, x - STUB / 2, box[1] - reach, x + STUB / 2, BASE[3])
-    edge = box[0] - reach if x <= box[0] + PITCH else box[2] + reach
-    drawing.rect(layers.METAL1, min(x, edge), -0.3, max(x, edge), 0.3)
+    drawing.rect(layers.METAL1, x - STUB / 2, COLLECTOR[1], x + STUB / 2, clear[3] + reach)
+    drawing.rect(layers.METAL1, x - STUB / 2, clear[1] - reach, x + STUB / 2, BASE[3])
+    edge = clear[0] - reach if to_left else clear[2] + reach
+    drawing.rect(layers.METAL1, x, -0.3, edge, 0.3)

@@ -1,5 +1,6 @@
 """Closed guard rings of ptap or nwell, drawn around a clear box."""
 
+from ..component import Drawing
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, rules
 
@@ -15,7 +16,7 @@ def check_type(kind):
 
 def implant_margin(kind):
     """From the clear box to the ring's Activ, which the implant or well covers."""
-    return rules.PSD_ENCLOSE_ACTIV if kind == "ptap" else rules.NWELL_SPACE_PTAP
+    return rules.PSD_ENCLOSE_ACTIV if kind == "ptap" else rules.NWELL_ENCLOSE_NTAP
 
 
 def width(kind):
@@ -81,8 +82,6 @@ def _implant_frame(drawing, layer, outer, inner):
 
 def ring(kind="ptap", around=(10.0, 10.0), kit=KIT, name=None):
     """A lone guard ring around a clear box of around = (W, H) um, with the port RING."""
-    from ..component import Drawing
-
     check_kit(kit)
     check_type(kind)
     w, h = around

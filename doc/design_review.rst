@@ -1,0 +1,143 @@
+Design review
+=============
+
+Two reviews of the plan read only the requirements and the plan. The first found
+the eight faults in the first table. Each was fixed in the plan, and each needs a bench or a test on
+the built design before it counts as closed. The second review found the five cases in the second
+table, all in parts that are not built yet, so each is written here as a rule that the part must
+meet when it is built. Until a finding has its covering test or run, it stays on the pending list
+as ``hasmir:design_review:first_N`` or ``hasmir:design_review:second_N``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - 1
+     - The predistorter gain was sized without the 2 VT atanh(m) term, which is about 8 % of the drop
+       on RD at 27 C. The modulation m came out 8 % to 14 % low and drifted 5 % from -40 C to 125 C,
+       so the weight error row fails hot.
+     - serious
+     - RD is sized with the VT term, and the weight servo in the bias block sets the reference tail
+       from a replica predistorter, weight pair and Rx.
+     - The weight bench at -40 C, 27 C and 125 C, every weight at +1 and -1. Not built yet.
+   * - 2
+     - The voltage stack did not close. The predistorter wanted its output level at 2.24 V or more,
+       and the SP cascode stacked into X left no swing at 3.0 V.
+     - serious
+     - The diodes sit on their own rail VPD = VMID + 0.72 V, VFS is 0.35 V, X sits between two
+       cascoded mirror outputs, and VCN comes from a replica stack.
+     - The stack DC bench at 3.0 V and 3.6 V, -40 C and 125 C, sender and receiver over
+       abs(x) <= 1.05. Not built yet.
+   * - 3
+     - With every weight at its largest magnitude the summing stage drew 200 uA to 216 uA per cell,
+       over the 150 uA limit.
+     - serious
+     - The programming range limits S, the sum of the absolute weights, to 8, and the summing stage
+       draws twice the sum of the tails whatever the states. The budget is 85 uA.
+     - The supply bench at the worst programming, 3.6 V and 125 C, states at +1 and -1. Not built
+       yet.
+   * - 4
+     - The clamp was sized at nominal tau with a small excess drive. At tau = 24 ns and an excess of
+       7 units, X passes 1.05 before the clamp acts.
+     - serious
+     - The clamp is sized for an excess of 7 units at tau = 24 ns, responds within 60 ps and has
+       15 uA of bias.
+     - The bound bench with the drive-limit template at every corner, at the crossings and over 40
+       mismatch samples. Not built yet.
+   * - 5
+     - The bound was measured on a single cell only, but in a CCD row the excess adds up over
+       neighbours. The pattern -1 +1 +1 -1 drives 3 units past the bound.
+     - moderate
+     - The state_bound and vce rows are measured on the row as well, with a row-excess case in
+       tests/cases.
+     - The row bound bench with the row-excess case. Not built yet.
+   * - 6
+     - The mismatch budget left out the sending cell's tail halves and the bias block, so its 3 sigma
+       figure was optimistic.
+     - moderate
+     - Tails of 2 um by 20 um, and the Monte Carlo bench holds the bias block and a sending cell.
+     - The weight_mismatch row, 40 samples on the extracted cell with its bias block. Not built yet.
+   * - 7
+     - The area estimate used device sizes instead of PCell boxes. With two pairs per weight and a
+       ring per pair, the cell came to about 20000 um2.
+     - moderate
+     - One pair and one sign switch per weight (38 HBTs), an area table from PCell boxes, and the
+       placed weight array is generated first.
+     - The area row, and a test that compares the weight array's bounding box with the table. Not
+       built yet. The npn13G2 box of 6.7 um by 7.11 um that the table uses is the one that the kit's
+       PCell draws for Nx=1 (tests/test_hbt_pair.py places the devices at that pitch).
+   * - 8
+     - The ring check could pass a pair whose ring belonged to a neighbouring pair.
+     - moderate
+     - The check follows each pair's RING port to its ring, requires it closed around both devices
+       and no other pair, and counts the pairs against the netlist.
+     - The ring_segment_removed fault, on a lone pair and inside the cell. Not built yet (the ring
+       check comes with the next primitives).
+
+Second review
+-------------
+
+Each case below was checked against the plan by calculation, because none of the parts it names is
+built yet. Each held. The rule in the last column is what the part must meet, and its bench or test
+will be held to its normal limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 36 42
+
+   * - #
+     - Part
+     - Case
+     - Rule for the part
+   * - 1
+     - Bias block, weight servo
+     - The servo sets its replica's output at x = +1 alone, so it can't tell the replica's offset
+       from its gain. Four HBTs of 10 % area sigma shift the replica loop by 0.2 VT (one sigma),
+       and tanh(0.693 + 0.1) = 0.66 instead of 0.60. The reference tail drops by about 9 %, and
+       every weight of the row with it, near 30 % at 3 sigma against the 5 % limit and the 0.5 %
+       budget.
+     - The servo alternates its replica's input between x = +1 and x = -1, crosses the replica's
+       output in step, and servoes on the average, so that the offset cancels. The replica uses
+       several HBT instances per side for what is left. The weight_mismatch run holds the servo's
+       own mismatch.
+   * - 2
+     - Array edge and reference model
+     - With y = 0 outside the array and the CCD template A = [1 2 -1], the end cell of a row loaded
+       with +1 sees no net drive (1 + 0 - 1 = 0). In the circuit its neighbour sits a little above
+       1 in its clamp, so the end cell runs away to -1, and the change can travel along the row
+       until the component is gone. The model keeps it, so a match would be luck.
+     - The boundary value is part of each template case. For CCD the missing neighbours are tied to
+       x = -1 (the ZP and ZN lines crossed) in the row and in the model, which leaves one pixel of
+       each component.
+   * - 3
+     - Weight bench
+     - The bench tests weights of +1 and -1 only, but the programming range is 1/8 to 4. A tail
+       that saturates at 0.3 V for weight 1 needs 0.6 V at weight 4, and at weight 1/8 its mismatch
+       rises from 0.6 % to 1.7 %, which gives 5.7 % at 3 sigma. Both weight rows would still pass.
+     - The weight bench, with its mismatch samples, runs every weight at 1/8, at 1 and at its largest
+       magnitude, and one case with the other weights on up to S = 8. The stack bench reports each
+       tail's Vds margin.
+   * - 4
+     - Crossed corners
+     - Only the shortest bench of each block is run at the crossings, which for the cell is the
+       supply bench with an upper limit only. At ss, wcs, 3.0 V and -40 C the weight emitters sit
+       lowest; if the tails leave saturation the weights shrink and the supply bench passes more
+       easily, although weight_error is missed.
+     - At every crossing the weight, bound and vce benches of the cell and one CCD pattern of the row
+       are run, each to its normal limits.
+   * - 5
+     - Bias block, tail DACs
+     - A 5-bit magnitude in steps of 1/8 reaches 3.875, not the promised 4. Code 32 either wraps to
+       0 or saturates at 3.875, and shifting the codes loses the zero that unused weights need. The
+       drive-limit template could then run only with forced tail lines, which hides the fault from
+       the bound bench.
+     - The DACs of the centre weights and z have a 6-bit magnitude with codes 0 to 32, and the
+       benches program every template through the DACs.

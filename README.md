@@ -1,0 +1,53 @@
+# Hasmir
+
+Hasmir is a layout library for the IHP SG13G2 process and the analog blocks that we build from it. The
+library places the kit's own device PCells (npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) in
+matched arrangements, routes them with gdstk, and writes each primitive as GDS, a SPICE subcircuit and
+a LEF abstract. The first block built from it will be the full-range CNN cell, then an 8-cell row, a
+ternary CAM and a 4-bit CNN A/D converter.
+
+## Set-up
+
+Build the primitive library from source and sign it off:
+
+    python3 -m pip install -e . && make signoff CELL=prims
+
+Run the tests:
+
+    python3 -m pip install -e '.[test]' && python3 -m pytest
+
+Both need the tools that the machine carries: the IHP SG13G2 kit under `$PDK_ROOT`, KLayout,
+Magic, Netgen, ngspice, and `signoff`, the sign-off command that judges every configuration in
+`signoff/`. `bash .ci/run` does both from a fresh clone, in a venv of its own.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` ends in one verdict line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and
+a block with open rows is not released. The limits and corners in `signoff/*.limits.toml` are the
+specification's and are never edited here.
+
+## Primitives
+
+    hasmir prim hbt-pair --emitters 4 --pattern ABBA --ring nwell -o build/pair.gds
+    hasmir prim ring --type ptap --around 10 10
+
+    from hasmir import prim
+    pair = prim.hbt_pair(emitters=4, pattern="ABBA")
+    pair.ports["CA"]
+
+A command without `-o` writes into `build/` under a name made from its parameters. The kit PCells
+are made by one `klayout -zz -r` call per set of variants and cached in `build/pcells`.
+
+| primitive | ports | notes |
+| --- | --- | --- |
+| HBT matched pair | CA CB BA BB EA EB RING SUB | one Nx=1 npn13G2 per emitter, in the pattern; optional dummies at both ends |
+| guard ring | RING | closed ptap or nwell ring around a clear box |
+
+The SPICE and LEF views of the signed-off variants are committed in `views/prims`; `make views`
+rebuilds them, and signoff compares them with the built ones.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the design reviews and what covers each
+- `doc/benches/`: the benches, with the hand calculations they are compared with
