@@ -73,7 +73,7 @@ First review
        placed weight array is generated first.
      - The area row, and a test that compares the weight array's bounding box with the table. Not
        built yet. The npn13G2 box of 6.7 um by 7.11 um that the table uses is the one that the kit's
-       PCell draws for Nx=1 (tests/test_hbt_pair.py places the devices at that pitch).
+       PCell draws for Nx=1, which tests/test_hbt_pair.py checks.
    * - 8
      - The ring check could pass a pair whose ring belonged to a neighbouring pair.
      - moderate

@@ -3,7 +3,7 @@ import pytest
 
 from hasmir import ParameterError, prim
 from hasmir.pdk import layers
-from hasmir.prim.hbt_pair import PITCH
+from hasmir.prim.hbt_pair import BASE, BOX, COLLECTOR, PITCH
 
 PORTS = ["CA", "CB", "BA", "BB", "EA", "EB", "RING", "SUB"]
 
@@ -94,3 +94,13 @@ def test_written_views_agree(tmp_path, pairs):
     library = gdstk.read_gds(str(tmp_path / "pair.gds"))
     assert pair.name in [cell.name for cell in library.top_level()]
     assert (tmp_path / "pair.spice").read_text().count("npn13G2") == 4
+
+
+def test_kit_pcell_is_drawn_as_the_generator_expects(pairs):
+    kit_cell = pairs["ptap"].cell.references[0].cell
+    (x0, y0), (x1, y1) = kit_cell.bounding_box()
+    assert (x0, y0, x1, y1) == pytest.approx(BOX)
+    pins = [polygon.bounding_box() for polygon in kit_cell.polygons if (polygon.layer, polygon.datatype) == layers.pin(layers.METAL1)]
+    boxes = [tuple(v for point in pin for v in point) for pin in pins]
+    for wanted in (COLLECTOR, BASE):
+        assert any(box == pytest.approx(wanted) for box in boxes), boxes
