@@ -1,6 +1,5 @@
 """Component: a generated layout with its ports, devices and views."""
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,11 +22,6 @@ class Port:
     rect: tuple
     direction: str = "inout"
 
-    @property
-    def center(self):
-        (x0, y0, x1, y1) = self.rect
-        return ((x0 + x1) / 2, (y0 + y1) / 2)
-
 
 @dataclass
 class Device:
@@ -46,31 +40,18 @@ class Device:
         return " ".join(words)
 
 
-class Ports(dict):
-    """Ports by name, in the fixed order of the primitive type."""
-
-    def names(self):
-        return list(self)
-
-
 class Component:
-    def __init__(self, name, cell, library, ports, devices, kit_cells=()):
+    def __init__(self, name, cell, library, ports, devices):
         self.name = name
         self.cell = cell
         self.library = library
-        self.ports = Ports((port.name, port) for port in ports)
+        self.ports = {port.name: port for port in ports}
         self.devices = list(devices)
-        self.kit_cells = list(kit_cells)
 
     @property
     def bbox(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         return (snap(x0), snap(y0), snap(x1), snap(y1))
-
-    @property
-    def area_um2(self):
-        x0, y0, x1, y1 = self.bbox
-        return (x1 - x0) * (y1 - y0)
 
     def netlist(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
@@ -117,21 +98,6 @@ class Drawing:
         self.cell.add(gdstk.Label(name, (x, y), layer=layers.label(layer)[0], texttype=layers.label(layer)[1]))
         self.ports.append(Port(name, net or name, layer, rect, direction))
 
-    def contacts(self, x0, y0, x1, y1, layer=layers.CONT, size=None, space=None):
-        """An array of cuts centred in the box, as many as fit."""
-        size = size or rules.CONT_SIZE
-        space = space or rules.CONT_SPACE
-        pitch = size + space
-        across = max(1, math.floor((x1 - x0 - size) / pitch + 1e-9) + 1)
-        up = max(1, math.floor((y1 - y0 - size) / pitch + 1e-9) + 1)
-        left = (x0 + x1) / 2 - ((across - 1) * pitch + size) / 2
-        bottom = (y0 + y1) / 2 - ((up - 1) * pitch + size) / 2
-        for i in range(across):
-            for j in range(up):
-                x = snap(left + i * pitch)
-                y = snap(bottom + j * pitch)
-                self.rect(layer, x, y, x + size, y + size)
-
     def via(self, lower, upper, cut, x, y, across=1, up=1):
         """Vias centred on (x, y), with metal around them on both layers."""
         pitch = rules.VIA_SIZE + rules.VIA_SPACE
@@ -146,4 +112,4 @@ class Drawing:
             self.rect(layer, x0 - margin, y0 - margin, x0 + width + margin, y0 + height + margin)
 
     def component(self, name, devices):
-        return Component(name, self.cell, self.library, self.ports, devices, self.kit_cells.values())
+        return Component(name, self.cell, self.library, self.ports, devices)
