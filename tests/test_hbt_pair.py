@@ -69,8 +69,7 @@ def test_ptap_pair_is_the_nwell_pair_less_its_outer_ring(pairs):
     assert ptap <= nwell
     x0, y0, x1, y1 = pairs["ptap"].bbox
     for layer, datatype, *box in nwell - ptap:
-        assert box[2] <= x0 or box[0] >= x1 or box[3] <= y0 or box[1] >= y1 or \
-            box[0] < x0 and box[1] < y0 and box[2] > x1 and box[3] > y1 or (layer, datatype) == layers.NWELL, box
+        assert box[2] <= x0 or box[0] >= x1 or box[3] <= y0 or box[1] >= y1, (layer, datatype, box)
     assert [ref.origin for ref in pairs["ptap"].cell.references] == [ref.origin for ref in pairs["nwell"].cell.references]
 
 

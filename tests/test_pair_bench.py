@@ -4,20 +4,21 @@ import shutil
 import subprocess
 
 from conftest import ROOT
+from hasmir.pdk import kit_root
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KIT = kit_root()
 
 
 def run_bench(tmp_path, side_b_nx):
     """The pair deck on the nwell pair's schematic, with side B's devices given Nx."""
-    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), tmp_path)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp_path)
     schematic = (ROOT / "views/prims/hbt_pair_e4_abba_nwell.spice").read_text()
     schematic = re.sub(r"^(XQB\d .*)Nx=1", rf"\1Nx={side_b_nx}", schematic, flags=re.M)
     deck = (ROOT / "benches/pair.sp").read_text().replace("{vdd}", "3.3")
     title, body = deck.split("\n", 1)
     (tmp_path / "run.sp").write_text(f"{title}\n.lib cornerHBT.lib hbt_typ\n{schematic}\n{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT)))
+                            env=dict(os.environ, PDK=KIT.name, PDK_ROOT=str(KIT.parent)))
     found = re.findall(r"^dvbe_mv = (\S+)", result.stdout, re.M)
     assert result.returncode == 0 and len(found) == 1, result.stdout[-2000:] + result.stderr[-2000:]
     return float(found[0])

@@ -1,4 +1,4 @@
-# Runs inside `klayout -zz -r`, with spec and out given by -rd.
+# Runs inside `klayout -zz -r`, with spec, out, library and technology given by -rd.
 import json
 import sys
 
@@ -6,11 +6,11 @@ import pya
 
 layout = pya.Layout()
 layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+layout.technology_name = technology
 
 failed = []
 for entry in json.load(open(spec)):
-    made = layout.create_cell(entry["pcell"], "SG13_dev", entry["params"])
+    made = layout.create_cell(entry["pcell"], library, entry["params"])
     if made is None:
         failed.append(entry["pcell"])
         continue

@@ -75,7 +75,8 @@ def make(variants, kit=KIT):
         env = dict(os.environ, KLAYOUT_PATH=str(root / "libs.tech" / "klayout"),
                    KLAYOUT_HOME=str(Path(work) / "home"))
         result = subprocess.run(
-            [klayout_command(), "-zz", "-t", "-r", str(RUNNER), "-rd", f"spec={spec_file}", "-rd", f"out={partial}"],
+            [klayout_command(), "-zz", "-t", "-r", str(RUNNER), "-rd", f"spec={spec_file}", "-rd", f"out={partial}",
+             "-rd", f"library={LIBRARY}", "-rd", f"technology={TECHNOLOGY}"],
             env=env, capture_output=True, text=True, timeout=600)
         if result.returncode != 0 or not partial.exists():
             raise RuntimeError(f"KLayout could not make the PCells (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
