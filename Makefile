@@ -7,12 +7,24 @@ SOURCES := $(shell find hasmir -name '*.py') pyproject.toml
 
 PRIM_CELLS := hbt_pair_e4_abba_ptap hbt_pair_e4_abba_nwell hbt_pair_e4_abba_nwell_d1 ring_ptap_10x10 ring_nwell_10x10
 PRIM_GDS := $(PRIM_CELLS:%=build/prims/%.gds)
+CELL_SPICE := build/cells/frcnn_state.spice
 
-.PHONY: all prims views signoff test clean
+.PHONY: all prims cells frcnn_cell decks views signoff test clean
 
-all: prims
+all: prims cells
 
 prims: $(PRIM_GDS)
+
+cells: $(CELL_SPICE)
+
+# signoff's configuration for the cell is named after the cell; for now it holds the state node
+frcnn_cell: cells
+
+build/cells/frcnn_state.spice: $(SOURCES)
+	$(HASMIR) cell state-node -o $@
+
+decks: benches/clamp_decks.py
+	$(PYTHON) benches/clamp_decks.py
 
 build/prims/hbt_pair_e4_abba_ptap.gds: $(SOURCES)
 	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring ptap -o $@
@@ -27,9 +39,10 @@ build/prims/ring_%_10x10.gds: $(SOURCES)
 	$(HASMIR) prim ring --type $* --around 10 10 -o $@
 
 # The committed SPICE and LEF views are copies of the built ones; signoff's rebuilt check compares them.
-views: prims
-	mkdir -p views/prims
+views: prims cells
+	mkdir -p views/prims views/cells
 	cp $(PRIM_GDS:.gds=.spice) $(PRIM_GDS:.gds=.lef) views/prims/
+	cp $(CELL_SPICE) views/cells/
 
 signoff: $(CELL)
 	signoff run signoff/$(CELL).toml

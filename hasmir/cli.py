@@ -16,6 +16,9 @@ class Parser(argparse.ArgumentParser):
 def _output(args, component):
     stem = Path(args.output) if args.output else Path("build") / component.name
     written = component.write(stem)
+    if isinstance(written, Path) and written.suffix == ".spice":
+        print(written)
+        return
     for suffix in (".gds", ".spice", ".lef"):
         print(written.with_suffix(suffix))
 
@@ -28,6 +31,11 @@ def _hbt_pair(args):
 def _ring(args):
     from .prim import ring
     return ring(kind=args.type, around=tuple(args.around), kit=args.kit)
+
+
+def _state_node(args):
+    from .cell import state_node
+    return state_node(kit=args.kit)
 
 
 def parser():
@@ -48,9 +56,16 @@ def parser():
     ring.add_argument("--around", type=float, nargs=2, metavar=("W", "H"), default=(10.0, 10.0))
     ring.set_defaults(make=_ring)
 
+    cell = groups.add_parser("cell", help="write a cell or one of its sub-blocks")
+    cells = cell.add_subparsers(dest="kind", required=True, parser_class=Parser)
+    state = cells.add_parser("state-node", help="state node of the frcnn cell: Cx, Rx, LOAD switch and both clamps")
+    state.set_defaults(make=_state_node)
+
     for one in (pair, ring):
         one.add_argument("--kit", default=KIT)
         one.add_argument("-o", "--output", help="FILE.gds; the .spice and .lef go beside it")
+    state.add_argument("--kit", default=KIT)
+    state.add_argument("-o", "--output", help="FILE.spice; a schematic has no layout yet")
     return top
 
 

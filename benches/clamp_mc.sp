@@ -1,0 +1,117 @@
+* clamp_mc: frcnn_state clamps at the largest excess drive from x = 0
+* written by benches/clamp_decks.py; do not edit
+
+* supplies and lines ramp up from zero, which starts every device in a known state
+VDD vdd 0 pwl(0 0 1e-09 {vdd})
+VMID vmid 0 pwl(0 0 1e-09 1.5)
+VCLH vclh 0 pwl(0 0 1e-09 1.85)
+VCLL vcll 0 pwl(0 0 1e-09 1.15)
+VLOAD load 0 pwl(0 0 1e-09 {vdd} 4e-08 {vdd} 4.005e-08 0)
+VOFF off 0 0
+
+* excess 7 from x = 0.0, upward
+VXINb7p000p xinb7p000p 0 pwl(0 0 1e-09 1.5)
+IDb7p000p 0 xb7p000pn pwl(0 0 4e-08 0 4.001e-08 1.2e-05)
+IBCLb7p000p vdd vbclb7p000p pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
+XMBb7p000p vbclb7p000p vbclb7p000p 0 0 sg13_hv_nmos w=10u l=1u ng=10
+VPUb7p000p vpub7p000p 0 pwl(0 0 1e-09 2.22)
+VPLb7p000p vplb7p000p 0 pwl(0 0 1e-09 2.22)
+IBLb7p000p vdd vblb7p000p pwl(0 0 1e-09 50u)
+XRBb7p000p vblb7p000p vbmb7p000p 0 rppd w=0.5e-6 l=9.792e-6 b=0
+XQBb7p000p vbmb7p000p vbmb7p000p vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
+Xb7p000p xb7p000pn vmid vclh vcll xinb7p000p load vbclb7p000p vblb7p000p vpub7p000p vplb7p000p vdd 0 frcnn_state
+
+* excess 7 from x = 0.0, downward
+VXINb7p000m xinb7p000m 0 pwl(0 0 1e-09 1.5)
+IDb7p000m 0 xb7p000mn pwl(0 0 4e-08 0 4.001e-08 -1.2e-05)
+IBCLb7p000m vdd vbclb7p000m pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
+XMBb7p000m vbclb7p000m vbclb7p000m 0 0 sg13_hv_nmos w=10u l=1u ng=10
+VPUb7p000m vpub7p000m 0 pwl(0 0 1e-09 2.22)
+VPLb7p000m vplb7p000m 0 pwl(0 0 1e-09 2.22)
+IBLb7p000m vdd vblb7p000m pwl(0 0 1e-09 50u)
+XRBb7p000m vblb7p000m vbmb7p000m 0 rppd w=0.5e-6 l=9.792e-6 b=0
+XQBb7p000m vbmb7p000m vbmb7p000m vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
+Xb7p000m xb7p000mn vmid vclh vcll xinb7p000m load vbclb7p000m vblb7p000m vpub7p000m vplb7p000m vdd 0 frcnn_state
+
+.control
+tran 1e-11 6.5e-08 uic
+meas tran b7p000p max v(xb7p000pn) from=4e-08
+meas tran endb7p000p find v(xb7p000pn) at=6.5e-08
+let settled_upper_x = (endb7p000p-1.5)/0.35
+echo "settled_upper_x = $&settled_upper_x"
+meas tran ramp_ns trig v(xb7p000pn) val=1.5875 rise=1 targ v(xb7p000pn) val=1.675 rise=1
+let ramp_x_per_ns = 0.25/(ramp_ns*1e9)
+echo "ramp_x_per_ns = $&ramp_x_per_ns"
+let vq_b7p000p_QU1 = v(xb7p000p.cu1)-v(xb7p000p.eu)
+meas tran vce_b7p000p_QU1 max vq_b7p000p_QU1 from=2e-08
+let vq_b7p000p_QU2 = v(xb7p000p.cu2)-v(xb7p000p.eu)
+meas tran vce_b7p000p_QU2 max vq_b7p000p_QU2 from=2e-08
+let vq_b7p000p_QU3 = v(vpub7p000p)-v(xb7p000p.fu1)
+meas tran vce_b7p000p_QU3 max vq_b7p000p_QU3 from=2e-08
+let vq_b7p000p_QU4 = v(vpub7p000p)-v(xb7p000p.fu2)
+meas tran vce_b7p000p_QU4 max vq_b7p000p_QU4 from=2e-08
+let vq_b7p000p_QU5 = v(xb7p000pn)-v(xb7p000p.su)
+meas tran vce_b7p000p_QU5 max vq_b7p000p_QU5 from=2e-08
+let vq_b7p000p_QU6 = v(xb7p000p.du)-v(xb7p000p.su)
+meas tran vce_b7p000p_QU6 max vq_b7p000p_QU6 from=2e-08
+let vq_b7p000p_QL1 = v(xb7p000p.dl1)-v(xb7p000p.sl)
+meas tran vce_b7p000p_QL1 max vq_b7p000p_QL1 from=2e-08
+let vq_b7p000p_QL2 = v(xb7p000p.dl2)-v(xb7p000p.sl)
+meas tran vce_b7p000p_QL2 max vq_b7p000p_QL2 from=2e-08
+let vq_b7p000p_QL7 = v(vplb7p000p)-v(xb7p000pn)
+meas tran vce_b7p000p_QL7 max vq_b7p000p_QL7 from=2e-08
+meas tran b7p000m min v(xb7p000mn) from=4e-08
+meas tran endb7p000m find v(xb7p000mn) at=6.5e-08
+let settled_lower_x = (endb7p000m-1.5)/0.35
+echo "settled_lower_x = $&settled_lower_x"
+let vq_b7p000m_QU1 = v(xb7p000m.cu1)-v(xb7p000m.eu)
+meas tran vce_b7p000m_QU1 max vq_b7p000m_QU1 from=2e-08
+let vq_b7p000m_QU2 = v(xb7p000m.cu2)-v(xb7p000m.eu)
+meas tran vce_b7p000m_QU2 max vq_b7p000m_QU2 from=2e-08
+let vq_b7p000m_QU3 = v(vpub7p000m)-v(xb7p000m.fu1)
+meas tran vce_b7p000m_QU3 max vq_b7p000m_QU3 from=2e-08
+let vq_b7p000m_QU4 = v(vpub7p000m)-v(xb7p000m.fu2)
+meas tran vce_b7p000m_QU4 max vq_b7p000m_QU4 from=2e-08
+let vq_b7p000m_QU5 = v(xb7p000mn)-v(xb7p000m.su)
+meas tran vce_b7p000m_QU5 max vq_b7p000m_QU5 from=2e-08
+let vq_b7p000m_QU6 = v(xb7p000m.du)-v(xb7p000m.su)
+meas tran vce_b7p000m_QU6 max vq_b7p000m_QU6 from=2e-08
+let vq_b7p000m_QL1 = v(xb7p000m.dl1)-v(xb7p000m.sl)
+meas tran vce_b7p000m_QL1 max vq_b7p000m_QL1 from=2e-08
+let vq_b7p000m_QL2 = v(xb7p000m.dl2)-v(xb7p000m.sl)
+meas tran vce_b7p000m_QL2 max vq_b7p000m_QL2 from=2e-08
+let vq_b7p000m_QL7 = v(vplb7p000m)-v(xb7p000mn)
+meas tran vce_b7p000m_QL7 max vq_b7p000m_QL7 from=2e-08
+let peaks = vector(2)
+let peaks[0] = (b7p000p-1.5)/0.35
+let peaks[1] = -(b7p000m-1.5)/0.35
+let peak_abs_x = vecmax(peaks)
+echo "peak_abs_x = $&peak_abs_x"
+let vce_upper = vector(12)
+let vce_upper[0] = vce_b7p000p_QU1
+let vce_upper[1] = vce_b7p000p_QU2
+let vce_upper[2] = vce_b7p000p_QU3
+let vce_upper[3] = vce_b7p000p_QU4
+let vce_upper[4] = vce_b7p000p_QU5
+let vce_upper[5] = vce_b7p000p_QU6
+let vce_upper[6] = vce_b7p000m_QU1
+let vce_upper[7] = vce_b7p000m_QU2
+let vce_upper[8] = vce_b7p000m_QU3
+let vce_upper[9] = vce_b7p000m_QU4
+let vce_upper[10] = vce_b7p000m_QU5
+let vce_upper[11] = vce_b7p000m_QU6
+let vce_upper_max_v = vecmax(vce_upper)
+echo "vce_upper_max_v = $&vce_upper_max_v"
+let vce_lower = vector(6)
+let vce_lower[0] = vce_b7p000p_QL1
+let vce_lower[1] = vce_b7p000p_QL2
+let vce_lower[2] = vce_b7p000p_QL7
+let vce_lower[3] = vce_b7p000m_QL1
+let vce_lower[4] = vce_b7p000m_QL2
+let vce_lower[5] = vce_b7p000m_QL7
+let vce_lower_max_v = vecmax(vce_lower)
+echo "vce_lower_max_v = $&vce_lower_max_v"
+let vce_max_v = max(vce_upper_max_v, vce_lower_max_v)
+echo "vce_max_v = $&vce_max_v"
+.endc
+.end

@@ -1,0 +1,36 @@
+# Full-range clamp study
+
+## Design
+
+The state node X of the CNN cell holds the state x as V(X) = VMID + x·VFS, with VMID = 1.5 V and VFS = 0.35 V. X has Cx to ground and Rx = VFS/Iunit to VMID, with Iunit = 1.5 µA and a time constant of 24 ns. The upper clamp senses X against a threshold line with a differential pair and drives a steering pair whose one collector sits on X. It must sink the excess drive once x passes +1, so that x stays at or below 1.05.
+
+## What the script simulates
+
+`attempts.py` builds each clamp from the kit's npn13G2 models at tt, with ideal tail currents, load resistors, rails and drive. X is modelled by an ideal Cx and Rx. VDD is 3.3 V and the load rail is 2.0 V for A0 and 2.4 V for all other attempts. For every variant the threshold line is first set at 27 C so that the clamp leaks the target current at x = 0.97, and it is then kept at that voltage for -40 C and 125 C.
+
+Each row of the table gives the threshold position in x, the largest x after a step of (1 + excess)·Iunit into X from x = 0 at the three temperatures, the static x at 27 C where the clamp sinks the excess in DC, the clamp current at x = 0.9 and x = 0.97 in percent of Iunit, and the total bias current of the clamp. The excess is 7 unless stated otherwise.
+
+## Running
+
+The script needs Python 3.11 and ngspice on the path, and the kit under `PDK_ROOT` (default `/opt/pdk`). It copies the kit's `.spiceinit` into a temporary folder, runs at most four ngspice processes at once and takes about half a minute.
+
+```
+cd studies/clamp
+python3 attempts.py attempts.txt
+```
+
+The table is printed and also written to the file named on the command line. The current results are in `attempts.txt`.
+
+## Attempts
+
+The follower clamp has a 30 µA sense pair with 25 kΩ loads, 5 µA emitter followers and a 14 µA steering pair.
+
+| Name | What is varied | Leak target at x = 0.97 |
+| --- | --- | --- |
+| A0 | Baseline with one sense pair (30 µA, 17 kΩ) driving a 14 µA steering pair directly | 1 % |
+| A1 | Lead capacitor of 0, 5, 10 and 20 fF from X to the rising output of the sense pair in the follower clamp | 1 % |
+| A2 | Emitter peaking in the follower clamp, with the sense pair split into two tails, RE = 3 kΩ and CE = 0, 20 and 50 fF, loads raised to 46.6 kΩ to keep the DC gain, and the plain clamp for reference | 5 % |
+| A3 | VFS of 0.35 V and 0.5 V in the follower clamp, with Rx and Cx rescaled to keep 24 ns and Iunit = 1.5 µA | 1 % and 5 % |
+| A4 | Iunit of 1.5 µA with 14 µA steering and 1.0 µA with 10 µA steering in the follower clamp | 1 % |
+| A5 | Excess of 7, 5 and 3 in the follower clamp | 5 % |
+| A6 | Two gain stages, 20 µA with 15 kΩ twice and 30 µA with 10 kΩ twice with followers, and 15 µA with 17 kΩ twice without followers and with 12 µA steering | 5 % |
