@@ -11,7 +11,17 @@ VOFF off 0 0
 
 * excess 7 from x = 0.0, upward
 VXINb7p000p xinb7p000p 0 pwl(0 0 1e-09 1.5)
-IDb7p000p 0 xb7p000pn pwl(0 0 4e-08 0 4.001e-08 1.2e-05)
+VRb7p000p rrb7p000p 0 pwl(0 0 4e-08 0 4.001e-08 2.8)
+XRRb7p000p_0 rrb7p000p rrb7p000p_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_1 rrb7p000p_1 rrb7p000p_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_2 rrb7p000p_2 rrb7p000p_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_3 rrb7p000p_3 rrb7p000p_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_4 rrb7p000p_4 rrb7p000p_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_5 rrb7p000p_5 rrb7p000p_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_6 rrb7p000p_6 rrb7p000p_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_7 rrb7p000p_7 rsb7p000p 0 rppd w=0.5e-6 l=57.041e-6 b=0
+VSb7p000p rsb7p000p 0 0
+Fb7p000p 0 xb7p000pn VSb7p000p 1
 IBCLb7p000p vdd vbclb7p000p pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p000p vbclb7p000p vbclb7p000p 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p000p vpub7p000p 0 pwl(0 0 1e-09 2.22)
@@ -23,7 +33,17 @@ Xb7p000p xb7p000pn vmid vclh vcll xinb7p000p load vbclb7p000p vblb7p000p vpub7p0
 
 * excess 7 from x = 0.0, downward
 VXINb7p000m xinb7p000m 0 pwl(0 0 1e-09 1.5)
-IDb7p000m 0 xb7p000mn pwl(0 0 4e-08 0 4.001e-08 -1.2e-05)
+VRb7p000m rrb7p000m 0 pwl(0 0 4e-08 0 4.001e-08 2.8)
+XRRb7p000m_0 rrb7p000m rrb7p000m_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_1 rrb7p000m_1 rrb7p000m_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_2 rrb7p000m_2 rrb7p000m_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_3 rrb7p000m_3 rrb7p000m_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_4 rrb7p000m_4 rrb7p000m_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_5 rrb7p000m_5 rrb7p000m_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_6 rrb7p000m_6 rrb7p000m_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_7 rrb7p000m_7 rsb7p000m 0 rppd w=0.5e-6 l=57.041e-6 b=0
+VSb7p000m rsb7p000m 0 0
+Fb7p000m xb7p000mn 0 VSb7p000m 1
 IBCLb7p000m vdd vbclb7p000m pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p000m vbclb7p000m vbclb7p000m 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p000m vpub7p000m 0 pwl(0 0 1e-09 2.22)
@@ -35,7 +55,17 @@ Xb7p000m xb7p000mn vmid vclh vcll xinb7p000m load vbclb7p000m vblb7p000m vpub7p0
 
 * excess 7 from x = 0.9, upward
 VXINb7p090p xinb7p090p 0 pwl(0 0 1e-09 1.815)
-IDb7p090p 0 xb7p090pn pwl(0 0 4e-08 0 4.001e-08 1.2e-05)
+VRb7p090p rrb7p090p 0 pwl(0 0 4e-08 0 4.001e-08 2.8)
+XRRb7p090p_0 rrb7p090p rrb7p090p_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090p_1 rrb7p090p_1 rrb7p090p_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090p_2 rrb7p090p_2 rrb7p090p_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090p_3 rrb7p090p_3 rrb7p090p_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090p_4 rrb7p090p_4 rrb7p090p_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090p_5 rrb7p090p_5 rrb7p090p_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090p_6 rrb7p090p_6 rrb7p090p_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090p_7 rrb7p090p_7 rsb7p090p 0 rppd w=0.5e-6 l=57.041e-6 b=0
+VSb7p090p rsb7p090p 0 0
+Fb7p090p 0 xb7p090pn VSb7p090p 1
 IBCLb7p090p vdd vbclb7p090p pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p090p vbclb7p090p vbclb7p090p 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p090p vpub7p090p 0 pwl(0 0 1e-09 2.22)
@@ -47,7 +77,17 @@ Xb7p090p xb7p090pn vmid vclh vcll xinb7p090p load vbclb7p090p vblb7p090p vpub7p0
 
 * excess 7 from x = 0.9, downward
 VXINb7p090m xinb7p090m 0 pwl(0 0 1e-09 1.815)
-IDb7p090m 0 xb7p090mn pwl(0 0 4e-08 0 4.001e-08 -1.2e-05)
+VRb7p090m rrb7p090m 0 pwl(0 0 4e-08 0 4.001e-08 2.8)
+XRRb7p090m_0 rrb7p090m rrb7p090m_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090m_1 rrb7p090m_1 rrb7p090m_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090m_2 rrb7p090m_2 rrb7p090m_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090m_3 rrb7p090m_3 rrb7p090m_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090m_4 rrb7p090m_4 rrb7p090m_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090m_5 rrb7p090m_5 rrb7p090m_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090m_6 rrb7p090m_6 rrb7p090m_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p090m_7 rrb7p090m_7 rsb7p090m 0 rppd w=0.5e-6 l=57.041e-6 b=0
+VSb7p090m rsb7p090m 0 0
+Fb7p090m xb7p090mn 0 VSb7p090m 1
 IBCLb7p090m vdd vbclb7p090m pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p090m vbclb7p090m vbclb7p090m 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p090m vpub7p090m 0 pwl(0 0 1e-09 2.22)
@@ -181,9 +221,9 @@ let vq_b7p000p_QU1 = v(xb7p000p.cu1)-v(xb7p000p.eu)
 meas tran vce_b7p000p_QU1 max vq_b7p000p_QU1 from=2e-08
 let vq_b7p000p_QU2 = v(xb7p000p.cu2)-v(xb7p000p.eu)
 meas tran vce_b7p000p_QU2 max vq_b7p000p_QU2 from=2e-08
-let vq_b7p000p_QU3 = v(vpub7p000p)-v(xb7p000p.fu1)
+let vq_b7p000p_QU3 = v(xb7p000p.ku1)-v(xb7p000p.fu1)
 meas tran vce_b7p000p_QU3 max vq_b7p000p_QU3 from=2e-08
-let vq_b7p000p_QU4 = v(vpub7p000p)-v(xb7p000p.fu2)
+let vq_b7p000p_QU4 = v(xb7p000p.ku2)-v(xb7p000p.fu2)
 meas tran vce_b7p000p_QU4 max vq_b7p000p_QU4 from=2e-08
 let vq_b7p000p_QU5 = v(xb7p000pn)-v(xb7p000p.su)
 meas tran vce_b7p000p_QU5 max vq_b7p000p_QU5 from=2e-08
@@ -203,9 +243,9 @@ let vq_b7p000m_QU1 = v(xb7p000m.cu1)-v(xb7p000m.eu)
 meas tran vce_b7p000m_QU1 max vq_b7p000m_QU1 from=2e-08
 let vq_b7p000m_QU2 = v(xb7p000m.cu2)-v(xb7p000m.eu)
 meas tran vce_b7p000m_QU2 max vq_b7p000m_QU2 from=2e-08
-let vq_b7p000m_QU3 = v(vpub7p000m)-v(xb7p000m.fu1)
+let vq_b7p000m_QU3 = v(xb7p000m.ku1)-v(xb7p000m.fu1)
 meas tran vce_b7p000m_QU3 max vq_b7p000m_QU3 from=2e-08
-let vq_b7p000m_QU4 = v(vpub7p000m)-v(xb7p000m.fu2)
+let vq_b7p000m_QU4 = v(xb7p000m.ku2)-v(xb7p000m.fu2)
 meas tran vce_b7p000m_QU4 max vq_b7p000m_QU4 from=2e-08
 let vq_b7p000m_QU5 = v(xb7p000mn)-v(xb7p000m.su)
 meas tran vce_b7p000m_QU5 max vq_b7p000m_QU5 from=2e-08
@@ -222,9 +262,9 @@ let vq_b7p090p_QU1 = v(xb7p090p.cu1)-v(xb7p090p.eu)
 meas tran vce_b7p090p_QU1 max vq_b7p090p_QU1 from=2e-08
 let vq_b7p090p_QU2 = v(xb7p090p.cu2)-v(xb7p090p.eu)
 meas tran vce_b7p090p_QU2 max vq_b7p090p_QU2 from=2e-08
-let vq_b7p090p_QU3 = v(vpub7p090p)-v(xb7p090p.fu1)
+let vq_b7p090p_QU3 = v(xb7p090p.ku1)-v(xb7p090p.fu1)
 meas tran vce_b7p090p_QU3 max vq_b7p090p_QU3 from=2e-08
-let vq_b7p090p_QU4 = v(vpub7p090p)-v(xb7p090p.fu2)
+let vq_b7p090p_QU4 = v(xb7p090p.ku2)-v(xb7p090p.fu2)
 meas tran vce_b7p090p_QU4 max vq_b7p090p_QU4 from=2e-08
 let vq_b7p090p_QU5 = v(xb7p090pn)-v(xb7p090p.su)
 meas tran vce_b7p090p_QU5 max vq_b7p090p_QU5 from=2e-08
@@ -241,9 +281,9 @@ let vq_b7p090m_QU1 = v(xb7p090m.cu1)-v(xb7p090m.eu)
 meas tran vce_b7p090m_QU1 max vq_b7p090m_QU1 from=2e-08
 let vq_b7p090m_QU2 = v(xb7p090m.cu2)-v(xb7p090m.eu)
 meas tran vce_b7p090m_QU2 max vq_b7p090m_QU2 from=2e-08
-let vq_b7p090m_QU3 = v(vpub7p090m)-v(xb7p090m.fu1)
+let vq_b7p090m_QU3 = v(xb7p090m.ku1)-v(xb7p090m.fu1)
 meas tran vce_b7p090m_QU3 max vq_b7p090m_QU3 from=2e-08
-let vq_b7p090m_QU4 = v(vpub7p090m)-v(xb7p090m.fu2)
+let vq_b7p090m_QU4 = v(xb7p090m.ku2)-v(xb7p090m.fu2)
 meas tran vce_b7p090m_QU4 max vq_b7p090m_QU4 from=2e-08
 let vq_b7p090m_QU5 = v(xb7p090mn)-v(xb7p090m.su)
 meas tran vce_b7p090m_QU5 max vq_b7p090m_QU5 from=2e-08
@@ -260,9 +300,9 @@ let vq_lp050_QU1 = v(xlp050.cu1)-v(xlp050.eu)
 meas tran vce_lp050_QU1 max vq_lp050_QU1 from=2e-08
 let vq_lp050_QU2 = v(xlp050.cu2)-v(xlp050.eu)
 meas tran vce_lp050_QU2 max vq_lp050_QU2 from=2e-08
-let vq_lp050_QU3 = v(vpulp050)-v(xlp050.fu1)
+let vq_lp050_QU3 = v(xlp050.ku1)-v(xlp050.fu1)
 meas tran vce_lp050_QU3 max vq_lp050_QU3 from=2e-08
-let vq_lp050_QU4 = v(vpulp050)-v(xlp050.fu2)
+let vq_lp050_QU4 = v(xlp050.ku2)-v(xlp050.fu2)
 meas tran vce_lp050_QU4 max vq_lp050_QU4 from=2e-08
 let vq_lp050_QU5 = v(xlp050n)-v(xlp050.su)
 meas tran vce_lp050_QU5 max vq_lp050_QU5 from=2e-08
@@ -279,9 +319,9 @@ let vq_lp090_QU1 = v(xlp090.cu1)-v(xlp090.eu)
 meas tran vce_lp090_QU1 max vq_lp090_QU1 from=2e-08
 let vq_lp090_QU2 = v(xlp090.cu2)-v(xlp090.eu)
 meas tran vce_lp090_QU2 max vq_lp090_QU2 from=2e-08
-let vq_lp090_QU3 = v(vpulp090)-v(xlp090.fu1)
+let vq_lp090_QU3 = v(xlp090.ku1)-v(xlp090.fu1)
 meas tran vce_lp090_QU3 max vq_lp090_QU3 from=2e-08
-let vq_lp090_QU4 = v(vpulp090)-v(xlp090.fu2)
+let vq_lp090_QU4 = v(xlp090.ku2)-v(xlp090.fu2)
 meas tran vce_lp090_QU4 max vq_lp090_QU4 from=2e-08
 let vq_lp090_QU5 = v(xlp090n)-v(xlp090.su)
 meas tran vce_lp090_QU5 max vq_lp090_QU5 from=2e-08
@@ -298,9 +338,9 @@ let vq_lp097_QU1 = v(xlp097.cu1)-v(xlp097.eu)
 meas tran vce_lp097_QU1 max vq_lp097_QU1 from=2e-08
 let vq_lp097_QU2 = v(xlp097.cu2)-v(xlp097.eu)
 meas tran vce_lp097_QU2 max vq_lp097_QU2 from=2e-08
-let vq_lp097_QU3 = v(vpulp097)-v(xlp097.fu1)
+let vq_lp097_QU3 = v(xlp097.ku1)-v(xlp097.fu1)
 meas tran vce_lp097_QU3 max vq_lp097_QU3 from=2e-08
-let vq_lp097_QU4 = v(vpulp097)-v(xlp097.fu2)
+let vq_lp097_QU4 = v(xlp097.ku2)-v(xlp097.fu2)
 meas tran vce_lp097_QU4 max vq_lp097_QU4 from=2e-08
 let vq_lp097_QU5 = v(xlp097n)-v(xlp097.su)
 meas tran vce_lp097_QU5 max vq_lp097_QU5 from=2e-08
@@ -317,9 +357,9 @@ let vq_lp100_QU1 = v(xlp100.cu1)-v(xlp100.eu)
 meas tran vce_lp100_QU1 max vq_lp100_QU1 from=2e-08
 let vq_lp100_QU2 = v(xlp100.cu2)-v(xlp100.eu)
 meas tran vce_lp100_QU2 max vq_lp100_QU2 from=2e-08
-let vq_lp100_QU3 = v(vpulp100)-v(xlp100.fu1)
+let vq_lp100_QU3 = v(xlp100.ku1)-v(xlp100.fu1)
 meas tran vce_lp100_QU3 max vq_lp100_QU3 from=2e-08
-let vq_lp100_QU4 = v(vpulp100)-v(xlp100.fu2)
+let vq_lp100_QU4 = v(xlp100.ku2)-v(xlp100.fu2)
 meas tran vce_lp100_QU4 max vq_lp100_QU4 from=2e-08
 let vq_lp100_QU5 = v(xlp100n)-v(xlp100.su)
 meas tran vce_lp100_QU5 max vq_lp100_QU5 from=2e-08
@@ -336,9 +376,9 @@ let vq_lp102_QU1 = v(xlp102.cu1)-v(xlp102.eu)
 meas tran vce_lp102_QU1 max vq_lp102_QU1 from=2e-08
 let vq_lp102_QU2 = v(xlp102.cu2)-v(xlp102.eu)
 meas tran vce_lp102_QU2 max vq_lp102_QU2 from=2e-08
-let vq_lp102_QU3 = v(vpulp102)-v(xlp102.fu1)
+let vq_lp102_QU3 = v(xlp102.ku1)-v(xlp102.fu1)
 meas tran vce_lp102_QU3 max vq_lp102_QU3 from=2e-08
-let vq_lp102_QU4 = v(vpulp102)-v(xlp102.fu2)
+let vq_lp102_QU4 = v(xlp102.ku2)-v(xlp102.fu2)
 meas tran vce_lp102_QU4 max vq_lp102_QU4 from=2e-08
 let vq_lp102_QU5 = v(xlp102n)-v(xlp102.su)
 meas tran vce_lp102_QU5 max vq_lp102_QU5 from=2e-08
@@ -355,9 +395,9 @@ let vq_lm090_QU1 = v(xlm090.cu1)-v(xlm090.eu)
 meas tran vce_lm090_QU1 max vq_lm090_QU1 from=2e-08
 let vq_lm090_QU2 = v(xlm090.cu2)-v(xlm090.eu)
 meas tran vce_lm090_QU2 max vq_lm090_QU2 from=2e-08
-let vq_lm090_QU3 = v(vpulm090)-v(xlm090.fu1)
+let vq_lm090_QU3 = v(xlm090.ku1)-v(xlm090.fu1)
 meas tran vce_lm090_QU3 max vq_lm090_QU3 from=2e-08
-let vq_lm090_QU4 = v(vpulm090)-v(xlm090.fu2)
+let vq_lm090_QU4 = v(xlm090.ku2)-v(xlm090.fu2)
 meas tran vce_lm090_QU4 max vq_lm090_QU4 from=2e-08
 let vq_lm090_QU5 = v(xlm090n)-v(xlm090.su)
 meas tran vce_lm090_QU5 max vq_lm090_QU5 from=2e-08
@@ -374,9 +414,9 @@ let vq_lm097_QU1 = v(xlm097.cu1)-v(xlm097.eu)
 meas tran vce_lm097_QU1 max vq_lm097_QU1 from=2e-08
 let vq_lm097_QU2 = v(xlm097.cu2)-v(xlm097.eu)
 meas tran vce_lm097_QU2 max vq_lm097_QU2 from=2e-08
-let vq_lm097_QU3 = v(vpulm097)-v(xlm097.fu1)
+let vq_lm097_QU3 = v(xlm097.ku1)-v(xlm097.fu1)
 meas tran vce_lm097_QU3 max vq_lm097_QU3 from=2e-08
-let vq_lm097_QU4 = v(vpulm097)-v(xlm097.fu2)
+let vq_lm097_QU4 = v(xlm097.ku2)-v(xlm097.fu2)
 meas tran vce_lm097_QU4 max vq_lm097_QU4 from=2e-08
 let vq_lm097_QU5 = v(xlm097n)-v(xlm097.su)
 meas tran vce_lm097_QU5 max vq_lm097_QU5 from=2e-08
@@ -393,9 +433,9 @@ let vq_lm100_QU1 = v(xlm100.cu1)-v(xlm100.eu)
 meas tran vce_lm100_QU1 max vq_lm100_QU1 from=2e-08
 let vq_lm100_QU2 = v(xlm100.cu2)-v(xlm100.eu)
 meas tran vce_lm100_QU2 max vq_lm100_QU2 from=2e-08
-let vq_lm100_QU3 = v(vpulm100)-v(xlm100.fu1)
+let vq_lm100_QU3 = v(xlm100.ku1)-v(xlm100.fu1)
 meas tran vce_lm100_QU3 max vq_lm100_QU3 from=2e-08
-let vq_lm100_QU4 = v(vpulm100)-v(xlm100.fu2)
+let vq_lm100_QU4 = v(xlm100.ku2)-v(xlm100.fu2)
 meas tran vce_lm100_QU4 max vq_lm100_QU4 from=2e-08
 let vq_lm100_QU5 = v(xlm100n)-v(xlm100.su)
 meas tran vce_lm100_QU5 max vq_lm100_QU5 from=2e-08
@@ -412,9 +452,9 @@ let vq_lm102_QU1 = v(xlm102.cu1)-v(xlm102.eu)
 meas tran vce_lm102_QU1 max vq_lm102_QU1 from=2e-08
 let vq_lm102_QU2 = v(xlm102.cu2)-v(xlm102.eu)
 meas tran vce_lm102_QU2 max vq_lm102_QU2 from=2e-08
-let vq_lm102_QU3 = v(vpulm102)-v(xlm102.fu1)
+let vq_lm102_QU3 = v(xlm102.ku1)-v(xlm102.fu1)
 meas tran vce_lm102_QU3 max vq_lm102_QU3 from=2e-08
-let vq_lm102_QU4 = v(vpulm102)-v(xlm102.fu2)
+let vq_lm102_QU4 = v(xlm102.ku2)-v(xlm102.fu2)
 meas tran vce_lm102_QU4 max vq_lm102_QU4 from=2e-08
 let vq_lm102_QU5 = v(xlm102n)-v(xlm102.su)
 meas tran vce_lm102_QU5 max vq_lm102_QU5 from=2e-08

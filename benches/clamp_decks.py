@@ -11,7 +11,8 @@ HERE = Path(__file__).resolve().parent
 
 VMID = 1.5
 VFS = 0.35
-IUNIT = 1.5e-6
+RX_KOHM = 233.0
+RX_SEGMENTS = 8
 VPD = round(VMID + 0.72, 3)
 RISE = 1e-9
 RELEASE = 40e-9
@@ -28,7 +29,7 @@ RPPD_OHM_PER_UM = 510.6
 
 # HBTs of frcnn_state by collector and emitter net, for the Vce figures
 HBTS = {
-    "upper": [("QU1", "cu1", "eu"), ("QU2", "cu2", "eu"), ("QU3", "VPU", "fu1"), ("QU4", "VPU", "fu2"),
+    "upper": [("QU1", "cu1", "eu"), ("QU2", "cu2", "eu"), ("QU3", "ku1", "fu1"), ("QU4", "ku2", "fu2"),
               ("QU5", "X", "su"), ("QU6", "du", "su")],
     "lower": [("QL1", "dl1", "sl"), ("QL2", "dl2", "sl"), ("QL7", "VPL", "X")],
 }
@@ -60,6 +61,21 @@ def instance(stem, x_net, load, xin, vcll="vcll"):
         f"XQB{stem} vbm{stem} vbm{stem} {vcll} 0 npn13G2 Nx=1 le=0.9u we=0.07u",
         f"X{stem} {x_net} vmid vclh {vcll} {xin} {load} vbcl{stem} vbl{stem} vpu{stem} vpl{stem} vdd 0 frcnn_state",
     ]
+
+
+def drive_lines(stem, x_net, units):
+    """Drive of units times Iunit into X from t = RELEASE, with Iunit read off a replica of Rx at the same corner."""
+    segment_um = RX_KOHM / RX_SEGMENTS * 1000 / RPPD_OHM_PER_UM
+    nodes = [f"rr{stem}"] + [f"rr{stem}_{i}" for i in range(1, RX_SEGMENTS)] + [f"rs{stem}"]
+    lines = [f"VR{stem} rr{stem} 0 pwl(0 0 {RELEASE} 0 {RELEASE + 10e-12} {abs(units) * VFS:.4g})"]
+    for i in range(RX_SEGMENTS):
+        lines.append(f"XRR{stem}_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=0.5e-6 l={segment_um:.3f}e-6 b=0")
+    lines.append(f"VS{stem} rs{stem} 0 0")
+    if units > 0:
+        lines.append(f"F{stem} 0 {x_net} VS{stem} 1")
+    else:
+        lines.append(f"F{stem} {x_net} 0 VS{stem} 1")
+    return lines
 
 
 def vce_lines(stem, x_net):
@@ -97,10 +113,9 @@ def deck(form):
 
     for excess, start, sign in bound_cases(form):
         stem = f"b{excess}{name_of(start)}{'p' if sign > 0 else 'm'}"
-        drive = sign * (1 + excess) * IUNIT
         lines.append(f"* excess {excess} from x = {start}, {'upward' if sign > 0 else 'downward'}")
         lines.append(f"VXIN{stem} xin{stem} 0 pwl(0 0 {RISE} {VMID + VFS * start:.4g})")
-        lines.append(f"ID{stem} 0 x{stem}n pwl(0 0 {RELEASE} 0 {RELEASE + 10e-12} {drive:.4g})")
+        lines += drive_lines(stem, f"x{stem}n", sign * (1 + excess))
         lines += instance(stem, f"x{stem}n", "load", f"xin{stem}")
         lines.append("")
         kind = "max" if sign > 0 else "min"

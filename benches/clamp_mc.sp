@@ -11,7 +11,17 @@ VOFF off 0 0
 
 * excess 7 from x = 0.0, upward
 VXINb7p000p xinb7p000p 0 pwl(0 0 1e-09 1.5)
-IDb7p000p 0 xb7p000pn pwl(0 0 4e-08 0 4.001e-08 1.2e-05)
+VRb7p000p rrb7p000p 0 pwl(0 0 4e-08 0 4.001e-08 2.8)
+XRRb7p000p_0 rrb7p000p rrb7p000p_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_1 rrb7p000p_1 rrb7p000p_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_2 rrb7p000p_2 rrb7p000p_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_3 rrb7p000p_3 rrb7p000p_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_4 rrb7p000p_4 rrb7p000p_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_5 rrb7p000p_5 rrb7p000p_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_6 rrb7p000p_6 rrb7p000p_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000p_7 rrb7p000p_7 rsb7p000p 0 rppd w=0.5e-6 l=57.041e-6 b=0
+VSb7p000p rsb7p000p 0 0
+Fb7p000p 0 xb7p000pn VSb7p000p 1
 IBCLb7p000p vdd vbclb7p000p pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p000p vbclb7p000p vbclb7p000p 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p000p vpub7p000p 0 pwl(0 0 1e-09 2.22)
@@ -23,7 +33,17 @@ Xb7p000p xb7p000pn vmid vclh vcll xinb7p000p load vbclb7p000p vblb7p000p vpub7p0
 
 * excess 7 from x = 0.0, downward
 VXINb7p000m xinb7p000m 0 pwl(0 0 1e-09 1.5)
-IDb7p000m 0 xb7p000mn pwl(0 0 4e-08 0 4.001e-08 -1.2e-05)
+VRb7p000m rrb7p000m 0 pwl(0 0 4e-08 0 4.001e-08 2.8)
+XRRb7p000m_0 rrb7p000m rrb7p000m_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_1 rrb7p000m_1 rrb7p000m_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_2 rrb7p000m_2 rrb7p000m_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_3 rrb7p000m_3 rrb7p000m_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_4 rrb7p000m_4 rrb7p000m_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_5 rrb7p000m_5 rrb7p000m_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_6 rrb7p000m_6 rrb7p000m_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
+XRRb7p000m_7 rrb7p000m_7 rsb7p000m 0 rppd w=0.5e-6 l=57.041e-6 b=0
+VSb7p000m rsb7p000m 0 0
+Fb7p000m xb7p000mn 0 VSb7p000m 1
 IBCLb7p000m vdd vbclb7p000m pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p000m vbclb7p000m vbclb7p000m 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p000m vpub7p000m 0 pwl(0 0 1e-09 2.22)
@@ -46,9 +66,9 @@ let vq_b7p000p_QU1 = v(xb7p000p.cu1)-v(xb7p000p.eu)
 meas tran vce_b7p000p_QU1 max vq_b7p000p_QU1 from=2e-08
 let vq_b7p000p_QU2 = v(xb7p000p.cu2)-v(xb7p000p.eu)
 meas tran vce_b7p000p_QU2 max vq_b7p000p_QU2 from=2e-08
-let vq_b7p000p_QU3 = v(vpub7p000p)-v(xb7p000p.fu1)
+let vq_b7p000p_QU3 = v(xb7p000p.ku1)-v(xb7p000p.fu1)
 meas tran vce_b7p000p_QU3 max vq_b7p000p_QU3 from=2e-08
-let vq_b7p000p_QU4 = v(vpub7p000p)-v(xb7p000p.fu2)
+let vq_b7p000p_QU4 = v(xb7p000p.ku2)-v(xb7p000p.fu2)
 meas tran vce_b7p000p_QU4 max vq_b7p000p_QU4 from=2e-08
 let vq_b7p000p_QU5 = v(xb7p000pn)-v(xb7p000p.su)
 meas tran vce_b7p000p_QU5 max vq_b7p000p_QU5 from=2e-08
@@ -68,9 +88,9 @@ let vq_b7p000m_QU1 = v(xb7p000m.cu1)-v(xb7p000m.eu)
 meas tran vce_b7p000m_QU1 max vq_b7p000m_QU1 from=2e-08
 let vq_b7p000m_QU2 = v(xb7p000m.cu2)-v(xb7p000m.eu)
 meas tran vce_b7p000m_QU2 max vq_b7p000m_QU2 from=2e-08
-let vq_b7p000m_QU3 = v(vpub7p000m)-v(xb7p000m.fu1)
+let vq_b7p000m_QU3 = v(xb7p000m.ku1)-v(xb7p000m.fu1)
 meas tran vce_b7p000m_QU3 max vq_b7p000m_QU3 from=2e-08
-let vq_b7p000m_QU4 = v(vpub7p000m)-v(xb7p000m.fu2)
+let vq_b7p000m_QU4 = v(xb7p000m.ku2)-v(xb7p000m.fu2)
 meas tran vce_b7p000m_QU4 max vq_b7p000m_QU4 from=2e-08
 let vq_b7p000m_QU5 = v(xb7p000mn)-v(xb7p000m.su)
 meas tran vce_b7p000m_QU5 max vq_b7p000m_QU5 from=2e-08

@@ -1,12 +1,13 @@
 Design review
 =============
 
-Two reviews of the plan read only the requirements and the plan. The first found
-the eight faults in the first table. Each was fixed in the plan, and each needs a bench or a test on
-the built design before it counts as closed. The second review found the five cases in the second
-table, all in parts that are not built yet, so each is written here as a rule that the part must
-meet when it is built. Until a finding has its covering test or run, it stays on the pending list
-as ``hasmir:design_review:first_N`` or ``hasmir:design_review:second_N``.
+Three reviews of the plan read only the requirements and the plan. The first found the eight
+faults in the first table. Each was fixed in the plan, and each needs a bench or a test on the built
+design before it counts as closed. The second review found the five cases in the second table, all
+in parts that are not built yet, so each is written here as a rule that the part must meet when it
+is built. The third review ran short decks on the kit's models and found the four faults in the
+third table. Until a finding has its covering test or run, it stays on the pending list as
+``hasmir:design_review:first_N``, ``second_N`` or ``third_N``.
 
 First review
 ------------
@@ -51,7 +52,11 @@ First review
      - The clamp is sized for an excess of 7 units at tau = 24 ns, responds within 60 ps and has
        15 uA of bias.
      - The bound bench with the drive-limit template at every corner, at the crossings and over 40
-       mismatch samples. Not built yet.
+       mismatch samples, which needs the whole cell. Until then the clamp bench on the state node
+       (``benches/clamp.sp`` and ``clamp_mc.sp``, rows clamp_bound and clamp_bound_mismatch) holds
+       the clamps to the bound at excess 7 at the three corners and three temperatures and over 40
+       samples. Its figures and the attempts are in the clamp study document, and the finding stays
+       open while those rows miss.
    * - 5
      - The bound was measured on a single cell only, but in a CCD row the excess adds up over
        neighbours. The pattern -1 +1 +1 -1 drives 3 units past the bound.
@@ -141,3 +146,116 @@ will be held to its normal limits.
        the bound bench.
      - The DACs of the centre weights and z have a 6-bit magnitude with codes 0 to 32, and the
        benches program every template through the DACs.
+
+Third review
+------------
+
+The third review ran short ngspice decks on the kit's models for its numbers. Each case below holds
+and is not built yet, so each is a rule for the part it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 36 42
+
+   * - #
+     - Part
+     - Case
+     - Rule for the part
+   * - 1
+     - Weight tails
+     - A weight of 4 asks one 2 um by 20 um tail for 10 uA, which needs about 2.0 V of gate and 1 V of
+       drain. The emitters sit at 0.85 V (tt, 27 C) and 0.67 V (ss, wcs, -40 C), so a programmed 4
+       reads 3.80 and 3.73, 4.9 % and 6.8 % of the weight's full scale.
+     - Tails are built of unit devices that each carry at most a weight of 1 and stay in saturation
+       at the lowest emitter voltage. A weight above 1 switches in more units. The weight bench runs
+       the largest magnitude at every corner and crossing, and the stack bench reports the tail
+       margin.
+   * - 2
+     - Bias block, weight servo
+     - A servo that alternates its replica between +1 and -1 can't run in a DC bench. A DC solution
+       sits in one phase, so the replica's whole offset (10.7 % of full scale for single instances)
+       is trimmed into every weight.
+     - No chopped servo. Iunit, I0 and Iw come from one reference across rppd matched to Rx and RD,
+       with a temperature shape that takes out the VT term. A start-up calibration that holds its
+       result is the fallback. The second review's case 1 is replaced by this rule.
+   * - 3
+     - Predistorter fan-out, ZP and ZN driver
+     - Every weight on a sender's lines draws base current from them and compresses m by about
+       2 T / (beta I0). At wcs and 125 C this is 2.1 % for the CCD row, 3.5 % for two-dimensional
+       noise removal and 4.8 % at S = 8. ZP and ZN, which carry every z weight of a row, would be
+       12 % to 23 % low with a cell's driver.
+     - Base-current cancellation in the predistorter (or I0 sized against the fan-out), a weight
+       bench whose sender carries the template's fan-out, and a ZP and ZN driver sized for the row.
+   * - 4
+     - Tau bench
+     - Stepping z through its DAC charges the tail's gate line from cut-off with 1.25 uA, so the
+       tail reaches 63 % of its current after 158 ns in one cell and 740 ns on a row's line. The
+       tau bench would read about 190 ns on a correct cell.
+     - z is programmed before t = 0 with X held at VMID through LOAD, and LOAD's release is the
+       step. The bound and CCD benches also set their templates before t = 0.
+
+The same gate-line charging showed up in the clamp bench, whose tail line feeds about 100 units.
+The bench drives that line from a reference of ten units and charges it with 300 uA for its first
+6 ns, and it reads nothing before 20 ns.
+
+Review of the clamp choice
+--------------------------
+
+The clamp chosen in the clamp study changes the state node and adds the VBL line, VPU and VPL, so
+one more reviewer read only the specification's limits, the plan and a summary of the change, and
+ran short DC decks on the kit's models with ideal tails and loads. Five faults held. Each stays
+open on the pending list as ``hasmir:design_review:clamp_N`` until its fix is built and its run
+passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The upper clamp's steering device with its collector on X sees about 1.36 V at tt and 27 C
+       and 1.52 V at -40 C, over BVCEO. The followers reach 1.39 V.
+     - serious
+     - Cascodes of their own for the clamp devices, as the plan asks. Collector resistors on the
+       followers are built. A cascode in the steering collector was tried and slowed the clamp
+       (clamp study), so the cascode has to come with the faster clamp of fix 3.
+     - clamp_vce on the clamp bench, which reads 1.58 V at fast and -40 C on the schematic.
+   * - 2
+     - The two clamps draw about 57 uA and 52 uA, so a cell comes to about 164 uA at tt against
+       150 uA.
+     - serious
+     - One clamp bias shared by both clamps and steered by the sign of x.
+     - clamp_supply on the clamp bench, and the supply bench of the cell.
+   * - 3
+     - The peak is 1.055 at tt and excess 7 before the 3 sigma offset of single sense devices
+       (0.032 of x) and the fast corner's tau of 24 ns, which together give about 1.08 to 1.10.
+     - serious
+     - The shared bias with 90 uA to 110 uA in the active clamp, four npn13G2 on each side of the
+       sense pair, and S = 6 on the datasheet if the bound still fails at S = 8.
+     - clamp_bound and clamp_bound_mismatch on the clamp bench, then the bound bench.
+   * - 4
+     - The lower clamp's gain pair has its emitters at VPL minus Vbe and its collectors at VCLL
+       plus Vbe, so its Vce moves by twice the change of Vbe and comes to about 0.05 V at 125 C.
+       The leak at x = -0.9 then rises to about 15 % of Iunit.
+     - moderate
+     - An hv NMOS gain pair, or sense loads that hang from a rail built like VBL so that the two
+       Vbe cancel.
+     - clamp_leak on the clamp bench at 125 C, a stretch row that prints the figure.
+   * - 5
+     - VBL feeds the gain pair's loads, 20 uA a cell and 160 uA a row, which a diode and rppd
+       reference can't supply. VPD would carry about 95 uA a cell instead of 5 uA.
+     - moderate
+     - A buffered VBL in the bias block, and a clamp rail of its own apart from VPD, both in the
+       bias block's budget.
+     - The bias block's bench, which is not built yet.
+
+Worked through and not held: the lower follower's Vce stays at or under 1.09 V; the lower sense
+pair's tail node stays at 0.23 V or more at ss and -40 C; VFS = 0.5 V does not fit the Vce window;
+the upper clamp's leak at x = 0.9 and 125 C is large but the plan sets no limit on it; the clamp's
+leak cancels in the weight bench; the clamp devices add about 10 fF to 15 fF to X, inside Cx; the
+clamp's area of about 2100 um2 against 700 um2 planned brings the cell to about the limit, which
+the placed clamp must measure.

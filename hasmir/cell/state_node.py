@@ -29,6 +29,7 @@ class Sizes:
     upper_sense_devices: int = 1     # npn13G2 instances on each side of the sense pair
     upper_load_kohm: float = 20.0
     upper_load_skew: float = 1.0     # X-side load over reference-side load, sets the threshold offset
+    follower_collector_kohm: float = 30.0
     lower_sense_units: int = 30
     lower_load_kohm: float = 20.0
     lower_gain_units: int = 20
@@ -104,14 +105,17 @@ def upper_clamp(sizes):
         tail("MU1", "eu", sizes.upper_sense_units, sizes, "upper"),
         rppd("RU1", "VPU", "cu1", sizes.upper_load_kohm * sizes.upper_load_skew, "upper"),
         rppd("RU2", "VPU", "cu2", sizes.upper_load_kohm, "upper"),
-        npn("QU3", "VPU", "cu1", "fu1", "upper"),
-        npn("QU4", "VPU", "cu2", "fu2", "upper"),
+        # The followers' collector resistors keep their Vce under BVCEO while a sense output sits low.
+        rppd("RU3", "VPU", "ku1", sizes.follower_collector_kohm, "upper"),
+        rppd("RU4", "VPU", "ku2", sizes.follower_collector_kohm, "upper"),
+        npn("QU3", "ku1", "cu1", "fu1", "upper"),
+        npn("QU4", "ku2", "cu2", "fu2", "upper"),
         tail("MU3", "fu1", sizes.upper_follower_units, sizes, "upper"),
         tail("MU4", "fu2", sizes.upper_follower_units, sizes, "upper"),
         npn("QU5", "X", "fu2", "su", "upper"),
         npn("QU6", "du", "fu1", "su", "upper"),
         tail("MU5", "su", sizes.upper_steer_units, sizes, "upper"),
-        # The dump collector sits one Vgs under VPD, so that its Vce stays under BVCEO.
+        # The dump collector sits one Vgs under VPU, so that its Vce stays under BVCEO.
         hv_nmos("MU6", "VPU", "VPU", "du", "upper", 4.0, 0.45),
     ]
     return devices

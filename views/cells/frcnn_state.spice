@@ -18,8 +18,10 @@ XQU2A cu2 VCLH eu VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XMU1 eu VBCL VSS VSS sg13_hv_nmos w=30u l=1u ng=30
 XRU1 VPU cu1 VSS rppd w=0.5e-6 l=39.170e-6 b=0
 XRU2 VPU cu2 VSS rppd w=0.5e-6 l=39.170e-6 b=0
-XQU3 VPU cu1 fu1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQU4 VPU cu2 fu2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XRU3 VPU ku1 VSS rppd w=0.5e-6 l=58.754e-6 b=0
+XRU4 VPU ku2 VSS rppd w=0.5e-6 l=58.754e-6 b=0
+XQU3 ku1 cu1 fu1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQU4 ku2 cu2 fu2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XMU3 fu1 VBCL VSS VSS sg13_hv_nmos w=5u l=1u ng=5
 XMU4 fu2 VBCL VSS VSS sg13_hv_nmos w=5u l=1u ng=5
 XQU5 X fu2 su VSS npn13G2 Nx=1 le=0.9u we=0.07u

@@ -47,7 +47,28 @@ are made by one `klayout -zz -r` call per set of variants and cached in `build/p
 The SPICE and LEF views of the signed-off variants are committed in `views/prims`; `make views`
 rebuilds them, and signoff compares them with the built ones.
 
+## The cell
+
+The full-range CNN cell is being built from its state node outward. `hasmir cell state-node`
+writes the schematic of the state node (Cx, Rx to VMID, the LOAD switch and both clamps) as
+`frcnn_state.spice`, and `make signoff CELL=frcnn_cell` judges it with the clamp bench. The cell has
+no layout yet, so its rows are judged on the schematic and stay on the pending list.
+
+| port | meaning |
+| --- | --- |
+| X | state node |
+| VMID, VCLH, VCLL | x = 0, +1 and -1 references |
+| XIN, LOAD | initial state and its load switch |
+| VBCL | clamp tail line, 1 uA per tail unit |
+| VBL | lower clamp line, one Vbe and a small drop over VCLL |
+| VPU, VPL | upper and lower clamp rails, both VPD in the cell |
+| VDD, VSS | supply and ground |
+
+The clamp decks in `benches/` are written by `benches/clamp_decks.py`; `make decks` rewrites them.
+
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design reviews and what covers each
 - `doc/benches/`: the benches, with the hand calculations they are compared with
+- `doc/frcnn_clamp.rst`: the clamp study, its attempts and the chosen clamp
+- `studies/clamp/`: the study model behind the clamp study's attempts
