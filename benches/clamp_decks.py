@@ -165,6 +165,15 @@ def deck(form):
         lines.append(f"let peaks[{index}] = {'' if sign > 0 else '-'}({stem}-{VMID})/{VFS}")
     lines.append("let peak_abs_x = vecmax(peaks)")
     lines.append('echo "peak_abs_x = $&peak_abs_x"')
+    excesses = sorted({excess for excess, _, _ in bound_cases(form)})
+    if len(excesses) > 1:
+        for excess in excesses:
+            picks = [index for index, (excess_of, _, _) in enumerate(bound_cases(form)) if excess_of == excess]
+            lines.append(f"let peaks_e{excess} = vector({len(picks)})")
+            for slot, index in enumerate(picks):
+                lines.append(f"let peaks_e{excess}[{slot}] = peaks[{index}]")
+            lines.append(f"let peak_abs_x_e{excess} = vecmax(peaks_e{excess})")
+            lines.append(f'echo "peak_abs_x_e{excess} = $&peak_abs_x_e{excess}"')
     vces = [line.split()[2] for line in measures if line.startswith("meas tran vce_")]
 
     for clamp, devices in HBTS.items():

@@ -282,8 +282,27 @@ whose collector is X, when cold, and it passes BVCEO at four of the nine runs. T
 106 uA to 111 uA together against the 88 uA of the plan's budget. The leak of both clamps grows
 steeply at 125 C, and the lower clamp's gain pair, whose Vce shrinks when hot, adds to it there.
 
-The chosen clamp holds the bound at none of the ranges that the bench ran, so the datasheet can
-state no range yet, and the rows clamp_bound, clamp_bound_mismatch, clamp_vce and clamp_supply are
+The full form of the bench (``clamp_full``, tt and 27 C, in the same signoff configuration) gave
+the peak at each excess:
+
+.. list-table::
+   :header-rows: 1
+
+   * - excess
+     - 1
+     - 3
+     - 5
+     - 7
+   * - peak abs(x)
+     - 0.989
+     - 1.017
+     - 1.037
+     - 1.055
+
+At excess 5 (S = 6, the smallest range the plan allows) the nominal peak meets the bound with
+0.013 to spare, which is less than the 0.031 that the 3 sigma offset of the single sense pairs
+adds. The chosen clamp therefore holds the bound over mismatch at none of the ranges that the bench
+ran, so the datasheet can state no range yet, and the rows clamp_bound, clamp_bound_mismatch, clamp_vce and clamp_supply are
 on the pending list with these figures.
 
 Two more forms were run through an earlier form of the same bench, which stepped an ideal 12 uA
@@ -300,8 +319,8 @@ What the next issue uses
 
 VFS = 0.35 V and Iunit = 1.5 uA stay as planned. The clamp bias is VBCL at 1 uA per tail unit, 54
 units for the upper clamp and 50 for the lower one, plus the VBL line. The range that the clamp
-holds is not stated yet, because it misses the bound at S = 8 and the bench has no run at S = 6 on
-kit devices. The study model puts excess 5 about 0.013 of x below excess 7. The fixes that come
+holds is not stated yet, because it misses the bound at S = 8, and at S = 6 it meets it only before
+mismatch. The fixes that come
 next are, in order, the shared clamp bias steered by the sign of x (which frees current for the
 active clamp and brings the supply back under the budget), four npn13G2 instances on each side of
 the upper sense pair against the 0.03 of x that a single pair's 3 sigma offset costs, and the

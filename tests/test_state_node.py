@@ -177,3 +177,15 @@ def test_a_missing_measurement_gives_no_figure(tmp_path):
     result, figures = control_figures(quiet_values(ilp090="nosuchvector"), tmp_path)
     assert "leak_upper_090_pct" not in figures
     assert "leak_090_pct" not in figures
+
+
+def test_full_form_gives_each_excess_its_own_peak(tmp_path):
+    rest = {f"b{excess}{start}{sign}": (1.5 + 0.35 if sign == "p" else 1.5 - 0.35)
+            for excess in (1, 3, 5, 7) for start in ("p000", "p090") for sign in "pm"}
+    values = quiet_values(**rest)
+    values.update(b5p090m=1.5 - 1.03 * 0.35, b7p000p=1.5 + 1.06 * 0.35)
+    _, figures = control_figures(values, tmp_path, form="full")
+    assert figures["peak_abs_x_e5"] == pytest.approx(1.03, abs=1e-6)
+    assert figures["peak_abs_x_e7"] == pytest.approx(1.06, abs=1e-6)
+    assert figures["peak_abs_x_e1"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["peak_abs_x"] == pytest.approx(1.06, abs=1e-6)

@@ -17,8 +17,8 @@ Three decks are written by ``benches/clamp_decks.py`` (``make decks``):
        125 C (rows clamp_bound, clamp_leak, clamp_leak_097, clamp_vce and clamp_supply).
    * - ``clamp_full.sp``
      - excess 1, 3, 5 and 7 from x = 0 and 0.9, both signs, with the same leak and supply
-       instances, for the datasheet (``signoff sim signoff/frcnn_cell.toml clamp_full`` once it is
-       listed as a bench).
+       instances, for the datasheet, at tt only. It prints peak_abs_x_e1 to peak_abs_x_e7 as well, and the stretch row
+       clamp_bound_range holds excess 5 at tt.
    * - ``clamp_mc.sp``
      - excess 7 from x = 0, both signs, for the 40 mismatch samples at tt (row
        clamp_bound_mismatch).
