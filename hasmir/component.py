@@ -40,6 +40,14 @@ class Device:
         return " ".join(words)
 
 
+def subcircuit(name, ports, devices):
+    """SPICE subcircuit text of kit devices, ports in the given order."""
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += [device.spice() for device in devices]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 class Component:
     def __init__(self, name, cell, library, ports, devices):
         self.name = name
@@ -54,10 +62,7 @@ class Component:
         return (snap(x0), snap(y0), snap(x1), snap(y1))
 
     def netlist(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [device.spice() for device in self.devices]
-        lines.append(f".ends {self.name}")
-        return "\n".join(lines) + "\n"
+        return subcircuit(self.name, self.ports, self.devices)
 
     def write(self, stem):
         stem = Path(stem)

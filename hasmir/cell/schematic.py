@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from ..component import subcircuit
 from ..errors import ParameterError
 
 
@@ -15,14 +16,8 @@ class Schematic:
         self.ports = list(ports)
         self.devices = list(devices)
 
-    def nets(self):
-        return sorted({net for device in self.devices for net in device.nets})
-
     def netlist(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [device.spice() for device in self.devices]
-        lines.append(f".ends {self.name}")
-        return "\n".join(lines) + "\n"
+        return subcircuit(self.name, self.ports, self.devices)
 
     def write(self, stem):
         path = Path(stem).with_suffix(".spice")
