@@ -8,11 +8,13 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
 
+from hasmir.cell.state_node import RPPD_OHM_PER_UM, Sizes  # noqa: E402
+
+SIZES = Sizes()
 VMID = 1.5
 VFS = 0.35
-RX_KOHM = 233.0
-RX_SEGMENTS = 8
 VPD = round(VMID + 0.72, 3)
 RISE = 1e-9
 RELEASE = 40e-9
@@ -25,7 +27,6 @@ TAIL_REFERENCE_UA = 10
 TAIL_REFERENCE_UNITS = 10
 VBL_CURRENT_UA = 50
 VBL_OFFSET_KOHM = 5.0
-RPPD_OHM_PER_UM = 510.6
 
 # HBTs of frcnn_state by collector and emitter net, for the Vce figures
 HBTS = {
@@ -53,7 +54,8 @@ def instance(stem, x_net, load, xin, vcll="vcll"):
         # tail line from a diode-connected reference of tail units; the first 6 ns charge the line fast
         f"IBCL{stem} vdd vbcl{stem} pwl(0 0 {RISE} {30 * TAIL_REFERENCE_UA}u {6 * RISE:.3g} {30 * TAIL_REFERENCE_UA}u "
         f"{7 * RISE:.3g} {TAIL_REFERENCE_UA}u)",
-        f"XMB{stem} vbcl{stem} vbcl{stem} 0 0 sg13_hv_nmos w={TAIL_REFERENCE_UNITS}u l=1u ng={TAIL_REFERENCE_UNITS}",
+        f"XMB{stem} vbcl{stem} vbcl{stem} 0 0 sg13_hv_nmos w={TAIL_REFERENCE_UNITS * SIZES.tail_width:g}u "
+        f"l={SIZES.tail_length:g}u ng={TAIL_REFERENCE_UNITS}",
         f"VPU{stem} vpu{stem} 0 pwl(0 0 {RISE} {VPD})",
         f"VPL{stem} vpl{stem} 0 pwl(0 0 {RISE} {VPD})",
         f"IBL{stem} vdd vbl{stem} pwl(0 0 {RISE} {VBL_CURRENT_UA}u)",
@@ -65,10 +67,11 @@ def instance(stem, x_net, load, xin, vcll="vcll"):
 
 def drive_lines(stem, x_net, units):
     """Drive of units times Iunit into X from t = RELEASE, with Iunit read off a replica of Rx at the same corner."""
-    segment_um = RX_KOHM / RX_SEGMENTS * 1000 / RPPD_OHM_PER_UM
-    nodes = [f"rr{stem}"] + [f"rr{stem}_{i}" for i in range(1, RX_SEGMENTS)] + [f"rs{stem}"]
+    segments = SIZES.rx_segments
+    segment_um = SIZES.rx_kohm / segments * 1000 / RPPD_OHM_PER_UM
+    nodes = [f"rr{stem}"] + [f"rr{stem}_{i}" for i in range(1, segments)] + [f"rs{stem}"]
     lines = [f"VR{stem} rr{stem} 0 pwl(0 0 {RELEASE} 0 {RELEASE + 10e-12} {abs(units) * VFS:.4g})"]
-    for i in range(RX_SEGMENTS):
+    for i in range(segments):
         lines.append(f"XRR{stem}_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=0.5e-6 l={segment_um:.3f}e-6 b=0")
     lines.append(f"VS{stem} rs{stem} 0 0")
     if units > 0:
