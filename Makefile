@@ -5,11 +5,14 @@ HASMIR ?= $(PYTHON) -m hasmir.cli
 CELL ?= prims
 SOURCES := $(shell find hasmir -name '*.py') pyproject.toml
 
-PRIM_CELLS := hbt_pair_e4_abba_ptap hbt_pair_e4_abba_nwell hbt_pair_e4_abba_nwell_d1 ring_ptap_10x10 ring_nwell_10x10
+PRIM_CELLS := hbt_pair_e4_abba_ptap hbt_pair_e4_abba_nwell hbt_pair_e4_abba_nwell_d1 ring_ptap_10x10 ring_nwell_10x10 \
+	mirror_hvn_1_2_2_cc_d1 mirror_hvp_1_2_2_cc_d1
 PRIM_GDS := $(PRIM_CELLS:%=build/prims/%.gds)
+# A lone ring holds no device, so the centroid check has nothing to compare there.
+MATCHED_CELLS := $(filter-out ring_%,$(PRIM_CELLS))
 CELL_SPICE := build/cells/frcnn_state.spice
 
-.PHONY: all prims cells frcnn_cell decks views signoff test clean
+.PHONY: all prims cells frcnn_cell decks views centroid signoff test clean
 
 all: prims cells
 
@@ -35,6 +38,12 @@ build/prims/hbt_pair_e4_abba_nwell.gds: $(SOURCES)
 build/prims/hbt_pair_e4_abba_nwell_d1.gds: $(SOURCES)
 	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring nwell --dummies 1 -o $@
 
+build/prims/mirror_hvn_1_2_2_cc_d1.gds: $(SOURCES)
+	$(HASMIR) prim mirror --dev sg13_hv_nmos --ratio 1:2:2 --centroid --dummies 1 -o $@
+
+build/prims/mirror_hvp_1_2_2_cc_d1.gds: $(SOURCES)
+	$(HASMIR) prim mirror --dev sg13_hv_pmos --ratio 1:2:2 --centroid --dummies 1 -o $@
+
 build/prims/ring_%_10x10.gds: $(SOURCES)
 	$(HASMIR) prim ring --type $* --around 10 10 -o $@
 
@@ -43,6 +52,11 @@ views: prims cells
 	mkdir -p views/prims views/cells
 	cp $(PRIM_GDS:.gds=.spice) $(PRIM_GDS:.gds=.lef) views/prims/
 	cp $(CELL_SPICE) views/cells/
+
+centroid: prims
+	@status=0; for cell in $(MATCHED_CELLS); do \
+		echo "== $$cell"; $(HASMIR) check centroid build/prims/$$cell.gds || status=1; \
+	done; exit $$status
 
 signoff: $(CELL)
 	signoff run signoff/$(CELL).toml

@@ -28,6 +28,12 @@ def _hbt_pair(args):
     return hbt_pair(emitters=args.emitters, pattern=args.pattern, ring=args.ring, kit=args.kit, dummies=args.dummies)
 
 
+def _mirror(args):
+    from .prim import mirror
+    return mirror(dev=args.dev, ratio=args.ratio, centroid=args.centroid, dummies=args.dummies, w=args.w, l=args.l,
+                  kit=args.kit)
+
+
 def _ring(args):
     from .prim import ring
     return ring(kind=args.type, around=tuple(args.around), kit=args.kit)
@@ -36,6 +42,18 @@ def _ring(args):
 def _state_node(args):
     from .cell import state_node
     return state_node(kit=args.kit)
+
+
+def _centroid(args):
+    try:
+        from .checks.centroid import check
+        report = check(args.gds)
+    except Exception as error:
+        # A check that cannot run has to fail, so we stop here with one line rather than a traceback.
+        print(f"hasmir: error: centroid check did not run: {error}", file=sys.stderr)
+        return 1
+    print(report.text())
+    return 0 if report.passed else 1
 
 
 def parser():
@@ -51,6 +69,15 @@ def parser():
     pair.add_argument("--dummies", type=int, default=0, help="dummy devices at each end")
     pair.set_defaults(make=_hbt_pair)
 
+    mirror = kinds.add_parser("mirror", help="current mirror of equal hv MOS unit fingers")
+    mirror.add_argument("--dev", default="sg13_hv_nmos", help="sg13_hv_nmos or sg13_hv_pmos")
+    mirror.add_argument("--ratio", default="1:2:2", help="units per branch, input first")
+    mirror.add_argument("--centroid", action="store_true", help="place every branch on one centroid")
+    mirror.add_argument("--dummies", type=int, default=0, help="dummy units at each end")
+    mirror.add_argument("--w", type=float, default=2.0, help="unit width in um")
+    mirror.add_argument("--l", type=float, default=2.0, help="unit length in um")
+    mirror.set_defaults(make=_mirror)
+
     ring = kinds.add_parser("ring", help="closed guard ring")
     ring.add_argument("--type", default="ptap", help="ptap or nwell")
     ring.add_argument("--around", type=float, nargs=2, metavar=("W", "H"), default=(10.0, 10.0))
@@ -61,7 +88,13 @@ def parser():
     state = cells.add_parser("state-node", help="state node of the frcnn cell: Cx, Rx, LOAD switch and both clamps")
     state.set_defaults(make=_state_node)
 
-    for one in (pair, ring):
+    check = groups.add_parser("check", help="check a finished layout")
+    checks = check.add_subparsers(dest="kind", required=True, parser_class=Parser)
+    centroid = checks.add_parser("centroid", help="every group of matched fingers on one centroid")
+    centroid.add_argument("gds", metavar="FILE.gds")
+    centroid.set_defaults(run=_centroid)
+
+    for one in (pair, mirror, ring):
         one.add_argument("--kit", default=KIT)
         one.add_argument("-o", "--output", help="FILE.gds; the .spice and .lef go beside it")
     state.add_argument("--kit", default=KIT)
@@ -71,6 +104,8 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    if hasattr(args, "run"):
+        return args.run(args)
     try:
         component = args.make(args)
     except ParameterError as error:

@@ -11,6 +11,7 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+THICKGATEOX = (44, 0)
 TEXT = (63, 0)
 BOUNDARY = (189, 4)
 

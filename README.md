@@ -30,6 +30,7 @@ specification's and are never edited here.
 ## Primitives
 
     hasmir prim hbt-pair --emitters 4 --pattern ABBA --ring nwell -o build/pair.gds
+    hasmir prim mirror --dev sg13_hv_nmos --ratio 1:2:2 --centroid --dummies 1
     hasmir prim ring --type ptap --around 10 10
 
     from hasmir import prim
@@ -42,7 +43,13 @@ are made by one `klayout -zz -r` call per set of variants and cached in `build/p
 | primitive | ports | notes |
 | --- | --- | --- |
 | HBT matched pair | CA CB BA BB EA EB RING SUB | one Nx=1 npn13G2 per emitter, in the pattern; optional dummies at both ends |
+| current mirror | D0 D1 ... G S B | equal sg13_hv_nmos or sg13_hv_pmos unit fingers, one per branch unit; with `--centroid` every branch shares one centroid; dummy units at both ends; B is a ptap ring (NMOS) or an nwell ring over one NWell (PMOS) |
 | guard ring | RING | closed ptap or nwell ring around a clear box |
+
+`hasmir check centroid FILE.gds` reads a finished layout, finds every MOS gate finger, npn13G2
+emitter and MIM unit, groups them by the labelled ports that their terminals reach, and exits 1 unless
+every group of a kind has exactly the same centroid. Fingers with all terminals on one net are dummies
+and are left out. `make centroid` runs it on every primitive that holds devices, and CI runs that.
 
 The SPICE and LEF views of the signed-off variants are committed in `views/prims`; `make views`
 rebuilds them, and signoff compares them with the built ones.
@@ -69,6 +76,6 @@ The clamp decks in `benches/` are written by `benches/clamp_decks.py`; `make dec
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design reviews and what covers each
-- `doc/benches/`: the benches, with the hand calculations they are compared with
+- `doc/benches/`: the benches (pair, mirror, clamp), with the hand calculations they are compared with
 - `doc/frcnn_clamp.rst`: the clamp study, its attempts and the chosen clamp
 - `studies/clamp/`: the study model behind the clamp study's attempts
