@@ -6,13 +6,14 @@ CELL ?= prims
 SOURCES := $(shell find hasmir -name '*.py') pyproject.toml
 
 PRIM_CELLS := hbt_pair_e4_abba_ptap hbt_pair_e4_abba_nwell hbt_pair_e4_abba_nwell_d1 ring_ptap_10x10 ring_nwell_10x10 \
-	mirror_hvn_1_2_2_cc_d1 mirror_hvp_1_2_2_cc_d1
+	mirror_hvn_1_2_2_cc_d1 mirror_hvp_1_2_2_cc_d1 resistor_rppd_1_1_s8_d1 sign_switch \
+	cmim_array_u16_spiral
 PRIM_GDS := $(PRIM_CELLS:%=build/prims/%.gds)
 # A lone ring holds no device, so the centroid check has nothing to compare there.
 MATCHED_CELLS := $(filter-out ring_%,$(PRIM_CELLS))
 CELL_SPICE := build/cells/frcnn_state.spice
 
-.PHONY: all prims cells frcnn_cell decks views centroid signoff test clean
+.PHONY: all prims cells frcnn_cell decks views centroid rings signoff test clean
 
 all: prims cells
 
@@ -44,6 +45,15 @@ build/prims/mirror_hvn_1_2_2_cc_d1.gds: $(SOURCES)
 build/prims/mirror_hvp_1_2_2_cc_d1.gds: $(SOURCES)
 	$(HASMIR) prim mirror --dev sg13_hv_pmos --ratio 1:2:2 --centroid --dummies 1 -o $@
 
+build/prims/resistor_rppd_1_1_s8_d1.gds: $(SOURCES)
+	$(HASMIR) prim resistor --dev rppd --ratio 1:1 --segments 8 -o $@
+
+build/prims/cmim_array_u16_spiral.gds: $(SOURCES)
+	$(HASMIR) prim cmim-array --units 16 --pattern spiral -o $@
+
+build/prims/sign_switch.gds: $(SOURCES)
+	$(HASMIR) prim sign-switch -o $@
+
 build/prims/ring_%_10x10.gds: $(SOURCES)
 	$(HASMIR) prim ring --type $* --around 10 10 -o $@
 
@@ -56,6 +66,11 @@ views: prims cells
 centroid: prims
 	@status=0; for cell in $(MATCHED_CELLS); do \
 		echo "== $$cell"; $(HASMIR) check centroid build/prims/$$cell.gds || status=1; \
+	done; exit $$status
+
+rings: prims
+	@status=0; for cell in $(PRIM_CELLS); do \
+		echo "== $$cell"; $(HASMIR) check ring build/prims/$$cell.gds build/prims/$$cell.spice || status=1; \
 	done; exit $$status
 
 signoff: $(CELL)

@@ -84,8 +84,10 @@ First review
      - moderate
      - The check follows each pair's RING port to its ring, requires it closed around both devices
        and no other pair, and counts the pairs against the netlist.
-     - The ring_segment_removed fault, on a lone pair and inside the cell. Not built yet (the ring
-       check comes with the next primitives).
+     - The ring check (``hasmir check ring``) with its tests, among them a pair whose RING label
+       sits on its neighbour's ring and two pairs inside one ring, both of which fail. The
+       ring_segment_removed fault runs on the lone pairs in ``signoff run signoff/prims.toml``.
+       The same fault inside the cell comes with the cell layout, so this finding stays open.
 
 Second review
 -------------

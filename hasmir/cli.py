@@ -39,6 +39,22 @@ def _ring(args):
     return ring(kind=args.type, around=tuple(args.around), kit=args.kit)
 
 
+def _resistor(args):
+    from .prim import resistor
+    return resistor(dev=args.dev, ratio=args.ratio, segments=args.segments, dummies=args.dummies, w=args.w, l=args.l,
+                    kit=args.kit)
+
+
+def _sign_switch(args):
+    from .prim import sign_switch
+    return sign_switch(w=args.w, l=args.l, kit=args.kit)
+
+
+def _cmim_array(args):
+    from .prim import cmim_array
+    return cmim_array(units=args.units, pattern=args.pattern, kit=args.kit)
+
+
 def _state_node(args):
     from .cell import state_node
     return state_node(kit=args.kit)
@@ -51,6 +67,30 @@ def _centroid(args):
     except Exception as error:
         # A check that cannot run has to fail, so we stop here with one line rather than a traceback.
         print(f"hasmir: error: centroid check did not run: {error}", file=sys.stderr)
+        return 1
+    print(report.text())
+    return 0 if report.passed else 1
+
+
+def _model(args):
+    from .model import ModelError, cases
+    try:
+        text, status = cases.report(args.case)
+        if args.basin:
+            text += "\n" + cases.basin_report(args.case, args.basin)
+    except ModelError as error:
+        print(f"hasmir: error: {error}", file=sys.stderr)
+        return 2
+    print(text)
+    return status
+
+
+def _ring_check(args):
+    try:
+        from .checks.ring import check
+        report = check(args.gds, args.netlist)
+    except Exception as error:
+        print(f"hasmir: error: ring check did not run: {error}", file=sys.stderr)
         return 1
     print(report.text())
     return 0 if report.passed else 1
@@ -83,16 +123,50 @@ def parser():
     ring.add_argument("--around", type=float, nargs=2, metavar=("W", "H"), default=(10.0, 10.0))
     ring.set_defaults(make=_ring)
 
+    resistor = kinds.add_parser("resistor", help="matched resistors of equal rppd segments on one centroid")
+    resistor.add_argument("--dev", default="rppd", help="rppd")
+    resistor.add_argument("--ratio", default="1:1", help="segments per resistor, in proportion")
+    resistor.add_argument("--segments", type=int, default=8, help="segments of all the resistors together")
+    resistor.add_argument("--dummies", type=int, default=1, help="dummy segments at each end")
+    resistor.add_argument("--w", type=float, default=0.5, help="segment width in um")
+    resistor.add_argument("--l", type=float, default=45.6, help="segment length in um")
+    resistor.add_argument("--kit", default=KIT)
+    resistor.add_argument("-o", "--output", help="FILE.gds; the .spice and .lef go beside it")
+    resistor.set_defaults(make=_resistor)
+
+    switch = kinds.add_parser("sign-switch", help="four hv NMOS that send a pair's collectors to SP and SN")
+    switch.add_argument("--w", type=float, default=2.0, help="finger width in um")
+    switch.add_argument("--l", type=float, default=0.45, help="finger length in um")
+    switch.add_argument("--kit", default=KIT)
+    switch.add_argument("-o", "--output", help="FILE.gds; the .spice and .lef go beside it")
+    switch.set_defaults(make=_sign_switch)
+
+    mim = kinds.add_parser("cmim-array", help="binary groups of equal cap_cmim units on one centroid, in a dummy ring")
+    mim.add_argument("--units", type=int, default=16, help="4 or 16")
+    mim.add_argument("--pattern", default="spiral", help="spiral, or rows (not on one centroid)")
+    mim.add_argument("--kit", default=KIT)
+    mim.add_argument("-o", "--output", help="FILE.gds; the .spice and .lef go beside it")
+    mim.set_defaults(make=_cmim_array)
+
     cell = groups.add_parser("cell", help="write a cell or one of its sub-blocks")
     cells = cell.add_subparsers(dest="kind", required=True, parser_class=Parser)
     state = cells.add_parser("state-node", help="state node of the frcnn cell: Cx, Rx, LOAD switch and both clamps")
     state.set_defaults(make=_state_node)
+
+    model = groups.add_parser("model", help="settle a template case in the reference model")
+    model.add_argument("case", metavar="CASE.toml")
+    model.add_argument("--basin", type=int, metavar="N", help="also settle the 2 cells from an N by N start grid")
+    model.set_defaults(run=_model)
 
     check = groups.add_parser("check", help="check a finished layout")
     checks = check.add_subparsers(dest="kind", required=True, parser_class=Parser)
     centroid = checks.add_parser("centroid", help="every group of matched fingers on one centroid")
     centroid.add_argument("gds", metavar="FILE.gds")
     centroid.set_defaults(run=_centroid)
+    enclosed = checks.add_parser("ring", help="every HBT pair alone inside a closed ring of its own")
+    enclosed.add_argument("gds", metavar="FILE.gds")
+    enclosed.add_argument("netlist", metavar="NETLIST", help="the SPICE schematic")
+    enclosed.set_defaults(run=_ring_check)
 
     for one in (pair, mirror, ring):
         one.add_argument("--kit", default=KIT)

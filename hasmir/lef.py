@@ -18,7 +18,7 @@ def lef(component):
              f"MACRO {component.name}", "  CLASS BLOCK ;", f"  ORIGIN {-x0:.3f} {-y0:.3f} ;",
              f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;", "  SYMMETRY X Y ;"]
     for port in component.ports.values():
-        use = "GROUND" if port.name == "SUB" else "SIGNAL"
+        use = "GROUND" if port.name in ("SUB", "VSS") else "SIGNAL"
         px0, py0, px1, py1 = port.rect
         lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction.upper()} ;", f"    USE {use} ;", "    PORT",
                   f"      LAYER {layers.LEF_NAMES[port.layer]} ;",

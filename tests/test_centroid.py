@@ -167,3 +167,118 @@ def test_mim_units(tmp_path, pattern, dx):
     assert [(g.kind, g.name, g.count) for g in report.groups] == [("mim", "TA/BOT", 2), ("mim", "TB/BOT", 2)]
     assert report.passed == (dx == 0)
     assert [offset.dx for offset in report.offsets] == ([pytest.approx(dx)] if dx else [])
+
+
+POLYRES, EXTBLOCK, SALBLOCK, PSD, NSD, VIA2, METAL3 = (128, 0), (111, 0), (28, 0), (14, 0), (7, 0), (29, 0), (30, 0)
+BAR = 10.0
+
+
+def rppd(tmp_path, bars, labelled=("R0A", "R0B", "R1A", "R1B", "R2A", "R2B", "SUB"), name="res", nsd=False):
+    """bars: (x, bottom net, top net) of 0.5 by 10 um bodies; a net of None leaves that head off.
+
+    Each net runs on Metal1 to a Metal2 bus of its own below or above the bars, and a net on both sides is joined
+    by Metal3 on the left.
+    """
+    cell = gdstk.Cell(name)
+    buses = {}
+    for _, bottom, top in bars:
+        for side, net in (("bottom", bottom), ("top", top)):
+            if net is not None and (side, net) not in buses:
+                count = sum(1 for key in buses if key[0] == side)
+                buses[(side, net)] = -2.0 - count if side == "bottom" else BAR + 1.7 + count
+    both = [net for side, net in buses if side == "bottom" and ("top", net) in buses]
+    left = min(bar[0] for bar in bars) - 1.0 - 0.6 * len(both)
+    right = max(bar[0] for bar in bars) + 1.5
+
+    for x, bottom, top in bars:
+        box(cell, POLYRES, x, 0, x + 0.5, BAR)
+        box(cell, GATPOLY, x, -0.43 if bottom else 0, x + 0.5, BAR + 0.43 if top else BAR)
+        box(cell, EXTBLOCK, x - 0.2, 0, x + 0.7, BAR)
+        box(cell, SALBLOCK, x - 0.2, 0, x + 0.7, BAR)
+        box(cell, PSD, x - 0.18, -0.61, x + 0.68, BAR + 0.61)
+        if nsd:
+            box(cell, NSD, x - 0.2, 0, x + 0.7, BAR)
+        for side, net in (("bottom", bottom), ("top", top)):
+            if net is None:
+                continue
+            y = buses[(side, net)]
+            head = -0.36 if side == "bottom" else BAR + 0.2
+            box(cell, CONT, x + 0.17, head, x + 0.33, head + 0.16)
+            box(cell, METAL1, x + 0.15, min(y, head - 0.05), x + 0.35, max(y + 0.3, head + 0.21))
+            box(cell, VIA1, x + 0.155, y + 0.055, x + 0.345, y + 0.245)
+    for (side, net), y in buses.items():
+        box(cell, METAL2, left, y, right, y + 0.3)
+        if net in labelled and (side == "bottom" or net not in both):
+            label(cell, METAL2, net, right - 0.5, y + 0.15)
+    for index, net in enumerate(both):
+        x = left + 0.6 * index
+        box(cell, METAL3, x, buses[("bottom", net)], x + 0.3, buses[("top", net)] + 0.3)
+        for y in (buses[("bottom", net)], buses[("top", net)]):
+            box(cell, VIA2, x + 0.055, y + 0.055, x + 0.245, y + 0.245)
+    return write(tmp_path, cell, name)
+
+
+def chains(pattern, pitch=1.0, shifts=None):
+    """One series chain for each letter, A from R0A to R0B and so on, the bars at one pitch."""
+    bars = []
+    for letter in dict.fromkeys(pattern):
+        index = "ABC".index(letter)
+        places = [i for i, found in enumerate(pattern) if found == letter]
+        nodes = [f"R{index}A"] + [f"r{index}_{j}" for j in range(1, len(places))] + [f"R{index}B"]
+        for j, place in enumerate(places):
+            bottom, top = (nodes[j], nodes[j + 1]) if j % 2 == 0 else (nodes[j + 1], nodes[j])
+            bars.append((place * pitch + (shifts or {}).get(place, 0.0), bottom, top))
+    return bars
+
+
+def test_interdigitated_resistor_chains_pass(tmp_path):
+    report = check(rppd(tmp_path, [(-1.0, "SUB", "SUB"), *chains("ABBAABBA"), (8.0, "SUB", "SUB")]))
+    assert report.passed, report.text()
+    assert [(g.kind, g.name, g.count) for g in report.groups] == [("res", "R0A/R0B", 4), ("res", "R1A/R1B", 4)]
+    assert report.text().splitlines()[0] == "res R0A/R0B fingers 4 centroid 3.7500 5.0000 um"
+    assert [finger.ports for finger in report.dummies] == [("SUB", "SUB")] * 2
+    assert report.message == "group centroids agree (res)"
+
+
+def test_side_by_side_chains_fail_by_two_pitches(tmp_path):
+    # A on bars 0 and 1, B on 2 and 3: centroids 0.5 and 2.5 pitches of 1 um
+    report = check(rppd(tmp_path, chains("AABB")))
+    [offset] = report.offsets
+    assert (offset.kind, offset.first, offset.second) == ("res", "R0A/R0B", "R1A/R1B")
+    assert offset.dx == pytest.approx(2.0, abs=1e-9) and offset.dy == 0
+    assert "res centroid offset 2.0000 um in x" in report.message
+
+
+def test_one_grid_step_off_fails(tmp_path):
+    report = check(rppd(tmp_path, chains("ABBA", shifts={3: 0.005})))
+    assert not report.passed
+    [offset] = report.offsets
+    assert offset.dx == pytest.approx(0.0025, abs=1e-9)
+
+
+@pytest.mark.parametrize("shifts, pair, worst", [({4: 0.02, 3: 0.01}, ("R0A/R0B", "R1A/R1B"), 0.01),
+                                                 ({4: 0.01, 3: 0.02}, ("R0A/R0B", "R2A/R2B"), 0.01)])
+def test_worst_resistor_pair_is_named_in_either_order(tmp_path, shifts, pair, worst):
+    # C in the middle, B next, A outside; each shift moves one of two bars
+    [offset] = check(rppd(tmp_path, chains("ABCCBA", shifts=shifts))).offsets
+    assert (offset.first, offset.second) == pair
+    assert offset.dx == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("bars, words", [
+    ([(0, "R0A", "x"), (1, "R1A", "R1B"), (2, "R1A", "R1B"), (3, "R0A", "R0B")], "reaches 1 labelled port"),
+    ([(0, "y", "x"), (1, "R1A", "R1B"), (2, "R1A", "R1B"), (3, "R0A", "R0B")], "reaches 0 labelled port"),
+    ([(0, "R0A", "x"), (1, "R1A", "R1B"), (2, "R1A", "R1B"), (3, "R0B", "x"), (4, "R2A", "x")],
+     "reaches 3 labelled port"),
+    ([(0, "R0A", None), (1, "R1A", "R1B"), (2, "R1A", "R1B"), (3, "R0A", "R0B")], "1 contact heads, not 2"),
+])
+def test_open_branched_or_headless_segment_cannot_be_assigned(tmp_path, bars, words):
+    report = check(rppd(tmp_path, bars))
+    assert not report.passed and len(report.unassigned) >= 1
+    assert words in report.text()
+    assert "cannot be assigned" in report.message
+
+
+def test_body_under_nsd_is_no_rppd(tmp_path):
+    report = check(rppd(tmp_path, chains("ABBA"), nsd=True))
+    assert not report.passed and "no device fingers" in report.message

@@ -9,16 +9,31 @@ import klayout.db as db
 
 from ..pdk import layers
 
-KINDS = ("mos", "npn", "mim")
+KINDS = ("mos", "npn", "mim", "res")
 
 DRAWN = {
     "activ": layers.ACTIV,
     "activ_mask": (1, 20),
     "gatpoly": layers.GATPOLY,
     "cont": layers.CONT,
+    "nsd": layers.NSD,
     "nsd_block": (7, 21),
+    "psd": layers.PSD,
+    "res_mark": (24, 0),
     "trans": (26, 0),
+    "ind": (27, 0),
+    "ind_pin": (27, 2),
+    "salblock": (28, 0),
+    "nbulay": (32, 0),
     "emwind": (33, 0),
+    "substrate": (40, 0),
+    "thickgateox": layers.THICKGATEOX,
+    "pwell_block": (46, 21),
+    "esd_mark": (99, 30),
+    "diode_mark": (99, 31),
+    "extblock": (111, 0),
+    "polyres": (128, 0),
+    "emwihv": (156, 0),
     "mim": (36, 0),
     "vmim": (129, 0),
     "metal1": layers.METAL1,
@@ -38,7 +53,7 @@ LABELLED = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1")
 LABEL_DATATYPES = (0, layers.PIN_DATATYPE, layers.LABEL_DATATYPE)
 
 CONNECTIONS = (
-    ("diffusion", "cont"), ("gatpoly", "cont"), ("base", "cont"), ("collector", "cont"),
+    ("diffusion", "cont"), ("poly", "cont"), ("base", "cont"), ("collector", "cont"),
     ("cont", "metal1"), ("emwind", "metal1"),
     *zip(STACK, STACK[1:]),
     ("mim", "vmim"), ("vmim", "topmetal1"),
@@ -232,6 +247,16 @@ class Extraction:
         self.regions["base"] = (nsd_block & trans) - emwind - activ_mask
         self.regions["collector"] = (activ & trans).not_overlapping(emwind + nsd_block + activ_mask)
 
+        # rppd bodies as the kit's LVS derives them; poly under a resistor marker is no wire
+        excluded = db.Region()
+        for name in ("activ", "pwell_block", "nsd_block", "nbulay", "thickgateox", "trans", "emwind", "emwihv",
+                     "activ_mask", "diode_mark", "esd_mark", "ind", "ind_pin", "substrate"):
+            excluded += self.regions[name]
+        marked = (self.regions["polyres"] & self.regions["extblock"]).interacting(gatpoly) - excluded
+        self.regions["rppd"] = ((marked & self.regions["psd"] & self.regions["salblock"])
+                                - nsd_block - self.regions["nsd"])
+        self.regions["poly"] = gatpoly - self.regions["polyres"] - self.regions["res_mark"]
+
         # connectivity
         for name in dict.fromkeys(name for pair in CONNECTIONS for name in pair):
             self.l2n.register(self.regions[name], name)
@@ -260,8 +285,9 @@ class Extraction:
         for kind, terminals in (("mos", self._mos()), ("npn", self._npn()), ("mim", self._mim())):
             for polygon, nets, problem in terminals:
                 found.append(Finger(kind, _center(polygon), nets, tuple(ports.get(net) for net in nets), problem))
+        found += _chains(list(self._res()), ports)
         if not found:
-            raise CheckError("no device fingers: no MOS gate, npn13G2 emitter or MIM unit in the layout")
+            raise CheckError("no device fingers: no MOS gate, npn13G2 emitter, MIM unit or rppd segment in the layout")
         return found
 
     def _pieces(self, name, polygon):
@@ -269,7 +295,7 @@ class Extraction:
 
     def _mos(self):
         for gate in self.regions["gate"].each():
-            gate_net = self.net("gatpoly", _inside(gate))
+            gate_net = self.net("poly", _inside(gate))
             sides = self._pieces("diffusion", gate)
             if len(sides) != 2:
                 yield gate, (gate_net, None, None), f"gate with {len(sides)} diffusion sides, not 2"
@@ -299,6 +325,57 @@ class Extraction:
             bottom = self.net("metal5", point)
             problem = "" if bottom is not None else "no Metal5 under the MIM"
             yield unit, (self.net("mim", point), bottom), problem
+
+    def _res(self):
+        for body in self.regions["rppd"].each():
+            heads = sorted(self._pieces("poly", body), key=lambda head: (head.bbox().bottom, head.bbox().left))
+            if len(heads) != 2:
+                yield body, (None, None), f"rppd body with {len(heads)} contact heads, not 2"
+                continue
+            yield body, tuple(self.net("poly", _inside(head)) for head in heads), ""
+
+
+def _chains(segments, ports):
+    """rppd segments as fingers, each grouped by the labelled ports at the ends of its series chain."""
+    fingers = []
+    chained = []
+    for polygon, nets, problem in segments:
+        finger = Finger("res", _center(polygon), nets, tuple(ports.get(net) for net in nets), problem)
+        if problem or finger.dummy:
+            fingers.append(finger)
+        else:
+            chained.append((polygon, nets))
+
+    # Segments that share a net with no port are in series.
+    chain = list(range(len(chained)))
+
+    def root(index):
+        while chain[index] != index:
+            chain[index] = chain[chain[index]]
+            index = chain[index]
+        return index
+
+    first_on = {}
+    for index, (_, nets) in enumerate(chained):
+        for net in nets:
+            if net in ports:
+                continue
+            if net in first_on:
+                chain[root(index)] = root(first_on[net])
+            else:
+                first_on[net] = index
+    ends = {}
+    for index, (_, nets) in enumerate(chained):
+        ends.setdefault(root(index), set()).update(ports[net] for net in nets if net in ports)
+
+    for index, (polygon, nets) in enumerate(chained):
+        names = tuple(sorted(ends[root(index)]))
+        if len(names) == 2:
+            fingers.append(Finger("res", _center(polygon), nets, names))
+        else:
+            problem = f"its series chain reaches {len(names)} labelled port(s), not 2"
+            fingers.append(Finger("res", _center(polygon), nets, (None, None), problem))
+    return fingers
 
 
 def _judge(report, fingers):

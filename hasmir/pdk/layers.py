@@ -12,6 +12,9 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 TEXT = (63, 0)
 BOUNDARY = (189, 4)
 
@@ -19,7 +22,7 @@ PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 
 METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3}
-LEF_NAMES = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3"}
+LEF_NAMES = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL5: "Metal5", TOPMETAL1: "TopMetal1"}
 
 
 def pin(layer):

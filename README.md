@@ -31,6 +31,9 @@ specification's and are never edited here.
 
     hasmir prim hbt-pair --emitters 4 --pattern ABBA --ring nwell -o build/pair.gds
     hasmir prim mirror --dev sg13_hv_nmos --ratio 1:2:2 --centroid --dummies 1
+    hasmir prim resistor --dev rppd --ratio 1:1 --segments 8
+    hasmir prim cmim-array --units 16 --pattern spiral
+    hasmir prim sign-switch
     hasmir prim ring --type ptap --around 10 10
 
     from hasmir import prim
@@ -44,12 +47,23 @@ are made by one `klayout -zz -r` call per set of variants and cached in `build/p
 | --- | --- | --- |
 | HBT matched pair | CA CB BA BB EA EB RING SUB | one Nx=1 npn13G2 per emitter, in the pattern; optional dummies at both ends |
 | current mirror | D0 D1 ... G S B | equal sg13_hv_nmos or sg13_hv_pmos unit fingers, one per branch unit; with `--centroid` every branch shares one centroid; dummy units at both ends; B is a ptap ring (NMOS) or an nwell ring over one NWell (PMOS) |
+| matched resistors | R0A R0B R1A R1B ... SUB | equal straight rppd segments, each resistor a series chain, interdigitated on one centroid, dummy segments at both ends, in a ptap ring (SUB) |
+| MIM unit array | TOP0 .. TOP3 BOT SUB | 16 equal cap_cmim units in groups of 2, 2, 4 and 8 taken in point-reflected pairs along a spiral from the centre, a ring of dummy units, in a ptap ring (SUB) |
+| sign switch | CA CB SP SN SG SGB VSS | four hv NMOS switches of two fingers each on one centroid: SG sends CA to SP and CB to SN, SGB crosses them; VSS is the ptap ring |
 | guard ring | RING | closed ptap or nwell ring around a clear box |
 
-`hasmir check centroid FILE.gds` reads a finished layout, finds every MOS gate finger, npn13G2
-emitter and MIM unit, groups them by the labelled ports that their terminals reach, and exits 1 unless
-every group of a kind has exactly the same centroid. Fingers with all terminals on one net are dummies
-and are left out. `make centroid` runs it on every primitive that holds devices, and CI runs that.
+Two checks of our own read a finished layout:
+
+- `hasmir check centroid FILE.gds` finds every MOS gate finger, npn13G2 emitter, MIM unit and rppd
+  segment, groups them by the labelled ports that their terminals reach (a series chain of segments
+  by the ports at its ends), and exits 1 unless every group of a kind has exactly the same centroid.
+  Fingers with all terminals on one net are dummies and are left out.
+- `hasmir check ring FILE.gds NETLIST` counts the HBT pairs of the netlist and of the layout, follows
+  each pair's RING port to its ring (a ptap-ringed pair's ring is found by its geometry), and exits 1
+  unless the counts agree and every ring is closed around its own pair's devices and no other pair's.
+
+`make centroid` and `make rings` run them on the built primitives (the centroid check on every
+primitive that holds devices), and CI runs both.
 
 The SPICE and LEF views of the signed-off variants are committed in `views/prims`; `make views`
 rebuilds them, and signoff compares them with the built ones.
@@ -73,9 +87,19 @@ no layout yet, so its rows are judged on the schematic and stay on the pending l
 
 The clamp decks in `benches/` are written by `benches/clamp_decks.py`; `make decks` rewrites them.
 
+## Reference model
+
+    hasmir model tests/cases/ccd_row8.toml
+    hasmir model tests/cases/two_cell.toml --basin 7
+
+`hasmir.model` steps the full-range state equation with forward Euler and clamps the state to
+[-1, 1]. Each file in `tests/cases` holds one template with its boundary value and patterns, and the
+command prints every pattern's settled states and settling time in units of tau.
+
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design reviews and what covers each
-- `doc/benches/`: the benches (pair, mirror, clamp), with the hand calculations they are compared with
+- `doc/benches/`: the benches (pair, mirror, cmim, clamp), with the hand calculations they are compared with
 - `doc/frcnn_clamp.rst`: the clamp study, its attempts and the chosen clamp
+- `doc/model.rst`: the reference model of the state equation and the template cases in `tests/cases`
 - `studies/clamp/`: the study model behind the clamp study's attempts
