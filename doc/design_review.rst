@@ -149,6 +149,14 @@ will be held to its normal limits.
      - The DACs of the centre weights and z have a 6-bit magnitude with codes 0 to 32, and the
        benches program every template through the DACs.
 
+A further finding came from the first sign-off run of the library. The ptap-ringed pair carried two
+ports, RING and SUB, on one net, because a ptap ring on the p substrate is the substrate tie, and
+signoff's lvs and pex stopped there. That was the design's fault, not the tool's, since signoff asks
+for one port on a substrate net. The ptap-ringed pair now has the ports CA CB BA BB EA EB SUB, and
+``signoff run signoff/prims.toml`` passes its lvs and pex. ``tests/test_hbt_pair.py`` holds the port
+list of each ring type, and the ring check finds a ptap pair's ring by its geometry
+(``tests/test_ring_check.py``).
+
 Third review
 ------------
 

@@ -96,7 +96,7 @@ def run(*args):
 
 # library pairs
 
-@pytest.mark.parametrize("kind, found_by, devices", [("ptap", "ptap ring by RING port", 4),
+@pytest.mark.parametrize("kind, found_by, devices", [("ptap", "ptap ring by substrate tie", 4),
                                                      ("nwell", "nwell ring by RING port", 4),
                                                      ("nwell_d1", "nwell ring by RING port", 6)])
 def test_library_pairs_pass_with_their_own_netlists(tmp_path, library, kind, found_by, devices):
@@ -132,20 +132,19 @@ def test_nwell_ring_one_grid_step_open_fails_and_one_step_short_passes(tmp_path,
         assert report.message.endswith(": ring open")
 
 
+# A ptap pair's ring is found by geometry, and a ring whose pSD is open is no candidate.
 @pytest.mark.parametrize("kind, layer, words", [("nwell", layers.NWELL, "NWell of the ring open"),
-                                                ("ptap", layers.PSD, "pSD of the ring open")])
+                                                ("ptap", layers.PSD, "no closed substrate-tie ring holds all 4 devices")])
 def test_well_or_implant_cut_by_one_grid_step_fails(tmp_path, library, kind, layer, words):
     cell = copy(library[kind])
     x0 = outer_activ_x(cell)
     cut(cell, layer, x0 - 1.0, x0 + ACTIV_WIDTH + 0.35)
     report = check(write(tmp_path, cell), own_netlist(tmp_path, library[kind]))
     assert not report.passed and report.message.endswith(words), report.text()
-    assert "closed yes" in report.lines()[0]
 
 
-def test_ptap_pair_without_ring_port_finds_its_substrate_tie(tmp_path, library):
+def test_ptap_pair_finds_its_substrate_tie_by_geometry(tmp_path, library):
     cell = copy(library["ptap"])
-    drop_ring_port(cell)
     gds = write(tmp_path, cell)
     spice = own_netlist(tmp_path, library["ptap"])
     report = check(gds, spice)
@@ -202,7 +201,6 @@ def test_two_pairs_sharing_one_ring_fail(tmp_path, library):
 
 def test_own_ring_is_the_smallest_around_the_pair(tmp_path, library):
     own = copy(library["ptap"], "hbt_pair_own")
-    drop_ring_port(own)
     drawing = Drawing("ringed_twice")
     drawing.cell.add(*row(own, own).references)
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()

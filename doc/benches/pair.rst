@@ -7,8 +7,8 @@ diode-connected and fed 10 uA, with the emitters and the substrate at ground, an
 ``dvbe_mv``, the base-emitter voltage of side A minus that of side B. The row pair_offset holds the
 3 sigma spread of this figure, over 40 fixed-seed mismatch samples at the typical corner, to 10 mV.
 
-The bench runs on the nwell-ringed pair. The ptap-ringed pair has the same devices and wiring inside
-its ring, but signoff can't extract it (see signoff/pending), and the ring has no part in the offset.
+The bench runs on the nwell-ringed pair, which the pair_offset row holds. The ptap-ringed pair has
+the same devices and wiring inside its ring, and the ring has no part in the offset.
 
 Expected spread
 ---------------

@@ -7,7 +7,8 @@ from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells, rules
 from . import ring as rings
 
-PORTS = ("CA", "CB", "BA", "BB", "EA", "EB", "RING", "SUB")
+PORTS = {"ptap": ("CA", "CB", "BA", "BB", "EA", "EB", "SUB"),
+         "nwell": ("CA", "CB", "BA", "BB", "EA", "EB", "RING", "SUB")}
 PARAMS = {"Nx": "1", "le": "0.9u", "we": "0.07u"}
 
 # npn13G2 PCell geometry about its origin, as the kit draws it for Nx=1
@@ -41,7 +42,9 @@ def default_name(emitters, pattern, ring, dummies):
     return name + (f"_d{dummies}" if dummies else "")
 
 
-def hbt_pair(emitters=4, pattern="ABBA", ring="ptap", kit=KIT, dummies=0, name=None):
+def hbt_pair(emitters: int = 4, pattern: str = "ABBA", ring: str = "ptap", kit: str = KIT, dummies: int = 0,
+             name: str | None = None):
+    """Matched npn13G2 pair in a guard ring; ports CA CB BA BB EA EB SUB, and RING for an nwell ring."""
     pattern = check(emitters, pattern, ring, kit, dummies)
     name = name or default_name(emitters, pattern, ring, dummies)
     variant = pcells.Variant.of("npn13G2", **PARAMS)
@@ -81,14 +84,14 @@ def hbt_pair(emitters=4, pattern="ABBA", ring="ptap", kit=KIT, dummies=0, name=N
         _collector_and_base(drawing, x, bus[f"C{slot}"][1], bus[f"B{slot}"][1])
         _emitter(drawing, x, bus[f"E{slot}"][1])
 
-    # The inner ptap ring is the substrate tie; an nwell ring goes around it as RING.
-    rings_bottom, rects["SUB"] = rings.draw_ring(drawing, "ptap", *clear)
+    # The inner ptap ring is the substrate tie and the SUB port, so a ptap pair has no RING port.
+    # An nwell ring goes around it as a net of its own.
+    _, rects["SUB"] = rings.draw_ring(drawing, "ptap", *clear)
     if ring == "nwell":
         grow = rings.width("ptap") + rules.WELL_GAP
-        rings_bottom, _ = rings.draw_ring(drawing, "nwell", clear[0] - grow, clear[1] - grow, clear[2] + grow, clear[3] + grow)
-    rects["RING"] = rings_bottom
+        rects["RING"], _ = rings.draw_ring(drawing, "nwell", clear[0] - grow, clear[1] - grow, clear[2] + grow, clear[3] + grow)
 
-    for port in PORTS:
+    for port in PORTS[ring]:
         layer = layers.METAL1 if port in ("RING", "SUB") else bus[port][0]
         drawing.port(port, layer, rects[port])
     return drawing.component(name, devices)

@@ -55,14 +55,6 @@ MACRO hbt_pair_e4_abba_ptap
         RECT -3.350 -6.330 23.450 -5.730 ;
     END
   END EB
-  PIN RING
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT -4.180 -7.160 24.280 -6.760 ;
-    END
-  END RING
   PIN SUB
     DIRECTION INOUT ;
     USE GROUND ;

@@ -45,7 +45,7 @@ are made by one `klayout -zz -r` call per set of variants and cached in `build/p
 
 | primitive | ports | notes |
 | --- | --- | --- |
-| HBT matched pair | CA CB BA BB EA EB RING SUB | one Nx=1 npn13G2 per emitter, in the pattern; optional dummies at both ends |
+| HBT matched pair | CA CB BA BB EA EB SUB, and RING with `--ring nwell` | one Nx=1 npn13G2 per emitter, in the pattern; optional dummies at both ends; a ptap ring is the substrate tie and so the SUB port itself, while an nwell ring around it is a net of its own, RING |
 | current mirror | D0 D1 ... G S B | equal sg13_hv_nmos or sg13_hv_pmos unit fingers, one per branch unit; with `--centroid` every branch shares one centroid; dummy units at both ends; B is a ptap ring (NMOS) or an nwell ring over one NWell (PMOS) |
 | matched resistors | R0A R0B R1A R1B ... SUB | equal straight rppd segments, each resistor a series chain, interdigitated on one centroid, dummy segments at both ends, in a ptap ring (SUB) |
 | MIM unit array | TOP0 .. TOP3 BOT SUB | 16 equal cap_cmim units in groups of 2, 2, 4 and 8 taken in point-reflected pairs along a spiral from the centre, a ring of dummy units, in a ptap ring (SUB) |
