@@ -11,7 +11,7 @@ PRIM_CELLS := hbt_pair_e4_abba_ptap hbt_pair_e4_abba_nwell hbt_pair_e4_abba_nwel
 PRIM_GDS := $(PRIM_CELLS:%=build/prims/%.gds)
 # A lone ring holds no device, so the centroid check has nothing to compare there.
 MATCHED_CELLS := $(filter-out ring_%,$(PRIM_CELLS))
-CELL_SPICE := build/cells/frcnn_state.spice
+CELL_SPICE := build/cells/frcnn_state.spice build/cells/frcnn_cell.spice
 
 .PHONY: all prims cells frcnn_cell decks views centroid rings signoff test clean
 
@@ -21,11 +21,14 @@ prims: $(PRIM_GDS)
 
 cells: $(CELL_SPICE)
 
-# signoff's configuration for the cell is named after the cell; for now it holds the state node
+# signoff's configuration for the cell is named after the cell; it holds the cell and its state node
 frcnn_cell: cells
 
 build/cells/frcnn_state.spice: $(SOURCES)
 	$(HASMIR) cell state-node -o $@
+
+build/cells/frcnn_cell.spice: $(SOURCES)
+	$(HASMIR) cell frcnn --weights 3x3 -o build/cells/frcnn_cell
 
 decks: benches/clamp_decks.py
 	$(PYTHON) benches/clamp_decks.py

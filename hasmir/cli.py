@@ -60,6 +60,11 @@ def _state_node(args):
     return state_node(kit=args.kit)
 
 
+def _frcnn(args):
+    from .cell.frcnn import frcnn_cell
+    return frcnn_cell(weights=args.weights, kit=args.kit)
+
+
 def _centroid(args):
     try:
         from .checks.centroid import check
@@ -152,6 +157,9 @@ def parser():
     cells = cell.add_subparsers(dest="kind", required=True, parser_class=Parser)
     state = cells.add_parser("state-node", help="state node of the frcnn cell: Cx, Rx, LOAD switch and both clamps")
     state.set_defaults(make=_state_node)
+    frcnn = cells.add_parser("frcnn", help="the whole frcnn cell at schematic level")
+    frcnn.add_argument("--weights", default="3x3", help="template size; 3x3 is built")
+    frcnn.set_defaults(make=_frcnn)
 
     model = groups.add_parser("model", help="settle a template case in the reference model")
     model.add_argument("case", metavar="CASE.toml")
@@ -171,8 +179,9 @@ def parser():
     for one in (pair, mirror, ring):
         one.add_argument("--kit", default=KIT)
         one.add_argument("-o", "--output", help="FILE.gds; the .spice and .lef go beside it")
-    state.add_argument("--kit", default=KIT)
-    state.add_argument("-o", "--output", help="FILE.spice; a schematic has no layout yet")
+    for one in (state, frcnn):
+        one.add_argument("--kit", default=KIT)
+        one.add_argument("-o", "--output", help="FILE.spice; a schematic has no layout yet")
     return top
 
 

@@ -20,7 +20,8 @@ class Schematic:
         return subcircuit(self.name, self.ports, self.devices)
 
     def write(self, stem):
-        path = Path(stem).with_suffix(".spice")
+        path = Path(stem)
+        path = path.with_suffix(".spice") if path.suffix in ("", ".spice", ".sp") else path.with_name(path.name + ".spice")
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"* {self.name}, written by the hasmir generator; do not edit\n" + self.netlist())
         return path

@@ -1,0 +1,165 @@
+"""Bench side of the frcnn cell: the bias lines that the bias block will make, from reference devices.
+
+Each line comes from a kit reference device fed by a bench current. Currents that set a weight's scale are
+made across replicas of Rx and RD at the corner, as the bias block will make them, and I0 follows the
+predistorter's VT term so that m stays 0.6 over temperature.
+"""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from hasmir.cell.frcnn import CENTRE, WEIGHTS, CellSizes, ports  # noqa: E402
+from hasmir.cell.predistorter import MODULATION, VFS  # noqa: E402
+from hasmir.cell.state_node import RPPD_OHM_PER_UM, Sizes  # noqa: E402
+
+CELL = CellSizes()
+STATE = Sizes()
+VMID = 1.5
+VPD = round(VMID + 0.72, 3)
+RISE = 1e-9
+TAIL_REFERENCE_UA = 10          # VBCL, as in the clamp decks
+TAIL_REFERENCE_UNITS = 10
+VBL_CURRENT_UA = 50
+VBL_OFFSET_KOHM = 5.0
+CASCODE_UA = 2.5                # SP and SN replica current
+MIRROR_REFERENCE_UA = 5.0
+VT = "(1.380649e-23*(temper+273.15)/1.602176634e-19)"
+
+
+def level(value, ramp):
+    """A source value, ramped up from 0 over RISE for a transient that starts from nothing."""
+    return f"pwl(0 0 {RISE} {value})" if ramp else f"{value}"
+
+
+def ramped(expression, ramp):
+    return f"{expression} * min(time / {RISE}, 1)" if ramp else expression
+
+
+def rppd_string(stem, top, bottom, kohm, segments):
+    """kohm in segments of straight rppd from top to bottom."""
+    length = kohm / segments * 1000 / RPPD_OHM_PER_UM
+    nodes = [top] + [f"{stem}_{i}" for i in range(1, segments)] + [bottom]
+    return [f"X{stem}{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=0.5e-6 l={length:.3f}e-6 b=0" for i in range(segments)]
+
+
+def units_of(name):
+    return CELL.centre_units if name in CENTRE else CELL.neighbour_units
+
+
+def rails(vdd="{vdd}", ramp=False):
+    return [
+        f"VDD vdd 0 {level(vdd, ramp)}",
+        f"VPD vpd 0 {level(VPD, ramp)}",
+        f"VMID vmid 0 {level(VMID, ramp)}",
+        f"VCLH vclh 0 {level(VMID + VFS, ramp)}",
+        f"VCLL vcll 0 {level(VMID - VFS, ramp)}",
+    ]
+
+
+def tail_line(stem, gate, per_unit_scale, ramp=False):
+    """A gate line from one diode-connected tail unit whose current is per_unit_scale * VFS / Rx at the corner."""
+    lines = [f"BV{stem} v{stem} 0 V = {ramped(f'{per_unit_scale * VFS:.6g}', ramp)}"]
+    lines += rppd_string(f"RR{stem}", f"v{stem}", f"s{stem}", STATE.rx_kohm, STATE.rx_segments)
+    lines += [
+        f"VS{stem} s{stem} 0 0",
+        f"F{stem} vdd {gate} VS{stem} 1",
+        f"XMR{stem} {gate} {gate} 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
+    ]
+    return lines
+
+
+def bias(weights, stem="", ramp=False):
+    """Every bias line of one cell; weights maps a weight name to its signed value (others are off)."""
+    lines = []
+
+    # tail lines of the weights: each unit carries abs(w) Iunit / m / units
+    for name in WEIGHTS:
+        value = weights.get(name, 0.0)
+        gate = f"bw_{name.lower()}{stem}"
+        if value:
+            lines += tail_line(f"w{name.lower()}{stem}", gate, abs(value) / MODULATION / units_of(name), ramp)
+        else:
+            lines.append(f"VW{name}{stem} {gate} 0 0")
+        lines.append(f"VSG{name}{stem} sg_{name.lower()}{stem} 0 {level('{vdd}' if value >= 0 else 0, ramp)}")
+
+    # predistorter tails: one unit carries (VFS - 2 VT atanh m) / (m RD units), across a replica of RD
+    scale = f"({VFS} - 2 * {VT} * 0.693147) / ({MODULATION} * {CELL.predistorter_tail_units})"
+    lines.append(f"BVI0{stem} vi0{stem} 0 V = {ramped(scale, ramp)}")
+    lines += rppd_string(f"RRD{stem}", f"vi0{stem}", f"si0{stem}", CELL.rd_kohm, CELL.rd_segments)
+    lines += [
+        f"VSI0{stem} si0{stem} 0 0",
+        f"FI0{stem} vdd vbi0{stem} VSI0{stem} 1",
+        f"XMRI0{stem} vbi0{stem} vbi0{stem} 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
+    ]
+
+    # clamp lines, as in the clamp decks
+    offset_um = VBL_OFFSET_KOHM * 1000 / RPPD_OHM_PER_UM
+    lines += [
+        f"IBCL{stem} vdd vbcl{stem} {level(f'{TAIL_REFERENCE_UA}u', ramp)}",
+        f"XMB{stem} vbcl{stem} vbcl{stem} 0 0 sg13_hv_nmos w={TAIL_REFERENCE_UNITS * STATE.tail_width:g}u "
+        f"l={STATE.tail_length:g}u ng={TAIL_REFERENCE_UNITS}",
+        f"IBL{stem} vdd vbl{stem} {level(f'{VBL_CURRENT_UA}u', ramp)}",
+        f"XRB{stem} vbl{stem} vbm{stem} 0 rppd w=0.5e-6 l={offset_um:.3f}e-6 b=0",
+        f"XQB{stem} vbm{stem} vbm{stem} vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u",
+    ]
+
+    # VCN: a diode from VPD stands for a sender's line, VFS over a replica of Rx above its emitter, then
+    # one diode-connected cascode on top, so that the weight pairs see Vce = VFS + Vbe
+    lines += [
+        f"XQC{stem} vpd vpd cn_e{stem} 0 npn13G2 Nx=1 le=0.9u we=0.07u",
+        f"ICE{stem} cn_e{stem} 0 {level(f'{CELL.i0_ua / 2:g}u', ramp)}",
+    ]
+    lines += tail_line(f"cnu{stem}", f"cn_t{stem}", 1.0, ramp)[:-1]
+    lines += rppd_string(f"RCN{stem}", f"cn_t{stem}", f"cn_e{stem}", STATE.rx_kohm, STATE.rx_segments)
+    lines += [
+        f"ECN{stem} cn_s{stem} 0 cn_t{stem} 0 1",
+        f"ICN{stem} vdd vcn{stem} {level(f'{CASCODE_UA}u', ramp)}",
+        f"XMCN{stem} vcn{stem} vcn{stem} cn_s{stem} 0 sg13_hv_nmos w={CELL.cascode_width:g}u l={CELL.cascode_length:g}u ng=1",
+    ]
+
+    # cascode gates of the mirrors: a diode-connected device a quarter as wide as the mirror's, so that
+    # the mirror device keeps about one overdrive of margin
+    lines += [
+        f"ICP{stem} vcp{stem} 0 {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
+        f"XMCP{stem} vcp{stem} vcp{stem} vdd vdd sg13_hv_pmos w={CELL.pmos_mirror_width / 4:g}u "
+        f"l={CELL.pmos_mirror_length:g}u ng=1",
+        f"ICM{stem} vdd vcm{stem} {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
+        f"XMCM{stem} vcm{stem} vcm{stem} 0 0 sg13_hv_nmos w={CELL.nmos_mirror_width / 4:g}u "
+        f"l={CELL.nmos_mirror_length:g}u ng=1",
+    ]
+    return lines
+
+
+def instance(stem="", x="x", xin="xin", load="load", u="u", own=("yp", "yn", "up", "un"), neighbours=None,
+             z=("zp", "zn")):
+    """One frcnn_cell on the bias lines of stem; neighbours maps a port such as YP_E to a net (default: VMID level lines)."""
+    neighbours = neighbours or {}
+    nets = {"VDD": "vdd", "VSS": "0", "VPD": "vpd", "VMID": "vmid", "VCLH": "vclh", "VCLL": "vcll", "X": x,
+            "XIN": xin, "LOAD": load, "U": u, "YP": own[0], "YN": own[1], "UP": own[2], "UN": own[3],
+            "ZP": z[0], "ZN": z[1], "VBI0": f"vbi0{stem}", "VCN": f"vcn{stem}", "VCP": f"vcp{stem}",
+            "VCM": f"vcm{stem}", "VBCL": f"vbcl{stem}", "VBL": f"vbl{stem}"}
+    for port in ports():
+        if port.startswith("BW_"):
+            nets[port] = f"bw_{port[3:].lower()}{stem}"
+        elif port.startswith("SG_"):
+            nets[port] = f"sg_{port[3:].lower()}{stem}"
+        elif port not in nets:
+            # a quiet sender's lines sit one Vbe under VPD, as the VCN replica's diode does
+            nets[port] = neighbours.get(port, f"cn_e{stem}")
+    return f"XCELL{stem} " + " ".join(nets[port] for port in ports()) + " frcnn_cell"
+
+
+def z_lines(stem=""):
+    """The fixed +1 lines ZP and ZN, from a predistorter of the cell's own kind with its input at VCLH."""
+    from hasmir.cell.predistorter import predistorter
+
+    rename = {"VBI0": f"vbi0{stem}", "VMID": "vmid", "VPD": "vpd", "VSS": "0", "VCLH": "vclh"}
+    lines = []
+    for device in predistorter("ZB", "VCLH", f"zp{stem}", f"zn{stem}", CELL):
+        nets = [rename.get(net, net if net.startswith("z") else f"{net}{stem}") for net in device.nets]
+        words = [f"X{device.name}{stem}", *nets, device.device] + [f"{k}={v}" for k, v in device.params.items()]
+        lines.append(" ".join(words))
+    return lines
