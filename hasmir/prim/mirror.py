@@ -6,6 +6,7 @@ from ..component import Device, Drawing
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells, rules
 from . import ring as rings
+from .placement import centred_order, parse_ratio
 
 DEVICES = {"sg13_hv_nmos": ("hvn", "ptap"), "sg13_hv_pmos": ("hvp", "nwell")}
 MIN_SIZE = 0.5
@@ -22,22 +23,11 @@ M1_ENCLOSE_CONT = 0.05
 STRIP = 0.16
 
 
-def parse_ratio(ratio):
-    words = str(ratio).split(":")
-    try:
-        counts = tuple(int(word) for word in words)
-    except ValueError:
-        raise ParameterError(f"ratio {ratio!r} must be whole numbers of units joined by ':', such as 1:2:2") from None
-    if len(counts) < 2 or min(counts) < 1:
-        raise ParameterError(f"ratio {ratio!r} needs two or more branches of at least one unit each")
-    return counts
-
-
 def check(dev, ratio, centroid, dummies, w, l, kit):
     check_kit(kit)
     if dev not in DEVICES:
         raise ParameterError(f"unknown device {dev!r} for a mirror: use one of {', '.join(DEVICES)}")
-    counts = parse_ratio(ratio)
+    counts = parse_ratio(ratio, "branches", "1:2:2")
     if centroid and sum(count % 2 for count in counts) > 1:
         raise ParameterError(f"ratio {ratio!r} can't be placed in common centroid on one row: "
                              "at most one branch may have an odd number of units")
@@ -61,22 +51,7 @@ def order(counts, centroid):
                     remaining[branch] -= 1
         return slots
 
-    # Odd branch at the centre, then mirrored pairs outward, dealt round the branches.
-    total = sum(counts)
-    slots = [None] * total
-    pairs = [count // 2 for count in counts]
-    odd = [branch for branch, count in enumerate(counts) if count % 2]
-    if odd:
-        slots[total // 2] = odd[0]
-    inner = total // 2 - 1
-    outer = total - 1 - inner
-    while any(pairs):
-        for branch, left in enumerate(pairs):
-            if left:
-                slots[inner], slots[outer] = branch, branch
-                inner, outer = inner - 1, outer + 1
-                pairs[branch] -= 1
-    return slots
+    return centred_order(counts)
 
 
 def default_name(dev, counts, centroid, dummies):

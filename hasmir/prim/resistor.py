@@ -7,6 +7,7 @@ import gdstk
 from ..component import Device, Drawing
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells, rules
+from .placement import centred_order, parse_ratio
 from .ring import ACTIV_WIDTH, draw_ring, implant_margin
 
 DEVICES = ("rppd",)
@@ -27,22 +28,11 @@ MARGIN = 0.5
 PAD = rules.VIA_SIZE + 2 * rules.METAL_ENCLOSE_VIA
 
 
-def parse_ratio(ratio):
-    words = str(ratio).split(":")
-    try:
-        counts = tuple(int(word) for word in words)
-    except ValueError:
-        raise ParameterError(f"ratio {ratio!r} must be whole numbers joined by ':', such as 1:1") from None
-    if len(counts) < 2 or min(counts) < 1:
-        raise ParameterError(f"ratio {ratio!r} needs two or more resistors of at least 1 each")
-    return counts
-
-
 def check(dev, ratio, segments, dummies, w, l, kit):
     check_kit(kit)
     if dev not in DEVICES:
         raise ParameterError(f"unknown device {dev!r} for a resistor: only {', '.join(DEVICES)} is drawn")
-    parts = parse_ratio(ratio)
+    parts = parse_ratio(ratio, "resistors", "1:1")
     if not isinstance(segments, int) or segments < 2 or segments % sum(parts):
         raise ParameterError(f"segments must be a whole multiple of {sum(parts)} to split in the ratio {ratio}, "
                              f"not {segments!r}")
@@ -60,25 +50,7 @@ def check(dev, ratio, segments, dummies, w, l, kit):
 
 def order(counts):
     """Resistor index of every segment slot, left to right, every resistor centred on the middle."""
-    total = sum(counts)
-    slots = [None] * total
-    pairs = [count // 2 for count in counts]
-    odd = [index for index, count in enumerate(counts) if count % 2]
-    if odd:
-        slots[total // 2] = odd[0]
-
-    # Mirrored pairs outward, dealt forward then back, so that 1:1 gives ABBAABBA.
-    inner = total // 2 - 1
-    outer = total - 1 - inner
-    turn = list(range(len(counts)))
-    while any(pairs):
-        for index in turn:
-            if pairs[index]:
-                slots[inner], slots[outer] = index, index
-                inner, outer = inner - 1, outer + 1
-                pairs[index] -= 1
-        turn.reverse()
-    return slots
+    return centred_order(counts)
 
 
 def default_name(dev, counts, segments, dummies, w, l):
