@@ -79,7 +79,7 @@ The runs below are ``python3 -m pytest tests/test_model.py`` and ``hasmir model`
   7.96 tau).
 - Free decay from 0.5 with no weights reaches 0.5 / e after 1 tau to 0.1 %.
 - The peak excess is 7 for drive_limit (-1 + 4 + 4) and 3 for row_excess (-1 + 2 + 1 + 1), both as
-  worked by hand.
+  the hand sums give.
 - In the 2-cell example, the linear region has the saddle (-2/3, -2/3) with its stable direction
   (1, -1), so the boundary between the basins of (1, 1) and (-1, -1) is x1 + x2 = -4/3. The 9 by 9
   grid of the tests falls on the expected side of that line at every point off it.

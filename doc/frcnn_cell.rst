@@ -1,0 +1,155 @@
+The frcnn cell
+==============
+
+The frcnn cell is one neuron of a full-range cellular neural network. Its state x is the voltage on
+the state node X, V(X) = VMID + x VFS, and every term of the state equation
+
+.. math::
+
+   \tau \dot x = -x + \sum a_{kl} y_{kl} + \sum b_{kl} u_{kl} + z, \qquad y = x,
+
+is a current into X in units of Iunit, with tau = Rx Cx. The leak -x is the current through Rx to
+VMID, each template weight is a current steered into X, and two active clamps hold x at the
+full-range bound of +-1. ``hasmir cell frcnn --weights 3x3`` writes the cell's schematic
+(``frcnn_cell``) from the Python description in ``hasmir/cell``, one file per sub-block. The cell
+has no layout yet, so every row of its specification is judged on the schematic for now.
+
+Levels
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - where it comes from
+   * - VDD
+     - 3.3 V, 3.0 V to 3.6 V
+     - supply, every MOS device is sg13_hv
+   * - VMID
+     - 1.50 V
+     - x = 0
+   * - VFS
+     - 0.35 V
+     - one unit of x, set by the predistorter's Vce window
+   * - VCLH, VCLL
+     - 1.85 V, 1.15 V
+     - x = +1 and -1, the clamp references
+   * - VPD
+     - 2.22 V
+     - VMID + 0.72 V, the predistorter diode rail, also the clamp rails in the cell
+   * - Iunit
+     - 1.5 uA
+     - VFS / Rx
+   * - Rx
+     - 233 kOhm
+     - eight rppd segments from X to VMID
+   * - Cx
+     - 96 fF drawn
+     - cap_cmim; the devices on X bring the rest
+   * - I0
+     - 10 uA
+     - predistorter tail, two halves of 5 uA
+   * - RD
+     - 104.7 kOhm
+     - from VFS = m I0 RD / 2 + 2 VT atanh(m) with m = 0.6 at 27 C
+   * - Iw
+     - 2.5 uA per unit of weight
+     - Iunit / m
+
+Sub-blocks
+----------
+
+**State node** (``state_node.py``). Rx, Cx, the LOAD switch (an hv transmission gate that sets the
+initial state from XIN) and the two clamps of the clamp study. The clamp rails VPU and VPL of the
+state node are VPD in the cell, and the lower clamp's line VBL is a port of its own, one Vbe over
+VCLL, until the bias block makes it.
+
+**Predistorters** (``predistorter.py``). Each is an npn13G2 pair, two instances a side, with its
+input (X, or U for the input predistorter) and VMID on the bases, split tail halves on VBI0 and RD
+between the emitters. The collectors feed diode-connected npn13G2 from VPD, whose emitters are the
+lines YP and YN (UP and UN). The input side's collector feeds YN, so YP rises with x. A sender's
+lines carry the base currents of every weight that reads them, which compresses m by about
+2 T / (beta I0) for a tail sum T. We chose the plan's second way out, an I0 large enough against
+the fan-out: with I0 = 10 uA and beta near 250 (wcs, 125 C) the compression at S = 8 (T = 20 uA) is
+about 1.6 %, against 6.4 % with the 2.5 uA of the first plan. It costs 15 uA of VPD current over
+the plan's budget.
+
+**Weights** (``weight.py``). Each of the 19 weights (A00 to A22, B00 to B22 and Z) is an npn13G2
+pair on its sender's lines, a tail of hv NMOS unit devices (2 um by 20 um) on its line BW_name, and
+a sign switch of four hv NMOS with its own inverter on SG_name. A unit carries at most a weight of
+1, so the centre weights A11, B11 and Z have four units and the neighbours two. All units of a
+weight sit on its one tail line, as the plan's port table has one line per weight, and the bias
+block's DAC sets the line from a diode-connected copy of the same units. SG_name high sends the P
+side's collector to SN, which sources into X, so a high sign line is a positive weight.
+
+**Summing stage** (``summing.py``). hv NMOS cascodes on VCN hold SP and SN, so that every weight
+pair sees Vce = VFS + Vbe. SN's cascoded hv PMOS mirror sources I_SN into X, and SP's feeds a
+cascoded hv NMOS mirror that sinks I_SP from X. The stage draws twice the sum of the tails whatever
+the states.
+
+Bias lines in the benches
+-------------------------
+
+The bias block is not built. The benches make every line it will make from a kit reference device
+fed by a bench current (``benches/cell_bench.py``): each tail line from a diode-connected tail unit
+whose current is made across a replica of Rx at the corner, VBI0 from a unit whose current is made
+across a replica of RD with the VT term of the predistorter equation, VCN from an npn diode on VPD,
+VFS across a replica of Rx and a diode-connected cascode, VCP and VCM from diode-connected devices
+a quarter as wide as the mirrors, and ZP and ZN from a predistorter of the cell's own kind with its
+input at VCLH. No bias line is a voltage picked by hand.
+
+The kit's HBT models make ngspice's DC operating point fail on the cell, so every bench of the cell
+is a transient from ramped sources with ``uic``, read once it has settled.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - VDD, VSS
+     - supply
+     - 3.3 V, ground
+   * - VPD
+     - supply
+     - predistorter diode rail and clamp rails
+   * - VMID, VCLH, VCLL
+     - input
+     - x = 0, +1 and -1 references
+   * - X
+     - output
+     - state node
+   * - XIN, LOAD
+     - input
+     - initial state and its load switch
+   * - U
+     - input
+     - the cell's input u as a voltage
+   * - YP, YN, UP, UN
+     - output
+     - predistorted state and input, to the neighbours
+   * - YP_N .. UN_NW
+     - input
+     - the eight neighbours' lines, for N, NE, E, SE, S, SW, W and NW
+   * - ZP, ZN
+     - input
+     - the fixed +1 lines for z
+   * - BW_A00 .. BW_B22, BW_Z
+     - input
+     - tail gate lines, one per weight
+   * - SG_A00 .. SG_B22, SG_Z
+     - input
+     - sign lines, one per weight, high for a positive weight
+   * - VBI0, VCN, VCP, VCM, VBCL, VBL
+     - input
+     - predistorter tail, cascode, clamp tail and lower clamp lines
+
+Weight positions follow the template: A11 is the self-feedback, A01 reads the neighbour to the north
+and A10 the one to the west, and so on.
+
+Figures
+-------

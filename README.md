@@ -70,20 +70,13 @@ rebuilds them, and signoff compares them with the built ones.
 
 ## The cell
 
-The full-range CNN cell is being built from its state node outward. `hasmir cell state-node`
-writes the schematic of the state node (Cx, Rx to VMID, the LOAD switch and both clamps) as
-`frcnn_state.spice`, and `make signoff CELL=frcnn_cell` judges it with the clamp bench. The cell has
-no layout yet, so its rows are judged on the schematic and stay on the pending list.
-
-| port | meaning |
-| --- | --- |
-| X | state node |
-| VMID, VCLH, VCLL | x = 0, +1 and -1 references |
-| XIN, LOAD | initial state and its load switch |
-| VBCL | clamp tail line, 1 uA per tail unit |
-| VBL | lower clamp line, one Vbe and a small drop over VCLL |
-| VPU, VPL | upper and lower clamp rails, both VPD in the cell |
-| VDD, VSS | supply and ground |
+`hasmir cell frcnn --weights 3x3 -o build/cells/frcnn_cell` writes the schematic of the whole
+full-range CNN cell: the state node with Rx, Cx, the LOAD switch and both clamps, two predistorters,
+19 weights (A00 to A22, B00 to B22 and Z) with their unit tails and sign switches, and the summing
+stage. `hasmir cell state-node` writes the state node alone (`frcnn_state`), which the clamp
+benches run. `make signoff CELL=frcnn_cell` judges both with their benches. The cell has no layout
+yet, so its rows are judged on the schematic and stay on the pending list. The ports, levels and
+sub-blocks are described in `doc/frcnn_cell.rst`.
 
 The clamp decks in `benches/` are written by `benches/clamp_decks.py`; `make decks` rewrites them.
 
@@ -100,6 +93,7 @@ command prints every pattern's settled states and settling time in units of tau.
 
 - `doc/design_review.rst`: the findings of the design reviews and what covers each
 - `doc/benches/`: the benches (pair, mirror, cmim, clamp), with the hand calculations they are compared with
+- `doc/frcnn_cell.rst`: the cell as built, its levels, sub-blocks, ports and figures
 - `doc/frcnn_clamp.rst`: the clamp study, its attempts and the chosen clamp
 - `doc/model.rst`: the reference model of the state equation and the template cases in `tests/cases`
 - `studies/clamp/`: the study model behind the clamp study's attempts
