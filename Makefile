@@ -13,7 +13,7 @@ PRIM_GDS := $(PRIM_CELLS:%=build/prims/%.gds)
 MATCHED_CELLS := $(filter-out ring_%,$(PRIM_CELLS))
 CELL_SPICE := build/cells/frcnn_state.spice build/cells/frcnn_cell.spice
 
-.PHONY: all prims cells frcnn_cell decks views centroid rings signoff test clean
+.PHONY: all prims cells frcnn_cell decks views cell-views centroid rings signoff test clean
 
 all: prims cells
 
@@ -30,8 +30,11 @@ build/cells/frcnn_state.spice: $(SOURCES)
 build/cells/frcnn_cell.spice: $(SOURCES)
 	$(HASMIR) cell frcnn --weights 3x3 -o build/cells/frcnn_cell
 
-decks: benches/clamp_decks.py
+decks: benches/clamp_decks.py benches/stack_decks.py benches/weight_decks.py benches/tau_supply_decks.py
 	$(PYTHON) benches/clamp_decks.py
+	$(PYTHON) benches/stack_decks.py
+	$(PYTHON) benches/weight_decks.py
+	$(PYTHON) benches/tau_supply_decks.py
 
 build/prims/hbt_pair_e4_abba_ptap.gds: $(SOURCES)
 	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring ptap -o $@
@@ -61,6 +64,11 @@ build/prims/ring_%_10x10.gds: $(SOURCES)
 	$(HASMIR) prim ring --type $* --around 10 10 -o $@
 
 # The committed SPICE and LEF views are copies of the built ones; signoff's rebuilt check compares them.
+# The cell configuration reads the committed schematics, so a fault on the cell copies its build there.
+cell-views: cells
+	mkdir -p views/cells
+	cp $(CELL_SPICE) views/cells/
+
 views: prims cells
 	mkdir -p views/prims views/cells
 	cp $(PRIM_GDS:.gds=.spice) $(PRIM_GDS:.gds=.lef) views/prims/

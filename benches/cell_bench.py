@@ -19,7 +19,7 @@ CELL = CellSizes()
 STATE = Sizes()
 VMID = 1.5
 VPD = round(VMID + 0.72, 3)
-RISE = 1e-9
+RISE = 20e-9            # supplies and references ramp gently, which the solver needs at power-up
 TAIL_REFERENCE_UA = 10          # VBCL, as in the clamp decks
 TAIL_REFERENCE_UNITS = 10
 VBL_CURRENT_UA = 50
@@ -59,16 +59,25 @@ def rails(vdd="{vdd}", ramp=False):
     ]
 
 
-def tail_line(stem, gate, per_unit_scale, ramp=False):
-    """A gate line from one diode-connected tail unit whose current is per_unit_scale * VFS / Rx at the corner."""
+def unit_current(stem, node, per_unit_scale, ramp=False):
+    """per_unit_scale * VFS / Rx into node, made across a replica of Rx at the corner."""
     lines = [f"BV{stem} v{stem} 0 V = {ramped(f'{per_unit_scale * VFS:.6g}', ramp)}"]
     lines += rppd_string(f"RR{stem}", f"v{stem}", f"s{stem}", STATE.rx_kohm, STATE.rx_segments)
-    lines += [
-        f"VS{stem} s{stem} 0 0",
-        f"F{stem} vdd {gate} VS{stem} 1",
-        f"XMR{stem} {gate} {gate} 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
-    ]
+    lines += [f"VS{stem} s{stem} 0 0", f"F{stem} vdd {node} VS{stem} 1"]
     return lines
+
+
+def buffered(stem, reference, line):
+    """The bias block drives each line from its reference through a buffer; the bench's is ideal."""
+    return [f"EB{stem} {line} 0 {reference} 0 1"]
+
+
+def tail_line(stem, gate, per_unit_scale, ramp=False):
+    """A gate line from one diode-connected tail unit whose current is per_unit_scale * VFS / Rx at the corner."""
+    reference = f"{gate}_ref"
+    return unit_current(stem, reference, per_unit_scale, ramp) + [
+        f"XMR{stem} {reference} {reference} 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
+    ] + buffered(stem, reference, gate)
 
 
 def bias(weights, stem="", ramp=False):
@@ -91,20 +100,21 @@ def bias(weights, stem="", ramp=False):
     lines += rppd_string(f"RRD{stem}", f"vi0{stem}", f"si0{stem}", CELL.rd_kohm, CELL.rd_segments)
     lines += [
         f"VSI0{stem} si0{stem} 0 0",
-        f"FI0{stem} vdd vbi0{stem} VSI0{stem} 1",
-        f"XMRI0{stem} vbi0{stem} vbi0{stem} 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
-    ]
+        f"FI0{stem} vdd vbi0{stem}_ref VSI0{stem} 1",
+        f"XMRI0{stem} vbi0{stem}_ref vbi0{stem}_ref 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
+    ] + buffered(f"I0{stem}", f"vbi0{stem}_ref", f"vbi0{stem}")
 
     # clamp lines, as in the clamp decks
     offset_um = VBL_OFFSET_KOHM * 1000 / RPPD_OHM_PER_UM
     lines += [
-        f"IBCL{stem} vdd vbcl{stem} {level(f'{TAIL_REFERENCE_UA}u', ramp)}",
-        f"XMB{stem} vbcl{stem} vbcl{stem} 0 0 sg13_hv_nmos w={TAIL_REFERENCE_UNITS * STATE.tail_width:g}u "
+        f"IBCL{stem} vdd vbcl{stem}_ref {level(f'{TAIL_REFERENCE_UA}u', ramp)}",
+        f"XMB{stem} vbcl{stem}_ref vbcl{stem}_ref 0 0 sg13_hv_nmos w={TAIL_REFERENCE_UNITS * STATE.tail_width:g}u "
         f"l={STATE.tail_length:g}u ng={TAIL_REFERENCE_UNITS}",
-        f"IBL{stem} vdd vbl{stem} {level(f'{VBL_CURRENT_UA}u', ramp)}",
-        f"XRB{stem} vbl{stem} vbm{stem} 0 rppd w=0.5e-6 l={offset_um:.3f}e-6 b=0",
+        f"IBL{stem} vdd vbl{stem}_ref {level(f'{VBL_CURRENT_UA}u', ramp)}",
+        f"XRB{stem} vbl{stem}_ref vbm{stem} 0 rppd w=0.5e-6 l={offset_um:.3f}e-6 b=0",
         f"XQB{stem} vbm{stem} vbm{stem} vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u",
     ]
+    lines += buffered(f"BCL{stem}", f"vbcl{stem}_ref", f"vbcl{stem}") + buffered(f"BL{stem}", f"vbl{stem}_ref", f"vbl{stem}")
 
     # VCN: a diode from VPD stands for a sender's line, VFS over a replica of Rx above its emitter, then
     # one diode-connected cascode on top, so that the weight pairs see Vce = VFS + Vbe
@@ -112,24 +122,25 @@ def bias(weights, stem="", ramp=False):
         f"XQC{stem} vpd vpd cn_e{stem} 0 npn13G2 Nx=1 le=0.9u we=0.07u",
         f"ICE{stem} cn_e{stem} 0 {level(f'{CELL.i0_ua / 2:g}u', ramp)}",
     ]
-    lines += tail_line(f"cnu{stem}", f"cn_t{stem}", 1.0, ramp)[:-1]
+    lines += unit_current(f"cnu{stem}", f"cn_t{stem}", 1.0, ramp)
     lines += rppd_string(f"RCN{stem}", f"cn_t{stem}", f"cn_e{stem}", STATE.rx_kohm, STATE.rx_segments)
     lines += [
         f"ECN{stem} cn_s{stem} 0 cn_t{stem} 0 1",
-        f"ICN{stem} vdd vcn{stem} {level(f'{CASCODE_UA}u', ramp)}",
-        f"XMCN{stem} vcn{stem} vcn{stem} cn_s{stem} 0 sg13_hv_nmos w={CELL.cascode_width:g}u l={CELL.cascode_length:g}u ng=1",
-    ]
+        f"ICN{stem} vdd vcn{stem}_ref {level(f'{CASCODE_UA}u', ramp)}",
+        f"XMCN{stem} vcn{stem}_ref vcn{stem}_ref cn_s{stem} 0 sg13_hv_nmos w={CELL.cascode_width:g}u "
+        f"l={CELL.cascode_length:g}u ng=1",
+    ] + buffered(f"CN{stem}", f"vcn{stem}_ref", f"vcn{stem}")
 
     # cascode gates of the mirrors: a diode-connected device a quarter as wide as the mirror's, so that
     # the mirror device keeps about one overdrive of margin
     lines += [
-        f"ICP{stem} vcp{stem} 0 {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
-        f"XMCP{stem} vcp{stem} vcp{stem} vdd vdd sg13_hv_pmos w={CELL.pmos_mirror_width / 4:g}u "
+        f"ICP{stem} vcp{stem}_ref 0 {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
+        f"XMCP{stem} vcp{stem}_ref vcp{stem}_ref vdd vdd sg13_hv_pmos w={CELL.pmos_mirror_width / 4:g}u "
         f"l={CELL.pmos_mirror_length:g}u ng=1",
-        f"ICM{stem} vdd vcm{stem} {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
-        f"XMCM{stem} vcm{stem} vcm{stem} 0 0 sg13_hv_nmos w={CELL.nmos_mirror_width / 4:g}u "
+        f"ICM{stem} vdd vcm{stem}_ref {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
+        f"XMCM{stem} vcm{stem}_ref vcm{stem}_ref 0 0 sg13_hv_nmos w={CELL.nmos_mirror_width / 4:g}u "
         f"l={CELL.nmos_mirror_length:g}u ng=1",
-    ]
+    ] + buffered(f"CP{stem}", f"vcp{stem}_ref", f"vcp{stem}") + buffered(f"CM{stem}", f"vcm{stem}_ref", f"vcm{stem}")
     return lines
 
 

@@ -28,23 +28,29 @@ First review
      - serious
      - RD is sized with the VT term, and the weight servo in the bias block sets the reference tail
        from a replica predistorter, weight pair and Rx.
-     - The weight bench at -40 C, 27 C and 125 C, every weight at +1 and -1. Not built yet.
+     - The weight bench at -40 C, 27 C and 125 C, every weight at +1 and -1. The bench is written
+       (``benches/weight.sp``, see its document) but not yet in the cell's configuration, because
+       it did not settle in its first form and its 40-sample run does not fit CI, so the finding
+       stays open.
    * - 2
      - The voltage stack did not close. The predistorter wanted its output level at 2.24 V or more,
        and the SP cascode stacked into X left no swing at 3.0 V.
      - serious
      - The diodes sit on their own rail VPD = VMID + 0.72 V, VFS is 0.35 V, X sits between two
        cascoded mirror outputs, and VCN comes from a replica stack.
-     - The stack DC bench at 3.0 V and 3.6 V, -40 C and 125 C, sender and receiver over
-       abs(x) <= 1.05. Not built yet.
+     - The stack bench (``benches/stack.sp``, the vce row's bench), sender and receiver over
+       abs(x) <= 1.05 with the weights at S = 8, at the three corners and at -40 C and 125 C on the
+       schematic. It runs 3.0 V only at ss and 3.6 V only at ff. Its figures are in the stack
+       bench's document, and the finding stays open until it passes on the extracted cell.
    * - 3
      - With every weight at its largest magnitude the summing stage drew 200 uA to 216 uA per cell,
        over the 150 uA limit.
      - serious
      - The programming range limits S, the sum of the absolute weights, to 8, and the summing stage
        draws twice the sum of the tails whatever the states. The budget is 85 uA.
-     - The supply bench at the worst programming, 3.6 V and 125 C, states at +1 and -1. Not built
-       yet.
+     - The supply bench (``benches/supply.sp``) at S = 8 (A11 = 4, z = +-4), states at +1 and -1,
+       at the three corners on the schematic. It misses 150 uA, mostly on the clamps' current, and
+       the finding stays open. The 125 C run at 3.6 V stopped on the bench's VBL reference.
    * - 4
      - The clamp was sized at nominal tau with a small excess drive. At tau = 24 ns and an excess of
        7 units, X passes 1.05 before the clamp acts.
@@ -148,6 +154,13 @@ will be held to its normal limits.
        the bound bench.
      - The DACs of the centre weights and z have a 6-bit magnitude with codes 0 to 32, and the
        benches program every template through the DACs.
+
+Of these, case 2 is followed by the reference model, whose CCD cases use -1 outside the row (see
+the reference model's document), and case 3 by the weight bench, whose decks run every weight at
+1/8, 1 and its largest magnitude. That bench is not yet in the cell's configuration (see the first
+table), and the stack bench, which reports every tail's margin, found the predistorter's tail units
+out of saturation at x = -1.05. Both cases stay open until their benches pass on the extracted
+cell.
 
 A further finding came from the first sign-off run of the library. The ptap-ringed pair carried two
 ports, RING and SUB, on one net, because a ptap ring on the p substrate is the substrate tie, and

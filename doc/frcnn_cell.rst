@@ -153,3 +153,71 @@ and A10 the one to the west, and so on.
 
 Figures
 -------
+The figures below are from ``signoff sim signoff/frcnn_cell.toml BENCH --schematic`` on the cell
+as committed, one run per corner (and per ``at`` temperature where the row has one). The benches
+and their hand comparisons are in their own documents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - state
+   * - tau (ns)
+     - 20 to 40
+     - 30.5
+     - 36.0
+     - 25.7
+     - met on the schematic
+   * - supply (uA)
+     - 150
+     - 172.1
+     - 164.7
+     - 178.4
+     - missed, the clamps take about 110 uA
+   * - vce (V)
+     - 1.4
+     - 1.31
+     - 1.14
+     - 1.41
+     - missed at fast, on the upper clamp's QU5
+   * - vce at -40 C (V)
+     - 1.4
+     - 1.44
+     - 1.47
+     - 1.41
+     - missed, QU5
+   * - vce at 125 C (V)
+     - 1.4
+     - 1.10
+     - 1.14
+     - 1.09
+     - met
+   * - weight_error, weight_mismatch
+     - 3 % FS, 5 %
+     - not run
+     - not run
+     - not run
+     - the weight bench is written but not yet in the configuration
+
+The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, and counts the cell's
+VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA.
+
+Two changes were made to the plan's sizes while these benches were brought up. Cx is drawn at
+81 fF, so that X carries about 129 fF in the cell (the tau bench read 34 ns at tt with 96 fF), and
+the summing mirrors are 4 um by 1 um (PMOS) and 2 um by 1 um (NMOS) instead of 8 um by 4 um and
+4 um by 4 um. With the larger mirrors and bias lines on bare diodes, a weight's current took about
+80 ns to settle after a step of its input, which is longer than tau. The smaller mirrors settle
+within 1 % in about 50 ns, and their mismatch is not yet measured.
+
+Open points of the cell, each on the pending list or in the design review table:
+
+- The upper clamp's steering device QU5 passes BVCEO when cold, as the clamp study found.
+- The predistorter's tail units leave saturation at x = -1.05, and the summing stage leaves
+  saturation when one side carries most of a template of S = 8 (the stack bench's document).
+- The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the
+  shared clamp bias is built.
+- The weight bench has not yet given a settled figure, so the weight rows are not judged.

@@ -154,7 +154,7 @@ Figures of the chosen clamp
 ---------------------------
 
 The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the schematic of
-``frcnn_state``, with the clamp bench's short form (excess 7 from x = 0 and 0.9, both signs) at
+``frcnn_state`` with Cx drawn at 96 fF, with the clamp bench's short form (excess 7 from x = 0 and 0.9, both signs) at
 the three corners and three temperatures. The excess is in units of the corner's own Iunit.
 
 .. list-table::
@@ -303,7 +303,13 @@ At excess 5 (S = 6, the smallest range the plan allows) the nominal peak meets t
 0.013 to spare, which is less than the 0.031 that the 3 sigma offset of the single sense pairs
 adds. The chosen clamp therefore holds the bound over mismatch at none of the ranges that the bench
 ran, so the datasheet can state no range yet, and the rows clamp_bound, clamp_bound_mismatch, clamp_vce and clamp_supply are
-on the pending list with these figures.
+on the pending list.
+
+The whole cell puts more capacitance on X than the state node alone, and its tau bench read 34 ns at
+tt with Cx at 96 fF. Cx was therefore drawn at 81 fF, which puts about 129 fF on X in the cell, as
+the plan asks. The clamp bench runs on the state node alone, where X then carries less, and the
+same ``signoff run`` read a peak of 1.048 to 1.072 at excess 7 over the nine runs and a 3 sigma
+peak of 1.091 over the 40 samples. Those are the figures on the pending list.
 
 Two more forms were run through an earlier form of the same bench, which stepped an ideal 12 uA
 into X instead of scaling the drive with the corner's Iunit. On that form the kept clamp peaked at

@@ -36,10 +36,10 @@ class CellSizes:
     switch_length: float = 0.45
     cascode_width: float = 4.0
     cascode_length: float = 1.0
-    pmos_mirror_width: float = 8.0
-    pmos_mirror_length: float = 4.0
-    nmos_mirror_width: float = 4.0
-    nmos_mirror_length: float = 4.0
+    pmos_mirror_width: float = 4.0
+    pmos_mirror_length: float = 1.0
+    nmos_mirror_width: float = 2.0
+    nmos_mirror_length: float = 1.0
 
     @property
     def rd_kohm(self):

@@ -8,7 +8,7 @@ XRX5 rx4 rx5 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX6 rx5 rx6 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX7 rx6 rx7 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX8 rx7 VMID VSS rppd w=0.5e-6 l=57.041e-6 b=0
-XCX X VSS cap_cmim w=8.000e-6 l=8.000e-6
+XCX X VSS cap_cmim w=7.348e-6 l=7.348e-6
 XMLN X LOAD XIN VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMLP X loadb XIN VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMIN loadb LOAD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -264,17 +264,17 @@ XMZS4 wz_cp wz_sgb SP VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XMZI1 wz_sgb SG_Z VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMZI2 wz_sgb SG_Z VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XMCP sp_up VCN SP VSS sg13_hv_nmos w=4u l=1u ng=1
-XMPP1 sp_p1 sp_up VDD VDD sg13_hv_pmos w=8u l=4u ng=1
-XMPP3 sp_up VCP sp_p1 VDD sg13_hv_pmos w=8u l=1u ng=1
-XMPP2 sp_p2 sp_up VDD VDD sg13_hv_pmos w=8u l=4u ng=1
-XMPP4 nm_in VCP sp_p2 VDD sg13_hv_pmos w=8u l=1u ng=1
+XMPP1 sp_p1 sp_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMPP3 sp_up VCP sp_p1 VDD sg13_hv_pmos w=4u l=1u ng=1
+XMPP2 sp_p2 sp_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMPP4 nm_in VCP sp_p2 VDD sg13_hv_pmos w=4u l=1u ng=1
 XMCN sn_up VCN SN VSS sg13_hv_nmos w=4u l=1u ng=1
-XMPN1 sn_p1 sn_up VDD VDD sg13_hv_pmos w=8u l=4u ng=1
-XMPN3 sn_up VCP sn_p1 VDD sg13_hv_pmos w=8u l=1u ng=1
-XMPN2 sn_p2 sn_up VDD VDD sg13_hv_pmos w=8u l=4u ng=1
-XMPN4 X VCP sn_p2 VDD sg13_hv_pmos w=8u l=1u ng=1
-XMNM1 nm_1 nm_in VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XMNM3 nm_in VCM nm_1 VSS sg13_hv_nmos w=4u l=1u ng=1
-XMNM2 nm_2 nm_in VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XMNM4 X VCM nm_2 VSS sg13_hv_nmos w=4u l=1u ng=1
+XMPN1 sn_p1 sn_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMPN3 sn_up VCP sn_p1 VDD sg13_hv_pmos w=4u l=1u ng=1
+XMPN2 sn_p2 sn_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMPN4 X VCP sn_p2 VDD sg13_hv_pmos w=4u l=1u ng=1
+XMNM1 nm_1 nm_in VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+XMNM3 nm_in VCM nm_1 VSS sg13_hv_nmos w=2u l=1u ng=1
+XMNM2 nm_2 nm_in VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+XMNM4 X VCM nm_2 VSS sg13_hv_nmos w=2u l=1u ng=1
 .ends frcnn_cell

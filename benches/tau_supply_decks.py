@@ -1,0 +1,193 @@
+"""Tau and supply decks of frcnn_cell; with --check, exits 1 if a committed deck differs."""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from cell_bench import RISE, VFS, VMID, bias, instance, rails, z_lines  # noqa: E402
+from hasmir.cell.frcnn import ports  # noqa: E402
+
+# tau bench
+TAU_Z = 0.5
+RELEASE = 800e-9            # the summing mirrors settle to 0.5 % by about 500 ns
+FALL = 50e-12
+SETTLE = 400e-9             # ten tau at the longest limit
+TAU_STEP = 500e-12
+SETTLED_FRACTION = 0.632121  # 1 - 1/e
+
+# charge instance: X forced up and down a triangle, Cx from the difference of the two currents
+CHARGE_TOP = 0.6
+CHARGE_RAMP = 20e-9
+CHARGE_READ = 0.3
+
+# supply bench: S = 8, the self weight and z both at 4, z's sign picks the bound
+SUPPLY_STATES = {"plus": 1, "minus": -1}
+SUPPLY_WEIGHT = 4.0
+SUPPLY_START = 0.5
+SUPPLY_RELEASE = 500e-9
+SUPPLY_FROM = 1.2e-6        # the state at -1 swings with a period of about 300 ns, so currents are averaged
+SUPPLY_STOP = 2e-6
+SUPPLY_STEP = 500e-12
+
+
+def programming(sign: int) -> dict:
+    """Weights of the supply bench that hold the state at the bound of the given sign."""
+    return {"A11": SUPPLY_WEIGHT, "Z": sign * SUPPLY_WEIGHT}
+
+
+def own_rails(line: str, vdd_net: str, vpd_net: str, vbl_net: str) -> str:
+    """A cell instance line moved onto rails of its own, so that its currents can be read apart."""
+    words = line.split()
+    names = ports()
+    words[1 + names.index("VDD")] = vdd_net
+    words[1 + names.index("VPD")] = vpd_net
+    words[1 + names.index("VBL")] = vbl_net
+    return " ".join(words)
+
+
+def tau_deck() -> str:
+    """The tau deck: a step of z = 0.5 at LOAD's release, and the charge run of X."""
+    lines = ["* tau: frcnn_cell time constant, z = 0.5 programmed before the release of LOAD",
+             "* written by benches/tau_supply_decks.py; do not edit", ""]
+    lines += ["* rails and lines ramp up from zero"] + rails(ramp=True)
+    release = f"{RELEASE:.6g} {{vdd}} {RELEASE + FALL:.6g} 0"
+    lines += [f"VLOAD load 0 pwl(0 0 {RISE} {{vdd}} {release})", ""]
+
+    # step instance
+    lines.append("* X held at VMID through LOAD, then released towards x = 0.5")
+    lines += bias({"Z": TAU_Z}, ramp=True)
+    lines += z_lines()
+    lines.append(instance(x="x", xin="vmid", load="load", u="vmid"))
+    lines.append("")
+
+    # charge instance
+    start = RELEASE
+    top = start + CHARGE_RAMP
+    end = top + CHARGE_RAMP
+    high = VMID + CHARGE_TOP * VFS
+    lines.append(f"* X forced from x = 0 to {CHARGE_TOP} and back, {CHARGE_RAMP * 1e9:g} ns each way")
+    lines += bias({"Z": TAU_Z}, stem="c", ramp=True)
+    lines += z_lines("c")
+    lines.append(f"VXC xc 0 pwl(0 0 {RISE} {VMID} {start:.6g} {VMID} {top:.6g} {high:.6g} {end:.6g} {VMID})")
+    lines.append(instance(stem="c", x="xc", xin="vmid", load="0", u="vmid", own=("ypc", "ync", "upc", "unc"),
+                          z=("zpc", "znc")))
+    lines.append("")
+
+    stop = RELEASE + SETTLE
+    rate = CHARGE_TOP * VFS / CHARGE_RAMP
+    read = CHARGE_READ / CHARGE_TOP * CHARGE_RAMP
+    lines += [
+        ".control",
+        f"tran {TAU_STEP:.6g} {stop:.6g} uic",
+        f"meas tran start_v find v(x) at={RELEASE:.6g}",
+        f"meas tran end_v find v(x) at={stop:.6g}",
+        f"let target_v = start_v + {SETTLED_FRACTION}*(end_v - start_v)",
+        f"meas tran cross_s when v(x)=$&target_v rise=1 from={RELEASE:.6g}",
+        f"meas tran rest_i find i(VXC) at={start - CHARGE_RAMP / 2:.6g}",
+        f"meas tran up_i find i(VXC) at={start + read:.6g}",
+        f"meas tran down_i find i(VXC) at={end - read:.6g}",
+        "",
+        f"let tau_ns = (cross_s - {RELEASE:.6g})*1e9",
+        'echo "tau_ns = $&tau_ns"',
+        f"let start_x = (start_v - {VMID})/{VFS}",
+        'echo "start_x = $&start_x"',
+        f"let settled_x = (end_v - {VMID})/{VFS}",
+        'echo "settled_x = $&settled_x"',
+        # the source's current is negative while it drives X; Rx's share is equal at the two reads
+        f"let cx_ff = (down_i - up_i)/(2*{rate:.6g})*1e15",
+        'echo "cx_ff = $&cx_ff"',
+        f"let rx_kohm = {CHARGE_READ * VFS:.6g}/(rest_i - (up_i + down_i)/2)/1e3",
+        'echo "rx_kohm = $&rx_kohm"',
+        "let rxcx_ns = rx_kohm*cx_ff*1e-3",
+        'echo "rxcx_ns = $&rxcx_ns"',
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def supply_deck() -> str:
+    """The supply deck: S = 8 with the state at +1 and at -1."""
+    lines = ["* supply: frcnn_cell supply current at S = 8, states at +1 and at -1",
+             "* written by benches/tau_supply_decks.py; do not edit", ""]
+    lines += ["* rails and lines ramp up from zero"] + rails(ramp=True)
+    release = f"{SUPPLY_RELEASE:.6g} {{vdd}} {SUPPLY_RELEASE + FALL:.6g} 0"
+    lines += [f"VLOAD load 0 pwl(0 0 {RISE} {{vdd}} {release})", ""]
+
+    for state, sign in SUPPLY_STATES.items():
+        stem = state[0]
+        start = VMID + sign * SUPPLY_START * VFS
+        weights = programming(sign)
+        described = ", ".join(f"{name} = {value:+g}" for name, value in weights.items())
+        lines.append(f"* {described}, from x = {sign * SUPPLY_START:+g} to the bound, on rails of its own")
+        lines += bias(weights, stem=stem, ramp=True)
+        lines += z_lines(stem)
+        lines += [
+            f"VXIN{stem} xin{stem} 0 pwl(0 0 {RISE} {start:.6g})",
+            f"VDD{stem} vdd{stem} 0 pwl(0 0 {RISE} {{vdd}})",
+            f"VPD{stem} vpd vpd{stem} 0",
+            f"VBL{stem} vbl{stem} cellbl{stem} 0",
+        ]
+        line = instance(stem=stem, x=f"x{stem}", xin=f"xin{stem}", load="load", u="vmid",
+                        own=(f"yp{stem}", f"yn{stem}", f"up{stem}", f"un{stem}"), z=(f"zp{stem}", f"zn{stem}"))
+        lines.append(own_rails(line, f"vdd{stem}", f"vpd{stem}", f"cellbl{stem}"))
+        lines.append("")
+
+    lines += [".control", f"tran {SUPPLY_STEP:.6g} {SUPPLY_STOP:.6g} uic"]
+    window = f"from={SUPPLY_FROM:.6g} to={SUPPLY_STOP:.6g}"
+    for state, sign in SUPPLY_STATES.items():
+        stem = state[0]
+        lines += [
+            f"meas tran x_{state}_v avg v(x{stem}) {window}",
+            f"meas tran x_{state}_top max v(x{stem}) {window}",
+            f"meas tran x_{state}_bottom min v(x{stem}) {window}",
+            f"meas tran vdd_{state}_i avg i(VDD{stem}) {window}",
+            f"meas tran vpd_{state}_i avg i(VPD{stem}) {window}",
+            f"meas tran vbl_{state}_i avg i(VBL{stem}) {window}",
+        ]
+    lines.append("")
+    for state in SUPPLY_STATES:
+        # a source's current is negative while it supplies; the probes on VPD and VBL pass current into the cell
+        lines += [
+            f"let x_{state} = (x_{state}_v - {VMID})/{VFS}",
+            f'echo "x_{state} = $&x_{state}"',
+            f"let swing_{state} = (x_{state}_top - x_{state}_bottom)/{VFS}",
+            f'echo "swing_{state} = $&swing_{state}"',
+            f"let vdd_{state}_ua = -vdd_{state}_i*1e6",
+            f'echo "vdd_{state}_ua = $&vdd_{state}_ua"',
+            f"let vpd_{state}_ua = vpd_{state}_i*1e6",
+            f'echo "vpd_{state}_ua = $&vpd_{state}_ua"',
+            f"let vbl_{state}_ua = vbl_{state}_i*1e6",
+            f'echo "vbl_{state}_ua = $&vbl_{state}_ua"',
+            f"let idd_{state}_ua = vdd_{state}_ua + vpd_{state}_ua + vbl_{state}_ua",
+            f'echo "idd_{state}_ua = $&idd_{state}_ua"',
+        ]
+    lines += ["let idd_ua = max(idd_plus_ua, idd_minus_ua)", 'echo "idd_ua = $&idd_ua"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+DECKS = {"tau.sp": tau_deck, "supply.sp": supply_deck}
+
+
+def main(argv: list) -> int:
+    stale = []
+    for name, write in DECKS.items():
+        path = HERE / name
+        text = write()
+        if "--check" in argv:
+            if not path.exists() or path.read_text() != text:
+                stale.append(name)
+        else:
+            path.write_text(text)
+    if stale:
+        print(f"tau and supply decks out of date: {', '.join(stale)}; run python3 benches/tau_supply_decks.py",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,136 @@
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import weight_decks  # noqa: E402
+from hasmir.cell.frcnn import ports  # noqa: E402
+from hasmir.cell.weight import DIRECTIONS  # noqa: E402
+
+IUNIT = 1.5e-6
+NAMES = weight_decks.SHORT
+
+
+def test_weight_decks_are_up_to_date():
+    assert weight_decks.main(["--check"]) == 0
+
+
+def test_stale_deck_is_reported(tmp_path, monkeypatch, capsys):
+    for name in weight_decks.DECKS:
+        (tmp_path / name).write_text((weight_decks.HERE / name).read_text())
+    (tmp_path / "weight.sp").write_text("* weight\n")
+    monkeypatch.setattr(weight_decks, "HERE", tmp_path)
+    assert weight_decks.main(["--check"]) == 1
+    assert "weight.sp" in capsys.readouterr().err
+
+
+def test_every_receiver_reads_the_lines_of_its_position():
+    text = weight_decks.deck()
+    for name in weight_decks.WEIGHTS:
+        line = next(line for line in text.splitlines() if line.startswith(f"XCELL{name.lower()} "))
+        nets = dict(zip(ports(), line.split()[1:]))
+        sender = {port: net for port, net in nets.items() if net in ("yps", "yns", "ups", "uns")}
+        kind, position = name[0], name[1:]
+        if name in ("A11", "B11", "Z"):
+            assert sender == {}
+        else:
+            line_p, line_n = (f"{'Y' if kind == 'A' else 'U'}{side}_{DIRECTIONS[position]}" for side in "PN")
+            assert sender == {line_p: f"{'y' if kind == 'A' else 'u'}ps", line_n: f"{'y' if kind == 'A' else 'u'}ns"}
+        assert nets[f"BW_{name}"] == f"bw_{name.lower()}{name.lower()}"
+
+
+def ideal_values(iunit=IUNIT, names=NAMES):
+    """Readings of a perfect bench: each weight gives a x Iunit on top of its reference."""
+    table, _ = weight_decks.phases()
+    values = {}
+    for p, (sign, index, _) in enumerate(table):
+        for k, level in enumerate(weight_decks.LEVELS):
+            voltage = weight_decks.VMID + level * weight_decks.VFS
+            values[f"vs_{p}_{k}"] = voltage
+            values[f"vi_{p}_{k}"] = voltage
+            values[f"ioff_{p}_{k}"] = 0.2e-6
+            values[f"ioffx_{p}_{k}"] = 0.2e-6 - level * iunit
+            for name in names:
+                value = sign * weight_decks.magnitudes(name)[index]
+                reference = values[f"ioffx_{p}_{k}"] if name == "A11" else values[f"ioff_{p}_{k}"]
+                drive = 1.0 if name == "Z" else level
+                values[f"i{name.lower()}_{p}_{k}"] = reference + value * drive * iunit
+    return values
+
+
+def control_figures(values, tmp_path, names=NAMES):
+    """The deck's own arithmetic, run in ngspice on readings that the test chooses."""
+    text = weight_decks.deck(names)
+    control = text[text.index(".control"):text.index(".endc")].splitlines()[1:]
+    lines = []
+    for line in control:
+        if line.startswith("tran "):
+            continue
+        if line.startswith("meas tran "):
+            name = line.split()[2]
+            lines.append(f"let {name} = {values[name]}")
+            continue
+        lines.append(line)
+    deck = "* figures\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    (tmp_path / "figures.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    pairs = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)
+    gains = [float(value) for name, value in pairs if name == "gain_pct"]
+    return result, {name: float(value) for name, value in pairs}, gains
+
+
+def test_a_perfect_weight_reads_no_error(tmp_path):
+    _, figures, gains = control_figures(ideal_values(), tmp_path)
+    assert figures["iunit_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["error_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+    assert len(gains) == len(NAMES) * 6
+    assert max(abs(gain) for gain in gains) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_weights_are_normalised_by_the_measured_iunit(tmp_path):
+    _, figures, _ = control_figures(ideal_values(iunit=1.65e-6), tmp_path)
+    assert figures["iunit_ua"] == pytest.approx(1.65, rel=1e-6)
+    assert figures["error_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 1.0), (1.0, 2.0)])
+def test_error_is_the_worst_case_in_either_order(tmp_path, first, second):
+    # A10 at +1, x = 1, and B11 at -4, x = -1, each off by a share of its own full scale
+    values = ideal_values()
+    values["ia10_0_4"] += first / 100 * IUNIT
+    values["ib11_3_0"] += second / 100 * 4 * IUNIT
+    _, figures, _ = control_figures(values, tmp_path)
+    assert figures["error_pct_fs"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["error_pct_fs_a10_0"] == pytest.approx(first, rel=1e-4)
+    assert figures["error_pct_fs_b11_3"] == pytest.approx(second, rel=1e-4)
+
+
+def test_error_at_an_eighth_is_in_its_own_full_scale(tmp_path):
+    values = ideal_values()
+    values["ia00_5_2"] += 0.01 * 0.125 * IUNIT
+    _, figures, _ = control_figures(values, tmp_path)
+    assert figures["error_pct_fs_a00_5"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_gain_keeps_its_sign_for_a_negative_weight(tmp_path):
+    # A11 at -4 reads 3 % more than design between x = -0.5 and 0.5, B21 at +2 reads 3 % less
+    values = ideal_values()
+    for k, level in ((1, -0.5), (3, 0.5)):
+        values[f"ia11_3_{k}"] = values[f"ioffx_3_{k}"] - 4 * 1.03 * level * IUNIT
+        values[f"ib21_2_{k}"] = values[f"ioff_2_{k}"] + 2 * 0.97 * level * IUNIT
+    _, figures, gains = control_figures(values, tmp_path)
+    assert max(gains) == pytest.approx(3.0, rel=1e-4)
+    assert min(gains) == pytest.approx(-3.0, rel=1e-4)
+
+
+def test_a_missing_reading_gives_no_figure(tmp_path):
+    values = ideal_values()
+    values["ia10_2_3"] = "nosuchvector"
+    _, figures, _ = control_figures(values, tmp_path)
+    assert "error_pct_fs_a10_2" not in figures
+    assert "error_pct_fs" not in figures
+    assert "error_pct_fs_a00_2" in figures
