@@ -69,7 +69,8 @@ First review
      - moderate
      - The state_bound and vce rows are measured on the row as well, with a row-excess case in
        tests/cases.
-     - The row bound bench with the row-excess case. Not built yet.
+     - The row bound bench with the row-excess case. The case is in tests/cases
+       (``row_excess.toml``), where the model gives 3 units of excess, and the row is not built yet.
    * - 6
      - The mismatch budget left out the sending cell's tail halves and the bias block, so its 3 sigma
        figure was optimistic.
