@@ -146,7 +146,7 @@ def bias(weights, stem="", ramp=False):
 
 def instance(stem="", x="x", xin="xin", load="load", u="u", own=("yp", "yn", "up", "un"), neighbours=None,
              z=("zp", "zn")):
-    """One frcnn_cell on the bias lines of stem; neighbours maps a port such as YP_E to a net (default: VMID level lines)."""
+    """One frcnn_cell on the bias lines of stem; neighbours maps a port such as YP_E to a net (default: a quiet line)."""
     neighbours = neighbours or {}
     nets = {"VDD": "vdd", "VSS": "0", "VPD": "vpd", "VMID": "vmid", "VCLH": "vclh", "VCLL": "vcll", "X": x,
             "XIN": xin, "LOAD": load, "U": u, "YP": own[0], "YN": own[1], "UP": own[2], "UN": own[3],
