@@ -97,7 +97,7 @@ whose current is made across a replica of Rx at the corner, VBI0 from a unit who
 across a replica of RD with the VT term of the predistorter equation, VCN from an npn diode on VPD,
 VFS across a replica of Rx and a diode-connected cascode, VCP and VCM from diode-connected devices
 a quarter as wide as the mirrors, and ZP and ZN from a predistorter of the cell's own kind with its
-input at VCLH. No bias line is a voltage picked by hand.
+input at VCLH. No bias line is a fixed voltage chosen for the bench.
 
 The kit's HBT models make ngspice's DC operating point fail on the cell, so every bench of the cell
 is a transient from ramped sources with ``uic``, read once it has settled.

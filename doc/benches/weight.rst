@@ -101,7 +101,7 @@ of the way in 25 ns. A one-cell deck with A11 = 2 and a step of X from 0 to 0.5 
 bias lines, which the step kicked and which recovered with the time constant of a diode-connected
 reference against the gate capacitance of its units, and to the summing mirrors (8 um by 4 um).
 With buffered lines and mirrors of 4 um by 1 um (PMOS) and 2 um by 1 um (NMOS), the same deck
-settled within 1 % in 50 ns and read 0.766 uA against 0.75 uA by hand.
+settled within 1 % in 50 ns and read 0.766 uA against the 0.75 uA that the calculation gives.
 
 The committed decks hold each level for 100 ns and settle 200 ns after each change of magnitude.
 They have not been run through signoff in this form. A first try with 5 ns time steps stopped at
@@ -115,7 +115,7 @@ Comparison with a hand calculation
 
 A weight of 1 has a tail of Iw = Iunit / m = 2.5 uA, and its pair passes Iw m x = 1.5 uA x into
 X. At the tt run's first level, with the sender at x = -0.991 and A10 at +1, the receiver read
--1.534 uA and the reference -0.034 uA, so T = -1.500 uA = -0.996 Iunit against -0.991 by hand.
+-1.534 uA and the reference -0.034 uA, so T = -1.500 uA = -0.996 Iunit against -0.991 from the calculation.
 The sign follows the input, and a factor of 2 would show as -0.5 or -2. A11 at +1 read -1.016
 against -1.0. z at +1 read 1.078, 7.8 % high, at the same settled point. That has not been traced.
 
