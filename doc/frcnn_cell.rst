@@ -196,12 +196,12 @@ and their hand comparisons are in their own documents.
      - 1.14
      - 1.09
      - met
-   * - weight_error, weight_mismatch
-     - 3 % FS, 5 %
+   * - weight_error (% FS)
+     - 3
+     - 26.7
      - not run
      - not run
-     - not run
-     - the weight bench is written but not yet in the configuration
+     - missed at 1/8; one run outside the configuration, see the weight bench's document
 
 The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, and counts the cell's
 VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA.
@@ -220,4 +220,5 @@ Open points of the cell, each on the pending list or in the design review table:
   saturation when one side carries most of a template of S = 8 (the stack bench's document).
 - The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the
   shared clamp bias is built.
-- The weight bench has not yet given a settled figure, so the weight rows are not judged.
+- The weight bench is not in the configuration, because its 40-sample mismatch run does not fit
+  CI, and its one run at tt missed at 1/8 and at the centre weights' largest value.

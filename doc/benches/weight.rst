@@ -103,10 +103,62 @@ reference against the gate capacitance of its units, and to the summing mirrors 
 With buffered lines and mirrors of 4 um by 1 um (PMOS) and 2 um by 1 um (NMOS), the same deck
 settled within 1 % in 50 ns and read 0.766 uA against the 0.75 uA that the calculation gives.
 
-The committed decks hold each level for 100 ns and settle 200 ns after each change of magnitude.
-They have not been run through signoff in this form. A first try with 5 ns time steps stopped at
-8 ns with too small a time step on the sender's A11 reference, and the committed decks went back
-to 1 ns steps, which the first form ran with. The weight_mismatch row runs the same bench over 40
+The committed decks hold each level for 100 ns and settle 200 ns after each change of magnitude,
+with 1 ns time steps (a try with 5 ns steps stopped at power-up with too small a time step). The
+committed ``weight.sp`` was run once at tt on the schematic, through ``signoff sim`` of a
+configuration that holds only this bench, with no mismatch samples. It took 503 s. The largest
+error of each weight over the five levels, in % of its own full scale, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - weight
+     - +1
+     - -1
+     - +largest
+     - -largest
+     - +1/8
+     - -1/8
+   * - A00, A10
+     - 2.02
+     - 1.72
+     - 2.24
+     - 0.83
+     - 17.5
+     - 24.2
+   * - A11
+     - 2.37
+     - 2.27
+     - 3.01
+     - 3.29
+     - 17.6
+     - 26.7
+   * - B11
+     - 2.53
+     - 2.25
+     - 4.51
+     - 2.12
+     - 17.5
+     - 26.7
+   * - B21
+     - 2.35
+     - 2.12
+     - 2.61
+     - 1.63
+     - 17.9
+     - 25.8
+   * - z
+     - 0.31
+     - 0.10
+     - 1.15
+     - 1.97
+     - 16.4
+     - 15.7
+
+Iunit read 1.507 uA. At +-1 and at the neighbours' largest value every weight is inside 3 % FS.
+The centre weights at 4 reach 3.0 % to 4.5 %, and every weight at 1/8 is 16 % to 27 % of its own
+full scale off, about 0.03 Iunit to 0.05 Iunit. So weight_error misses at tt with 26.7 % FS, and
+the small weights are the fault to chase first. The weight_mismatch row runs the same bench over 40
 samples, and at several minutes of CPU a sample that does not fit CI's hour, which is the second
 reason the bench is not yet in the configuration. The -40 C and 125 C runs were not made.
 
