@@ -174,3 +174,20 @@ def z_lines(stem=""):
         words = [f"X{device.name}{stem}", *nets, device.device] + [f"{k}={v}" for k, v in device.params.items()]
         lines.append(" ".join(words))
     return lines
+
+
+def write_decks(decks, argv, script, folder):
+    """Write each deck (name: function giving its text) into folder; with --check, exit 1 if one differs."""
+    stale = []
+    for name, make in decks.items():
+        path = Path(folder) / name
+        text = make()
+        if "--check" in argv:
+            if not path.exists() or path.read_text() != text:
+                stale.append(name)
+        else:
+            path.write_text(text)
+    if stale:
+        print(f"decks out of date: {', '.join(stale)}; run python3 benches/{script}", file=sys.stderr)
+        return 1
+    return 0

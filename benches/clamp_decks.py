@@ -9,7 +9,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
 
+from cell_bench import write_decks  # noqa: E402
 from hasmir.cell.state_node import RPPD_OHM_PER_UM, Sizes  # noqa: E402
 
 SIZES = Sizes()
@@ -224,19 +226,8 @@ DECKS = {"clamp.sp": "short", "clamp_full.sp": "full", "clamp_mc.sp": "mc"}
 
 
 def main(argv):
-    stale = []
-    for name, form in DECKS.items():
-        path = HERE / name
-        text = deck(form)
-        if "--check" in argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
-    if stale:
-        print(f"clamp decks out of date: {', '.join(stale)}; run python3 benches/clamp_decks.py", file=sys.stderr)
-        return 1
-    return 0
+    decks = {name: (lambda form=form: deck(form)) for name, form in DECKS.items()}
+    return write_decks(decks, argv, "clamp_decks.py", HERE)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from cell_bench import VFS, VMID, bias, instance, rails, z_lines  # noqa: E402
+from cell_bench import VFS, VMID, bias, instance, rails, write_decks, z_lines  # noqa: E402
 from hasmir.cell.frcnn import WEIGHTS, frcnn_cell, ports  # noqa: E402
 
 BVCEO = 1.4
@@ -206,19 +206,8 @@ DECKS = {"stack.sp": "short", "stack_full.sp": "full"}
 
 
 def main(argv):
-    stale = []
-    for name, form in DECKS.items():
-        path = HERE / name
-        text = deck(form)
-        if "--check" in argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
-    if stale:
-        print(f"stack decks out of date: {', '.join(stale)}; run python3 benches/stack_decks.py", file=sys.stderr)
-        return 1
-    return 0
+    decks = {name: (lambda form=form: deck(form)) for name, form in DECKS.items()}
+    return write_decks(decks, argv, "stack_decks.py", HERE)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from cell_bench import RISE, VFS, VMID, bias, instance, rails, z_lines  # noqa: E402
+from cell_bench import RISE, VFS, VMID, bias, instance, rails, write_decks, z_lines  # noqa: E402
 from hasmir.cell.frcnn import ports  # noqa: E402
 
 # tau bench
@@ -172,21 +172,8 @@ def supply_deck() -> str:
 DECKS = {"tau.sp": tau_deck, "supply.sp": supply_deck}
 
 
-def main(argv: list) -> int:
-    stale = []
-    for name, write in DECKS.items():
-        path = HERE / name
-        text = write()
-        if "--check" in argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
-    if stale:
-        print(f"tau and supply decks out of date: {', '.join(stale)}; run python3 benches/tau_supply_decks.py",
-              file=sys.stderr)
-        return 1
-    return 0
+def main(argv):
+    return write_decks(DECKS, argv, "tau_supply_decks.py", HERE)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from cell_bench import VMID, VFS, bias, instance, rails, units_of, z_lines  # noqa: E402
+from cell_bench import VMID, VFS, bias, instance, rails, units_of, write_decks, z_lines  # noqa: E402
 from hasmir.cell.frcnn import CENTRE, WEIGHTS  # noqa: E402
 from hasmir.cell.predistorter import MODULATION  # noqa: E402
 from hasmir.cell.weight import DIRECTIONS  # noqa: E402
@@ -233,19 +233,7 @@ DECKS = {"weight.sp": lambda: deck(SHORT), "weight_full.sp": deck}
 
 
 def main(argv):
-    stale = []
-    for name, make in DECKS.items():
-        path = HERE / name
-        text = make()
-        if "--check" in argv:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
-    if stale:
-        print(f"weight decks out of date: {', '.join(stale)}; run python3 benches/weight_decks.py", file=sys.stderr)
-        return 1
-    return 0
+    return write_decks(DECKS, argv, "weight_decks.py", HERE)
 
 
 if __name__ == "__main__":
