@@ -78,7 +78,8 @@ benches run. `make signoff CELL=frcnn_cell` judges both with their benches. The 
 yet, so its rows are judged on the schematic and stay on the pending list. The ports, levels and
 sub-blocks are described in `doc/frcnn_cell.rst`.
 
-The clamp decks in `benches/` are written by `benches/clamp_decks.py`; `make decks` rewrites them.
+The decks of the cell benches in `benches/` are written by their generators (`clamp_decks.py`,
+`stack_decks.py`, `weight_decks.py`, `tau_supply_decks.py`), and `make decks` rewrites them.
 
 ## Reference model
 
