@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -18,3 +20,12 @@ def shared_pcell_cache(tmp_path_factory):
 def pairs():
     from hasmir import prim
     return {ring: prim.hbt_pair(emitters=4, pattern="ABBA", ring=ring) for ring in ("ptap", "nwell")}
+
+
+def run_control(lines, folder):
+    """Run control lines after an operating point of a one-resistor circuit, so that a deck's own
+    arithmetic sees values that the test chose. Returns the run and every printed (name, value)."""
+    deck = "* figures\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    (folder / "figures.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    return result, re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)

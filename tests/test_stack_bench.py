@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_control
 from hasmir.cell.frcnn import frcnn_cell
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -84,11 +84,8 @@ def control_figures(values, tmp_path):
             lines.append(f"let {match[1]} = {values.get(match[1], values['default_' + match[1].split('_')[0]])}")
             continue
         lines.append(line)
-    deck = "* figures\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    (tmp_path / "figures.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}
+    _, pairs = run_control(lines, tmp_path)
+    return {name: float(value) for name, value in pairs}
 
 
 def values(**changes):

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_control
 from hasmir import ParameterError
 from hasmir.cell import state_node
 from hasmir.cell.state_node import PORTS, RPPD_OHM_PER_UM
@@ -120,11 +120,8 @@ def control_figures(values, tmp_path, form="short"):
             lines.append(f"let {name} = {values.get(name, values['default'])}")
             continue
         lines.append(line)
-    deck = "* figures\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    (tmp_path / "figures.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, {name: float(value) for name, value in figures.items()}
+    result, pairs = run_control(lines, tmp_path)
+    return result, {name: float(value) for name, value in pairs}
 
 
 def quiet_values(**changes):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import run_control
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import tau_supply_decks as decks  # noqa: E402
@@ -121,15 +123,15 @@ def test_a_step_that_never_crosses_gives_no_tau(tmp_path):
 def supply_figures(values, tmp_path):
     lines = []
     for line in control(decks.supply_deck()).splitlines()[1:]:
-        if line.startswith("tran "):
+        if line.startswith(("tran ", ".end")):
             continue
         if line.startswith("meas tran "):
             name = line.split()[2]
             lines.append(f"let {name} = {values.get(name, values['default'])}")
             continue
         lines.append(line)
-    deck = "* figures\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n"
-    return run(deck, tmp_path)
+    _, pairs = run_control(lines, tmp_path)
+    return {name: float(value) for name, value in pairs}
 
 
 def quiet(**changes):

@@ -1,10 +1,8 @@
-import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_control
 
 sys.path.insert(0, str(ROOT / "benches"))
 import weight_decks  # noqa: E402
@@ -75,10 +73,7 @@ def control_figures(values, tmp_path, names=NAMES):
             lines.append(f"let {name} = {values[name]}")
             continue
         lines.append(line)
-    deck = "* figures\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    (tmp_path / "figures.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    pairs = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)
+    result, pairs = run_control(lines, tmp_path)
     gains = [float(value) for name, value in pairs if name == "gain_pct"]
     return result, {name: float(value) for name, value in pairs}, gains
 

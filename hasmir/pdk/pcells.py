@@ -83,3 +83,11 @@ def make(variants, kit=KIT):
         # Rename into place so that an interrupted run leaves no half-written cache entry.
         shutil.move(str(partial), str(target))
     return target
+
+
+def cell(variant, kit=KIT):
+    """The gdstk cell of one variant, made or read from the cache."""
+    import gdstk
+
+    library = gdstk.read_gds(str(make([variant], kit)))
+    return next(found for found in library.cells if found.name == variant.cell_name)

@@ -3,8 +3,6 @@
 import math
 from itertools import product
 
-import gdstk
-
 from ..component import Device, Drawing
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells
@@ -149,8 +147,7 @@ def cmim_array(units: int = 16, pattern: str = "spiral", kit: str = KIT, name: s
     tops = [f"TOP{group}" for group in range(count)]
 
     variant = pcells.Variant.of("cap_cmim", **PARAMS)
-    source = gdstk.read_gds(str(pcells.make([variant], kit)))
-    kit_cell = next(cell for cell in source.cells if cell.name == variant.cell_name)
+    kit_cell = pcells.cell(variant, kit)
     unit = _unit_geometry(kit_cell)
     drawing = Drawing(name)
 

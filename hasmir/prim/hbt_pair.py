@@ -1,7 +1,5 @@
 """Matched npn13G2 pair: one Nx=1 instance per emitter, placed in a pattern."""
 
-import gdstk
-
 from ..component import Device, Drawing
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells, rules
@@ -48,8 +46,7 @@ def hbt_pair(emitters: int = 4, pattern: str = "ABBA", ring: str = "ptap", kit: 
     pattern = check(emitters, pattern, ring, kit, dummies)
     name = name or default_name(emitters, pattern, ring, dummies)
     variant = pcells.Variant.of("npn13G2", **PARAMS)
-    source = gdstk.read_gds(str(pcells.make([variant], kit)))
-    kit_cell = next(cell for cell in source.cells if cell.name == variant.cell_name)
+    kit_cell = pcells.cell(variant, kit)
 
     drawing = Drawing(name)
     slots = ["D"] * dummies + list(pattern) + ["D"] * dummies

@@ -1,7 +1,5 @@
 """Current mirror of equal hv MOS unit fingers, with every branch on one centroid."""
 
-import gdstk
-
 from ..component import Device, Drawing
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells, rules
@@ -66,8 +64,7 @@ def mirror(dev: str = "sg13_hv_nmos", ratio: str = "1:2:2", centroid: bool = Tru
     name = name or default_name(dev, counts, centroid, dummies)
     params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}
     variant = pcells.Variant.of(dev, **params)
-    source = gdstk.read_gds(str(pcells.make([variant], kit)))
-    kit_cell = next(cell for cell in source.cells if cell.name == variant.cell_name)
+    kit_cell = pcells.cell(variant, kit)
     unit = _unit_geometry(kit_cell)
 
     drawing = Drawing(name)

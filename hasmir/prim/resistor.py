@@ -2,8 +2,6 @@
 
 from math import gcd
 
-import gdstk
-
 from ..component import Device, Drawing
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells, rules
@@ -70,8 +68,7 @@ def resistor(dev: str = "rppd", ratio: str = "1:1", segments: int = 8, dummies: 
     name = name or default_name(dev, counts, segments, dummies, w, l)
     params = {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}
     variant = pcells.Variant.of(dev, **params)
-    source = gdstk.read_gds(str(pcells.make([variant], kit)))
-    kit_cell = next(cell for cell in source.cells if cell.name == variant.cell_name)
+    kit_cell = pcells.cell(variant, kit)
     unit = _segment_geometry(kit_cell)
 
     drawing = Drawing(name)

@@ -1,7 +1,5 @@
 """Sign switch: four hv NMOS that send a pair's collectors to SP and SN straight or crossed."""
 
-import gdstk
-
 from ..component import Device, Drawing, snap
 from ..errors import ParameterError
 from ..pdk import KIT, check_kit, layers, pcells, rules
@@ -72,8 +70,7 @@ def sign_switch(w: float = W, l: float = L, kit: str = KIT, name: str | None = N
     check(w, l, kit)
     name = name or default_name(w, l)
     variant = pcells.Variant.of(DEVICE, w=f"{round(len(ORDER) * w, 6):g}u", l=f"{l:g}u", ng=str(len(ORDER)))
-    source = gdstk.read_gds(str(pcells.make([variant], kit)))
-    kit_cell = next(cell for cell in source.cells if cell.name == variant.cell_name)
+    kit_cell = pcells.cell(variant, kit)
     row = _row_geometry(kit_cell)
     nets = strip_nets(ORDER)
 
