@@ -24,4 +24,9 @@ def summing(sizes):
         hv_nmos("MNM2", "nm_2", "nm_in", "VSS", "summing", wn, ln),
         hv_nmos("MNM4", "X", "VCM", "nm_2", "summing", wn, lc),
     ]
+
+    # One predistorter tail unit on each of SP and SN keeps the cascodes biased when a side carries
+    # little weight current, so that a small weight settles.
+    for side in "PN":
+        devices.append(hv_nmos(f"MK{side}", f"S{side}", "VBI0", "VSS", "summing", sizes.unit_width, sizes.unit_length))
     return devices

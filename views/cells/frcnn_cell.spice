@@ -277,4 +277,6 @@ XMNM1 nm_1 nm_in VSS VSS sg13_hv_nmos w=2u l=1u ng=1
 XMNM3 nm_in VCM nm_1 VSS sg13_hv_nmos w=2u l=1u ng=1
 XMNM2 nm_2 nm_in VSS VSS sg13_hv_nmos w=2u l=1u ng=1
 XMNM4 X VCM nm_2 VSS sg13_hv_nmos w=2u l=1u ng=1
+XMKP SP VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
+XMKN SN VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
 .ends frcnn_cell
