@@ -26,6 +26,11 @@ VBL_CURRENT_UA = 50
 VBL_OFFSET_KOHM = 5.0
 CASCODE_UA = 2.5                # SP and SN replica current
 MIRROR_REFERENCE_UA = 5.0
+# VCP and VCM come from a stacked pair, (width, length) in um: a diode of the cascode's length under a
+# device in triode that shares its gate. The triode device adds about one Vdsat that tracks the kit's
+# temperature and corner better than a narrow diode, which the 2.5 uA to 22 uA range of a side needs.
+PMOS_REFERENCE = ((2.0, 1.0), (1.75, 1.0))
+NMOS_REFERENCE = ((4.0, 2.0), (2.0, 4.0))
 VT = "(1.380649e-23*(temper+273.15)/1.602176634e-19)"
 
 
@@ -80,6 +85,23 @@ def tail_line(stem, gate, per_unit_scale, ramp=False):
     ] + buffered(stem, reference, gate)
 
 
+def cascode_reference(stem, line, polarity, ramp=False):
+    """A mirror cascode line from a stacked pair on the bench's mirror reference current."""
+    reference, middle = f"{line}_ref", f"{line}_mid"
+    current = level(f"{MIRROR_REFERENCE_UA}u", ramp)
+    if polarity == "p":
+        (wd, ld), (wt, lt) = PMOS_REFERENCE
+        rail, model, source = "vdd", "sg13_hv_pmos", f"I{stem} {reference} 0 {current}"
+    else:
+        (wd, ld), (wt, lt) = NMOS_REFERENCE
+        rail, model, source = "0", "sg13_hv_nmos", f"I{stem} vdd {reference} {current}"
+    return [
+        source,
+        f"XM{stem}T {middle} {reference} {rail} {rail} {model} w={wt:g}u l={lt:g}u ng=1",
+        f"XM{stem}D {reference} {reference} {middle} {rail} {model} w={wd:g}u l={ld:g}u ng=1",
+    ] + buffered(stem, reference, line)
+
+
 def bias(weights, stem="", ramp=False):
     """Every bias line of one cell; weights maps a weight name to its signed value (others are off)."""
     lines = []
@@ -131,16 +153,9 @@ def bias(weights, stem="", ramp=False):
         f"l={CELL.cascode_length:g}u ng=1",
     ] + buffered(f"CN{stem}", f"vcn{stem}_ref", f"vcn{stem}")
 
-    # cascode gates of the mirrors: a diode-connected device a quarter as wide as the mirror's, so that
-    # the mirror device keeps about one overdrive of margin
-    lines += [
-        f"ICP{stem} vcp{stem}_ref 0 {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
-        f"XMCP{stem} vcp{stem}_ref vcp{stem}_ref vdd vdd sg13_hv_pmos w={CELL.pmos_mirror_width / 4:g}u "
-        f"l={CELL.pmos_mirror_length:g}u ng=1",
-        f"ICM{stem} vdd vcm{stem}_ref {level(f'{MIRROR_REFERENCE_UA}u', ramp)}",
-        f"XMCM{stem} vcm{stem}_ref vcm{stem}_ref 0 0 sg13_hv_nmos w={CELL.nmos_mirror_width / 4:g}u "
-        f"l={CELL.nmos_mirror_length:g}u ng=1",
-    ] + buffered(f"CP{stem}", f"vcp{stem}_ref", f"vcp{stem}") + buffered(f"CM{stem}", f"vcm{stem}_ref", f"vcm{stem}")
+    # cascode gates of the mirrors
+    lines += cascode_reference(f"CP{stem}", f"vcp{stem}", "p", ramp)
+    lines += cascode_reference(f"CM{stem}", f"vcm{stem}", "n", ramp)
     return lines
 
 

@@ -111,13 +111,15 @@ XRCNp6 RCNp_6 RCNp_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRCNp7 RCNp_7 cn_ep 0 rppd w=0.5e-6 l=57.041e-6 b=0
 ECNp cn_sp 0 cn_tp 0 1
 ICNp vdd vcnp_ref pwl(0 0 2e-08 2.5u)
-XMCNp vcnp_ref vcnp_ref cn_sp 0 sg13_hv_nmos w=4u l=1u ng=1
+XMCNp vcnp_ref vcnp_ref cn_sp 0 sg13_hv_nmos w=32u l=1u ng=1
 EBCNp vcnp 0 vcnp_ref 0 1
 ICPp vcpp_ref 0 pwl(0 0 2e-08 5.0u)
-XMCPp vcpp_ref vcpp_ref vdd vdd sg13_hv_pmos w=1u l=1u ng=1
-ICMp vdd vcmp_ref pwl(0 0 2e-08 5.0u)
-XMCMp vcmp_ref vcmp_ref 0 0 sg13_hv_nmos w=0.5u l=1u ng=1
+XMCPpT vcpp_mid vcpp_ref vdd vdd sg13_hv_pmos w=1.75u l=1u ng=1
+XMCPpD vcpp_ref vcpp_ref vcpp_mid vdd sg13_hv_pmos w=2u l=1u ng=1
 EBCPp vcpp 0 vcpp_ref 0 1
+ICMp vdd vcmp_ref pwl(0 0 2e-08 5.0u)
+XMCMpT vcmp_mid vcmp_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
+XMCMpD vcmp_ref vcmp_ref vcmp_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMp vcmp 0 vcmp_ref 0 1
 XQZBIAp znp vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRAp zpp vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
@@ -241,13 +243,15 @@ XRCNm6 RCNm_6 RCNm_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRCNm7 RCNm_7 cn_em 0 rppd w=0.5e-6 l=57.041e-6 b=0
 ECNm cn_sm 0 cn_tm 0 1
 ICNm vdd vcnm_ref pwl(0 0 2e-08 2.5u)
-XMCNm vcnm_ref vcnm_ref cn_sm 0 sg13_hv_nmos w=4u l=1u ng=1
+XMCNm vcnm_ref vcnm_ref cn_sm 0 sg13_hv_nmos w=32u l=1u ng=1
 EBCNm vcnm 0 vcnm_ref 0 1
 ICPm vcpm_ref 0 pwl(0 0 2e-08 5.0u)
-XMCPm vcpm_ref vcpm_ref vdd vdd sg13_hv_pmos w=1u l=1u ng=1
-ICMm vdd vcmm_ref pwl(0 0 2e-08 5.0u)
-XMCMm vcmm_ref vcmm_ref 0 0 sg13_hv_nmos w=0.5u l=1u ng=1
+XMCPmT vcpm_mid vcpm_ref vdd vdd sg13_hv_pmos w=1.75u l=1u ng=1
+XMCPmD vcpm_ref vcpm_ref vcpm_mid vdd sg13_hv_pmos w=2u l=1u ng=1
 EBCPm vcpm 0 vcpm_ref 0 1
+ICMm vdd vcmm_ref pwl(0 0 2e-08 5.0u)
+XMCMmT vcmm_mid vcmm_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
+XMCMmD vcmm_ref vcmm_ref vcmm_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMm vcmm 0 vcmm_ref 0 1
 XQZBIAm znm vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRAm zpm vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u

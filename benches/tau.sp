@@ -99,13 +99,15 @@ XRCN6 RCN_6 RCN_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRCN7 RCN_7 cn_e 0 rppd w=0.5e-6 l=57.041e-6 b=0
 ECN cn_s 0 cn_t 0 1
 ICN vdd vcn_ref pwl(0 0 2e-08 2.5u)
-XMCN vcn_ref vcn_ref cn_s 0 sg13_hv_nmos w=4u l=1u ng=1
+XMCN vcn_ref vcn_ref cn_s 0 sg13_hv_nmos w=32u l=1u ng=1
 EBCN vcn 0 vcn_ref 0 1
 ICP vcp_ref 0 pwl(0 0 2e-08 5.0u)
-XMCP vcp_ref vcp_ref vdd vdd sg13_hv_pmos w=1u l=1u ng=1
-ICM vdd vcm_ref pwl(0 0 2e-08 5.0u)
-XMCM vcm_ref vcm_ref 0 0 sg13_hv_nmos w=0.5u l=1u ng=1
+XMCPT vcp_mid vcp_ref vdd vdd sg13_hv_pmos w=1.75u l=1u ng=1
+XMCPD vcp_ref vcp_ref vcp_mid vdd sg13_hv_pmos w=2u l=1u ng=1
 EBCP vcp 0 vcp_ref 0 1
+ICM vdd vcm_ref pwl(0 0 2e-08 5.0u)
+XMCMT vcm_mid vcm_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
+XMCMD vcm_ref vcm_ref vcm_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCM vcm 0 vcm_ref 0 1
 XQZBIA zn vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRA zp vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
@@ -213,13 +215,15 @@ XRCNc6 RCNc_6 RCNc_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRCNc7 RCNc_7 cn_ec 0 rppd w=0.5e-6 l=57.041e-6 b=0
 ECNc cn_sc 0 cn_tc 0 1
 ICNc vdd vcnc_ref pwl(0 0 2e-08 2.5u)
-XMCNc vcnc_ref vcnc_ref cn_sc 0 sg13_hv_nmos w=4u l=1u ng=1
+XMCNc vcnc_ref vcnc_ref cn_sc 0 sg13_hv_nmos w=32u l=1u ng=1
 EBCNc vcnc 0 vcnc_ref 0 1
 ICPc vcpc_ref 0 pwl(0 0 2e-08 5.0u)
-XMCPc vcpc_ref vcpc_ref vdd vdd sg13_hv_pmos w=1u l=1u ng=1
-ICMc vdd vcmc_ref pwl(0 0 2e-08 5.0u)
-XMCMc vcmc_ref vcmc_ref 0 0 sg13_hv_nmos w=0.5u l=1u ng=1
+XMCPcT vcpc_mid vcpc_ref vdd vdd sg13_hv_pmos w=1.75u l=1u ng=1
+XMCPcD vcpc_ref vcpc_ref vcpc_mid vdd sg13_hv_pmos w=2u l=1u ng=1
 EBCPc vcpc 0 vcpc_ref 0 1
+ICMc vdd vcmc_ref pwl(0 0 2e-08 5.0u)
+XMCMcT vcmc_mid vcmc_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
+XMCMcD vcmc_ref vcmc_ref vcmc_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMc vcmc 0 vcmc_ref 0 1
 XQZBIAc znc vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRAc zpc vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u

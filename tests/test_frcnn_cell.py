@@ -96,3 +96,13 @@ def test_cli_writes_the_schematic(tmp_path):
                             env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)})
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "frcnn_cell.spice").read_text().splitlines()[1].startswith(".subckt frcnn_cell VDD VSS")
+
+
+def test_summing_stage_keeps_each_side_alive_and_sizes_its_cascodes_apart(cell):
+    devices = {device.name: device for device in cell.devices if device.group == "summing"}
+    for side in "PN":
+        assert devices[f"MK{side}"].nets[:3] == (f"S{side}", "VBI0", "VSS")
+        assert devices[f"MK{side}"].params["l"] == "20u"
+    assert devices["MNM4"].nets[:3] == ("X", "VCM", "nm_2")
+    assert devices["MNM4"].params["l"] != devices["MNM2"].params["l"]
+    assert devices["MPN4"].params["w"] != devices["MPN2"].params["w"]

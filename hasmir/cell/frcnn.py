@@ -34,12 +34,16 @@ class CellSizes:
     neighbour_units: int = 2            # the others reach 2
     switch_width: float = 2.0           # sign switch finger
     switch_length: float = 0.45
-    cascode_width: float = 4.0
+    cascode_width: float = 32.0         # MCP and MCN on VCN
     cascode_length: float = 1.0
-    pmos_mirror_width: float = 4.0
+    pmos_mirror_width: float = 48.0
     pmos_mirror_length: float = 1.0
-    nmos_mirror_width: float = 2.0
+    pmos_cascode_width: float = 16.0
+    pmos_cascode_length: float = 1.0
+    nmos_mirror_width: float = 24.0
     nmos_mirror_length: float = 1.0
+    nmos_cascode_width: float = 16.0
+    nmos_cascode_length: float = 2.0
 
     @property
     def rd_kohm(self):

@@ -263,20 +263,20 @@ XMZS3 wz_cn wz_sgb SN VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XMZS4 wz_cp wz_sgb SP VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XMZI1 wz_sgb SG_Z VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMZI2 wz_sgb SG_Z VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
-XMCP sp_up VCN SP VSS sg13_hv_nmos w=4u l=1u ng=1
-XMPP1 sp_p1 sp_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-XMPP3 sp_up VCP sp_p1 VDD sg13_hv_pmos w=4u l=1u ng=1
-XMPP2 sp_p2 sp_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-XMPP4 nm_in VCP sp_p2 VDD sg13_hv_pmos w=4u l=1u ng=1
-XMCN sn_up VCN SN VSS sg13_hv_nmos w=4u l=1u ng=1
-XMPN1 sn_p1 sn_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-XMPN3 sn_up VCP sn_p1 VDD sg13_hv_pmos w=4u l=1u ng=1
-XMPN2 sn_p2 sn_up VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-XMPN4 X VCP sn_p2 VDD sg13_hv_pmos w=4u l=1u ng=1
-XMNM1 nm_1 nm_in VSS VSS sg13_hv_nmos w=2u l=1u ng=1
-XMNM3 nm_in VCM nm_1 VSS sg13_hv_nmos w=2u l=1u ng=1
-XMNM2 nm_2 nm_in VSS VSS sg13_hv_nmos w=2u l=1u ng=1
-XMNM4 X VCM nm_2 VSS sg13_hv_nmos w=2u l=1u ng=1
+XMCP sp_up VCN SP VSS sg13_hv_nmos w=32u l=1u ng=1
+XMPP1 sp_p1 sp_up VDD VDD sg13_hv_pmos w=48u l=1u ng=1
+XMPP3 sp_up VCP sp_p1 VDD sg13_hv_pmos w=16u l=1u ng=1
+XMPP2 sp_p2 sp_up VDD VDD sg13_hv_pmos w=48u l=1u ng=1
+XMPP4 nm_in VCP sp_p2 VDD sg13_hv_pmos w=16u l=1u ng=1
+XMCN sn_up VCN SN VSS sg13_hv_nmos w=32u l=1u ng=1
+XMPN1 sn_p1 sn_up VDD VDD sg13_hv_pmos w=48u l=1u ng=1
+XMPN3 sn_up VCP sn_p1 VDD sg13_hv_pmos w=16u l=1u ng=1
+XMPN2 sn_p2 sn_up VDD VDD sg13_hv_pmos w=48u l=1u ng=1
+XMPN4 X VCP sn_p2 VDD sg13_hv_pmos w=16u l=1u ng=1
+XMNM1 nm_1 nm_in VSS VSS sg13_hv_nmos w=24u l=1u ng=1
+XMNM3 nm_in VCM nm_1 VSS sg13_hv_nmos w=16u l=2u ng=1
+XMNM2 nm_2 nm_in VSS VSS sg13_hv_nmos w=24u l=1u ng=1
+XMNM4 X VCM nm_2 VSS sg13_hv_nmos w=16u l=2u ng=1
 XMKP SP VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
 XMKN SN VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
 .ends frcnn_cell
