@@ -123,7 +123,8 @@ def bias(weights, stem="", ramp=False):
     lines += [
         f"VSI0{stem} si0{stem} 0 0",
         f"FI0{stem} vdd vbi0{stem}_ref VSI0{stem} 1",
-        f"XMRI0{stem} vbi0{stem}_ref vbi0{stem}_ref 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
+        f"XMRI0{stem} vbi0{stem}_ref vbi0{stem}_ref 0 0 sg13_hv_nmos w={CELL.predistorter_unit_width:g}u "
+        f"l={CELL.predistorter_unit_length:g}u ng=1",
     ] + buffered(f"I0{stem}", f"vbi0{stem}_ref", f"vbi0{stem}")
 
     # clamp lines, as in the clamp decks

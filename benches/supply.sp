@@ -79,7 +79,7 @@ XRRDp2 RRDp_2 RRDp_3 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRRDp3 RRDp_3 si0p 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VSI0p si0p 0 0
 FI0p vdd vbi0p_ref VSI0p 1
-XMRI0p vbi0p_ref vbi0p_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMRI0p vbi0p_ref vbi0p_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0p vbi0p 0 vbi0p_ref 0 1
 IBCLp vdd vbclp_ref pwl(0 0 2e-08 10u)
 XMBp vbclp_ref vbclp_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
@@ -127,10 +127,10 @@ XQZBIBp znp vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRBp zpp vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNp vpd vpd znp 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPp vpd vpd zpp 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1p zb_ein vbi0p 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTI2p zb_ein vbi0p 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR1p zb_eref vbi0p 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR2p zb_eref vbi0p 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMZBTI1p zb_ein vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2p zb_ein vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1p zb_eref vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2p zb_eref vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
 XRZBD1p zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD2p zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD3p zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
@@ -211,7 +211,7 @@ XRRDm2 RRDm_2 RRDm_3 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRRDm3 RRDm_3 si0m 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VSI0m si0m 0 0
 FI0m vdd vbi0m_ref VSI0m 1
-XMRI0m vbi0m_ref vbi0m_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMRI0m vbi0m_ref vbi0m_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0m vbi0m 0 vbi0m_ref 0 1
 IBCLm vdd vbclm_ref pwl(0 0 2e-08 10u)
 XMBm vbclm_ref vbclm_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
@@ -259,10 +259,10 @@ XQZBIBm znm vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRBm zpm vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNm vpd vpd znm 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPm vpd vpd zpm 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1m zb_ein vbi0m 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTI2m zb_ein vbi0m 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR1m zb_eref vbi0m 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR2m zb_eref vbi0m 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMZBTI1m zb_ein vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2m zb_ein vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1m zb_eref vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2m zb_eref vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
 XRZBD1m zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD2m zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD3m zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0

@@ -67,7 +67,7 @@ XRRD2 RRD_2 RRD_3 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRRD3 RRD_3 si0 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VSI0 si0 0 0
 FI0 vdd vbi0_ref VSI0 1
-XMRI0 vbi0_ref vbi0_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMRI0 vbi0_ref vbi0_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0 vbi0 0 vbi0_ref 0 1
 IBCL vdd vbcl_ref pwl(0 0 2e-08 10u)
 XMB vbcl_ref vbcl_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
@@ -115,10 +115,10 @@ XQZBIB zn vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRB zp vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDN vpd vpd zn 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDP vpd vpd zp 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1 zb_ein vbi0 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTI2 zb_ein vbi0 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR1 zb_eref vbi0 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR2 zb_eref vbi0 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMZBTI1 zb_ein vbi0 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2 zb_ein vbi0 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1 zb_eref vbi0 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2 zb_eref vbi0 0 0 sg13_hv_nmos w=10u l=5u ng=1
 XRZBD1 zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD2 zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD3 zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
@@ -183,7 +183,7 @@ XRRDc2 RRDc_2 RRDc_3 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRRDc3 RRDc_3 si0c 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VSI0c si0c 0 0
 FI0c vdd vbi0c_ref VSI0c 1
-XMRI0c vbi0c_ref vbi0c_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMRI0c vbi0c_ref vbi0c_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0c vbi0c 0 vbi0c_ref 0 1
 IBCLc vdd vbclc_ref pwl(0 0 2e-08 10u)
 XMBc vbclc_ref vbclc_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
@@ -231,10 +231,10 @@ XQZBIBc znc vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBRBc zpc vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNc vpd vpd znc 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPc vpd vpd zpc 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1c zb_ein vbi0c 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTI2c zb_ein vbi0c 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR1c zb_eref vbi0c 0 0 sg13_hv_nmos w=2u l=20u ng=1
-XMZBTR2c zb_eref vbi0c 0 0 sg13_hv_nmos w=2u l=20u ng=1
+XMZBTI1c zb_ein vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2c zb_ein vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1c zb_eref vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2c zb_eref vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
 XRZBD1c zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD2c zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
 XRZBD3c zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0

@@ -11,22 +11,39 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from cell_bench import VMID, VFS, bias, instance, rails, units_of, write_decks, z_lines  # noqa: E402
+from cell_bench import RISE, VMID, VFS, bias, instance, rails, units_of, write_decks, z_lines  # noqa: E402
 from hasmir.cell.frcnn import CENTRE, WEIGHTS  # noqa: E402
 from hasmir.cell.predistorter import MODULATION  # noqa: E402
 from hasmir.cell.weight import DIRECTIONS  # noqa: E402
 
-RISE = 1e-9
-START = 200e-9          # bench power-up
-SETTLE = 200e-9         # after a change of magnitude
-HOLD = 100e-9           # one input level
+START = 1000e-9         # bench power-up: a tail line at 1/8 settles with a time constant near 100 ns
+BOOST_UA = 1.0          # extra current into each tail reference during power-up
+BOOST_HOLD = 100e-9
+BOOST_END = 300e-9
+IUNIT_LEVELS = (-0.5, 0.5)   # X of the reference during power-up, for Iunit
+SETTLE = 150e-9         # after a change of sign or a rise of magnitude
+FALL_SETTLE = 600e-9    # after a fall to 1/8, which a tail line follows with a time constant near 100 ns
+HOLD = 60e-9            # one input level
+EDGE = 1e-9             # input and sign edges; slower ones let the solver take steps it can't finish
+SIGN_EDGE = 1e-9
+SCALE_EDGE = 40e-9      # a tail line's change of magnitude
 READ = 2e-9             # before the end of a level
 STEP = 1e-9
-LEVELS = (-1.0, -0.5, 0.0, 0.5, 1.0)
-GAIN_LEVELS = (1, 3)    # indices of -0.5 and 0.5, clear of the clamps
+LARGEST_STEP = 5e-9
+POWER_UP_STEPS = 150e-9  # steps of at most 1 ns while the rails and lines rise
+LEVELS = (-1.0, 0.0, 1.0)
+GAIN_LEVELS = (0, 2)    # the gain is read between -1 and 1
 
-# A corner and an edge neighbour of each kind, the centre weights and z
-SHORT = ("A00", "A10", "A11", "B11", "B21", "Z")
+# (sign, magnitude index, loaded) of each phase; the sign changes once, and the tail lines rise before it
+ORDER = ((1, 0, False), (1, 1, False), (1, 2, False), (1, 2, True), (-1, 2, False), (-1, 1, False), (-1, 0, False))
+
+# A neighbour on the sender's lines and a centre weight on the cell's own U lines
+SHORT = ("A10", "B11")
+
+# S = 8: the weight under test at its largest with others on in its receiver and in the reference. The
+# receiver's X sits at VMID, so A11 adds common-mode current only and B11 follows the input.
+LOADED = "A10"
+BACKGROUND = {"B11": 4.0, "A11": 2.0}
 
 
 def largest(name):
@@ -34,80 +51,150 @@ def largest(name):
 
 
 def magnitudes(name):
-    return (1.0, largest(name), 0.125)
+    """Magnitude of each magnitude index; they only rise, which the tail lines follow fastest."""
+    return (0.125, 1.0, largest(name))
 
 
 def phases():
-    """Sign and magnitude index of each phase, with the time its levels start."""
+    """(sign, magnitude index, loaded, start of the first level, time its lines change) of each phase, and the
+    stop time."""
     result = []
-    time = 0.0
-    for index in range(3):
-        for sign in (1, -1):
-            time += START if not result else (SETTLE if sign > 0 else HOLD)
-            result.append((sign, index, time))
-            time += len(LEVELS) * HOLD
+    time = START
+    for sign, index, loaded in ORDER:
+        gap = FALL_SETTLE if result and index < result[-1][1] and index == 0 else SETTLE
+        if result:
+            time += gap
+        result.append((sign, index, loaded, time, time - gap + EDGE))
+        time += len(LEVELS) * HOLD
     return result, time
 
 
 def read_times():
     """Read time of each phase and level."""
     table, _ = phases()
-    return [[start + (k + 1) * HOLD - READ for k in range(len(LEVELS))] for _, _, start in table]
+    return [[start + (k + 1) * HOLD - READ for k in range(len(LEVELS))] for _, _, _, start, _ in table]
+
+
+def iunit_times():
+    """Read times of the reference's two X levels during power-up."""
+    first = START - len(IUNIT_LEVELS) * HOLD
+    return [first + (k + 1) * HOLD - READ for k in range(len(IUNIT_LEVELS))]
+
+
+def step_bounds():
+    """A source whose corners, one every nanosecond, bound the time step during power-up."""
+    times = [k * 1e-9 for k in range(int(round(POWER_UP_STEPS * 1e9)) + 1)]
+    return pwl("VSTEP", "step 0", [(t, 0.0) for t in times]) + "\nRSTEP step 0 1k"
+
+
+def pwl(name, nodes, points, digits=5):
+    text = " ".join(f"{t:.6g} {v:.{digits}g}" if isinstance(v, float) else f"{t:.6g} {v}" for t, v in points)
+    return f"{name} {nodes} pwl({text})"
 
 
 def input_source(name):
     """The forced input: X of the sender through LOAD, and U of every cell."""
-    table, stop = phases()
+    table, _ = phases()
     points = [(0.0, 0.0), (RISE, VMID + LEVELS[0] * VFS)]
-    for _, _, start in table:
-        points.append((start - HOLD / 2, VMID + LEVELS[0] * VFS))
+    for _, _, _, start, _ in table:
+        previous = points[-1][1]
         for k, level in enumerate(LEVELS):
-            points.append((start + k * HOLD, VMID + level * VFS))
-            points.append((start + (k + 1) * HOLD - 1e-9, VMID + level * VFS))
-    points = sorted(set(points))
-    return f"V{name} {name} 0 pwl(" + " ".join(f"{t:.4g} {v:.5g}" for t, v in points) + ")"
+            points.append((start + k * HOLD - HOLD / 2 if k == 0 else start + k * HOLD, previous))
+            points.append((points[-1][0] + EDGE, VMID + level * VFS))
+            previous = VMID + level * VFS
+    return pwl(f"V{name}", f"{name} 0", points)
+
+
+def reference_x():
+    """X of the reference: VMID, with two levels for Iunit during power-up."""
+    first = START - len(IUNIT_LEVELS) * HOLD
+    points = [(0.0, 0.0), (RISE, VMID)]
+    previous = VMID
+    for k, level in enumerate(IUNIT_LEVELS):
+        points += [(first + k * HOLD, previous), (first + k * HOLD + EDGE, VMID + level * VFS)]
+        previous = VMID + level * VFS
+    points += [(START, previous), (START + EDGE, VMID)]
+    return pwl("VXoff_ref", "xoff_ref 0", points)
 
 
 def sign_source(name):
     """SG of a weight: high in the positive phases."""
     table, _ = phases()
     points = [(0.0, "0"), (RISE, "{vdd}")]
-    for sign, _, start in table:
+    for sign, _, _, _, change in table:
         level = "{vdd}" if sign > 0 else "0"
         before = points[-1][1]
         if level != before:
-            points.append((start - HOLD + 1e-9, before))
-            points.append((start - HOLD + 2e-9, level))
-    return f"VSG{name} sg_{name.lower()} 0 pwl(" + " ".join(f"{t:.4g} {v}" for t, v in points) + ")"
+            points.append((change, before))
+            points.append((change + SIGN_EDGE, level))
+    return pwl(f"VSG{name}", f"sg_{name.lower()} 0", points)
 
 
-def scale_source(name, stem):
-    """Replica voltage of a tail line: abs(w) VFS / m / units, stepped through the magnitudes."""
+def schedule(name, background=False):
+    """Magnitude of weight name in each phase: its own schedule, or on only in the loaded phase as background."""
     table, _ = phases()
-    values = [magnitude * VFS / MODULATION / units_of(name) for magnitude in magnitudes(name)]
-    points = [(0.0, 0.0), (RISE, values[0])]
-    for _, index, start in table:
-        if values[index] != points[-1][1]:
-            points.append((start - SETTLE + 1e-9, points[-1][1]))
-            points.append((start - SETTLE + 2e-9, values[index]))
-    text = " ".join(f"{t:.4g} {v:.6g}" for t, v in points)
-    return f"VRw{name.lower()}{stem} vw{name.lower()}{stem} 0 pwl({text})"
+    if background:
+        return [BACKGROUND[name] if phase[2] else 0.0 for phase in table]
+    return [magnitudes(name)[phase[1]] for phase in table]
 
 
-def cell_bias(stem, on):
-    """Bias lines of one cell with the weights in on stepped through their schedule, and shared sign lines."""
-    lines = bias({name: 1.0 for name in on}, stem=stem, ramp=True)
-    lines = [line for line in lines if not line.startswith(("VSG", "BVw"))]
-    lines += [scale_source(name, stem) for name in on]
+def scale_source(name, stem, values):
+    """Replica voltage of a tail line, abs(w) VFS / m / units, stepped once SETTLE before each phase that changes it."""
+    table, _ = phases()
+    volts = [value * VFS / MODULATION / units_of(name) for value in values]
+    points = [(0.0, 0.0), (RISE, volts[0])]
+    for (*_, change), value in zip(table, volts):
+        if value != points[-1][1]:
+            points.append((change, points[-1][1]))
+            points.append((change + SCALE_EDGE, value))
+    return pwl(f"VRw{name.lower()}{stem}", f"vw{name.lower()}{stem} 0", points, digits=6)
+
+
+def boost(name, stem):
+    """Extra current into a tail reference at power-up, gone by BOOST_END, so that a line at 1/8 charges in time."""
+    node = f"bw_{name.lower()}{stem}_ref"
+    points = [(0.0, 0.0), (RISE, BOOST_UA * 1e-6), (BOOST_HOLD, BOOST_UA * 1e-6), (BOOST_END, 0.0)]
+    return pwl(f"IBOOST{name.lower()}{stem}", f"vdd {node}", points)
+
+
+def connected(line, on, off):
+    """A background weight's line buffer, following its reference from on to off and at 0 V otherwise."""
+    name, gate, _, reference, *_ = line.split()
+    ramps = [f"min(max((time - {time:.6g})/{SCALE_EDGE:g}, 0), 1)" for time in (on, off)]
+    return f"B{name[1:]} {gate} 0 V = v({reference}) * ({ramps[0]} - {ramps[1]})"
+
+
+def cell_bias(stem, own, background=()):
+    """Bias lines of one cell: the weights in own on their schedule, those in background on only when loaded.
+
+    A background weight's reference carries its current throughout, since a reference without current leaves
+    its gate node undefined, and its buffer holds the line at 0 V until the loaded phase.
+    """
+    table, _ = phases()
+    loaded = [p for p, phase in enumerate(table) if phase[2]][0]
+    on, off = table[loaded][4], table[loaded + 1][4]
+    lines = bias({name: 1.0 for name in own} | {name: BACKGROUND[name] for name in background}, stem=stem, ramp=True)
+    stepped = tuple(f"BVw{name.lower()}{stem} " for name in own)
+    buffers = tuple(f"EBw{name.lower()}{stem} " for name in background)
+    lines = [line for line in lines if not line.startswith(("VSG",) + stepped)]
+    lines = [connected(line, on, off) if line.startswith(buffers) else line for line in lines]
+    lines += [scale_source(name, stem, schedule(name)) for name in own]
+    lines += [boost(name, stem) for name in own]
     return lines
 
 
-def cell(stem, x, xin="vmid", load="0", neighbours=None, z=("zpz", "znz")):
-    """One frcnn_cell on its own bias lines and the shared sign lines."""
+def cell(stem, x, xin="vmid", load="0", neighbours=None, z=None, flipped=None):
+    """One frcnn_cell on its own bias lines, ZP and ZN on its quiet line unless given.
+
+    Only the weight under test (flipped) follows the shared sign schedule. Every other sign line sits on
+    VDD, since flipping the switches of an off pair, whose emitter floats, stalls the solver, and the off
+    weights of every cell then match those of the reference.
+    """
+    z = z or (f"cn_e{stem}", f"cn_e{stem}")
     line = instance(stem, x=x, xin=xin, load=load, u="xin",
                     own=(f"yp{stem}", f"yn{stem}", f"up{stem}", f"un{stem}"), neighbours=neighbours, z=z)
-    shared = {f"sg_{name.lower()}{stem}": f"sg_{name.lower()}" for name in WEIGHTS}
-    return " ".join(shared.get(word, word) for word in line.split())
+    signs = {f"sg_{name.lower()}{stem}": f"sg_{name.lower()}" if name == flipped else "vdd" for name in WEIGHTS}
+    return " ".join(signs.get(word, word) for word in line.split())
 
 
 def receiver_ports(name):
@@ -126,13 +213,17 @@ def stem_of(name):
 
 
 def deck(names=WEIGHTS):
+    if LOADED not in names:
+        raise ValueError(f"the loaded case needs {LOADED} among the receivers")
     covered = "every weight" if names == WEIGHTS else ", ".join(names)
-    title = f"* weight: {covered} at +-1, +-its largest and +-1/8 against the forced input, on minus off"
+    title = f"* weight: {covered} at +-1/8, +-1 and +-its largest against the forced input, on minus off"
     lines = [title, "* written by benches/weight_decks.py; do not edit", ""]
+    lines += ["* The emitters of the off pairs float. Gear integration and 10 GOhm from every node to ground",
+              "* keep the solver on them; the shunt carries under 0.4 nA.", ".options method=gear rshunt=1e10 klu", step_bounds(), ""]
     lines += ["* supplies and lines ramp up from zero, which starts every device in a known state"]
     lines += rails(ramp=True)
     lines.append(input_source("xin"))
-    lines += [sign_source(name) for name in WEIGHTS]
+    lines += [sign_source(name) for name in names]
     lines.append("")
 
     # sender: X forced through LOAD, its own A11 and B11 on as the ninth load of its lines
@@ -149,18 +240,25 @@ def deck(names=WEIGHTS):
     for name in names:
         stem = stem_of(name)
         lines.append(f"* receiver of {name}")
-        lines += cell_bias(stem, (name,))
+        lines += cell_bias(stem, (name,), tuple(BACKGROUND) if name == LOADED else ())
         x = "xin" if name == "A11" else "vmid"
         lines.append(f"VX{stem} x{stem} {x} 0")
-        lines.append(cell(stem, f"x{stem}", neighbours=receiver_ports(name)))
+        z = ("zpz", "znz") if name == "Z" else None
+        lines.append(cell(stem, f"x{stem}", neighbours=receiver_ports(name), z=z, flipped=name))
         lines.append("")
 
-    # references with every weight off, one at VMID and one on the forced input for A11
-    for stem, x in (("off", "vmid"), ("offx", "xin")):
-        lines.append(f"* reference {stem}")
-        lines += cell_bias(stem, ())
-        lines.append(f"VX{stem} x{stem} {x} 0")
-        lines.append(cell(stem, f"x{stem}"))
+    # references: the background weights on in the loaded phase, X stepped for Iunit at power-up
+    lines.append("* reference off")
+    lines += cell_bias("off", (), tuple(BACKGROUND))
+    lines.append(reference_x())
+    lines.append("VXoff xoff xoff_ref 0")
+    lines.append(cell("off", "xoff"))
+    lines.append("")
+    if "A11" in names:
+        lines.append("* reference offx, on the forced input for A11")
+        lines += cell_bias("offx", ())
+        lines.append("VXoffx xoffx xin 0")
+        lines.append(cell("offx", "xoffx"))
         lines.append("")
 
     lines += control(names)
@@ -180,27 +278,33 @@ def chained(result, terms):
 def control(names):
     table, stop = phases()
     times = read_times()
-    lines = [".control", f"tran {STEP} {stop:.4g} uic"]
+    lines = [".control", f"tran {STEP} {stop:.6g} 0 {LARGEST_STEP} uic"]
+    references = ["off"] + (["offx"] if "A11" in names else [])
 
     # readings
+    for k, time in enumerate(iunit_times()):
+        lines.append(f"meas tran vr_{k} find v(xoff) at={time:.6g}")
+        lines.append(f"meas tran ir_{k} find i(vxoff) at={time:.6g}")
     for p, row in enumerate(times):
+        loaded = table[p][2]
+        read = [LOADED] if loaded else names
         for k, time in enumerate(row):
-            lines.append(f"meas tran vs_{p}_{k} find v(xs) at={time:.4g}")
-            lines.append(f"meas tran vi_{p}_{k} find v(xin) at={time:.4g}")
-            for stem in [stem_of(name) for name in names] + ["off", "offx"]:
-                lines.append(f"meas tran i{stem}_{p}_{k} find i(vx{stem}) at={time:.4g}")
+            lines.append(f"meas tran vs_{p}_{k} find v(xs) at={time:.6g}")
+            lines.append(f"meas tran vi_{p}_{k} find v(xin) at={time:.6g}")
+            for stem in [stem_of(name) for name in read] + references:
+                lines.append(f"meas tran i{stem}_{p}_{k} find i(vx{stem}) at={time:.6g}")
 
-    # Iunit from the reference on the input, between -0.5 and 0.5 of the first phase
-    low, high = GAIN_LEVELS
-    lines.append(f"let iunit = (ioffx_0_{low} - ioffx_0_{high})/((vi_0_{high} - vi_0_{low})/{VFS})")
+    # Iunit: the reference's leak between its two X levels at power-up, with every weight off
+    lines.append(f"let iunit = (ir_0 - ir_1)/((vr_1 - vr_0)/{VFS})")
     lines.append("let iunit_ua = iunit*1e6")
     lines.append('echo "iunit_ua = $&iunit_ua"')
 
+    low, high = GAIN_LEVELS
     errors = []
-    for name in names:
-        stem = stem_of(name)
-        reference = "offx" if name == "A11" else "off"
-        for p, (sign, index, _) in enumerate(table):
+    for p, (sign, index, loaded, _, _) in enumerate(table):
+        for name in [LOADED] if loaded else names:
+            stem = stem_of(name)
+            reference = "offx" if name == "A11" else "off"
             value = sign * magnitudes(name)[index]
             case = f"{stem}_{p}"
             for k in range(len(LEVELS)):

@@ -83,10 +83,17 @@ weight sit on its one tail line, as the plan's port table has one line per weigh
 block's DAC sets the line from a diode-connected copy of the same units. SG_name high sends the P
 side's collector to SN, which sources into X, so a high sign line is a positive weight.
 
-**Summing stage** (``summing.py``). hv NMOS cascodes on VCN hold SP and SN, so that every weight
-pair sees Vce = VFS + Vbe. SN's cascoded hv PMOS mirror sources I_SN into X, and SP's feeds a
-cascoded hv NMOS mirror that sinks I_SP from X. The stage draws twice the sum of the tails whatever
-the states.
+**Summing stage** (``summing.py``). hv NMOS cascodes on VCN (32 um by 1 um) hold SP and SN, so
+that every weight pair sees Vce = VFS + Vbe. SN's cascoded hv PMOS mirror sources I_SN into X, and
+SP's feeds a cascoded hv NMOS mirror that sinks I_SP from X. A side carries from 2.5 uA to about
+22 uA at S = 8, so the mirrors are wide for a low Vdsat at the top of that range: PMOS mirror
+devices 48 um by 1 um under 16 um by 1 um cascodes, NMOS mirror devices 24 um by 1 um under
+16 um by 2 um cascodes. The NMOS cascodes are 2 um long because at 0.5 um the difference in Vgs
+between the diode-side and output cascodes alone moved the SP path's gain by 0.4 %. One predistorter
+tail unit on VBI0 sinks about 2.5 uA from each of SP and SN. Without it a side that carries only a
+weight of 1/8 left its cascode at 0.16 uA, and that weight lagged its input with a time constant
+near 75 ns. The stage draws twice the sum of the tails, plus the two keep-alive units, whatever the
+states.
 
 Bias lines in the benches
 -------------------------
@@ -95,8 +102,8 @@ The bias block is not built. The benches make every line it will make from a kit
 fed by a bench current (``benches/cell_bench.py``): each tail line from a diode-connected tail unit
 whose current is made across a replica of Rx at the corner, VBI0 from a unit whose current is made
 across a replica of RD with the VT term of the predistorter equation, VCN from an npn diode on VPD,
-VFS across a replica of Rx and a diode-connected cascode, VCP and VCM from diode-connected devices
-a quarter as wide as the mirrors, and ZP and ZN from a predistorter of the cell's own kind with its
+VFS across a replica of Rx and a diode-connected cascode, VCP and VCM each from a diode of the
+cascode's length stacked on a device in triode that shares its gate, and ZP and ZN from a predistorter of the cell's own kind with its
 input at VCLH. No bias line is a fixed voltage chosen for the bench.
 
 The kit's HBT models make ngspice's DC operating point fail on the cell, so every bench of the cell

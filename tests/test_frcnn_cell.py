@@ -100,9 +100,10 @@ def test_cli_writes_the_schematic(tmp_path):
 
 def test_summing_stage_keeps_each_side_alive_and_sizes_its_cascodes_apart(cell):
     devices = {device.name: device for device in cell.devices if device.group == "summing"}
+    predistorter_unit = next(device for device in cell.devices if device.name == "MPYTI1")
     for side in "PN":
         assert devices[f"MK{side}"].nets[:3] == (f"S{side}", "VBI0", "VSS")
-        assert devices[f"MK{side}"].params["l"] == "20u"
+        assert devices[f"MK{side}"].params == predistorter_unit.params
     assert devices["MNM4"].nets[:3] == ("X", "VCM", "nm_2")
     assert devices["MNM4"].params["l"] != devices["MNM2"].params["l"]
     assert devices["MPN4"].params["w"] != devices["MPN2"].params["w"]

@@ -45,14 +45,17 @@ def ideal_values(iunit=IUNIT, names=NAMES):
     """Readings of a perfect bench: each weight gives a x Iunit on top of its reference."""
     table, _ = weight_decks.phases()
     values = {}
-    for p, (sign, index, _) in enumerate(table):
+    for k, level in enumerate(weight_decks.IUNIT_LEVELS):
+        values[f"vr_{k}"] = weight_decks.VMID + level * weight_decks.VFS
+        values[f"ir_{k}"] = 0.2e-6 - level * iunit
+    for p, (sign, index, loaded, _, _) in enumerate(table):
         for k, level in enumerate(weight_decks.LEVELS):
             voltage = weight_decks.VMID + level * weight_decks.VFS
             values[f"vs_{p}_{k}"] = voltage
             values[f"vi_{p}_{k}"] = voltage
-            values[f"ioff_{p}_{k}"] = 0.2e-6
+            values[f"ioff_{p}_{k}"] = (0.9e-6 if loaded else 0.2e-6) + 0.1e-6 * level
             values[f"ioffx_{p}_{k}"] = 0.2e-6 - level * iunit
-            for name in names:
+            for name in [weight_decks.LOADED] if loaded else names:
                 value = sign * weight_decks.magnitudes(name)[index]
                 reference = values[f"ioffx_{p}_{k}"] if name == "A11" else values[f"ioff_{p}_{k}"]
                 drive = 1.0 if name == "Z" else level
@@ -82,7 +85,7 @@ def test_a_perfect_weight_reads_no_error(tmp_path):
     _, figures, gains = control_figures(ideal_values(), tmp_path)
     assert figures["iunit_ua"] == pytest.approx(1.5, rel=1e-6)
     assert figures["error_pct_fs"] == pytest.approx(0.0, abs=1e-6)
-    assert len(gains) == len(NAMES) * 6
+    assert len(gains) == len(NAMES) * 6 + 1
     assert max(abs(gain) for gain in gains) == pytest.approx(0.0, abs=1e-6)
 
 
@@ -96,27 +99,36 @@ def test_weights_are_normalised_by_the_measured_iunit(tmp_path):
 def test_error_is_the_worst_case_in_either_order(tmp_path, first, second):
     # A10 at +1, x = 1, and B11 at -4, x = -1, each off by a share of its own full scale
     values = ideal_values()
-    values["ia10_0_4"] += first / 100 * IUNIT
-    values["ib11_3_0"] += second / 100 * 4 * IUNIT
+    values["ia10_1_2"] += first / 100 * IUNIT
+    values["ib11_4_0"] += second / 100 * 4 * IUNIT
     _, figures, _ = control_figures(values, tmp_path)
     assert figures["error_pct_fs"] == pytest.approx(2.0, rel=1e-4)
-    assert figures["error_pct_fs_a10_0"] == pytest.approx(first, rel=1e-4)
-    assert figures["error_pct_fs_b11_3"] == pytest.approx(second, rel=1e-4)
+    assert figures["error_pct_fs_a10_1"] == pytest.approx(first, rel=1e-4)
+    assert figures["error_pct_fs_b11_4"] == pytest.approx(second, rel=1e-4)
 
 
 def test_error_at_an_eighth_is_in_its_own_full_scale(tmp_path):
     values = ideal_values()
-    values["ia00_5_2"] += 0.01 * 0.125 * IUNIT
+    values["ia10_6_1"] += 0.01 * 0.125 * IUNIT
     _, figures, _ = control_figures(values, tmp_path)
-    assert figures["error_pct_fs_a00_5"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["error_pct_fs_a10_6"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_the_loaded_case_is_read_against_the_loaded_reference(tmp_path):
+    # A10 at +2 with z and B11 on in its cell and in the reference; 4 % of 2 units off at x = 0.5
+    values = ideal_values()
+    values["ia10_3_2"] += 0.04 * 2 * IUNIT
+    _, figures, _ = control_figures(values, tmp_path)
+    assert figures["error_pct_fs_a10_3"] == pytest.approx(4.0, rel=1e-4)
+    assert figures["error_pct_fs"] == pytest.approx(4.0, rel=1e-4)
 
 
 def test_gain_keeps_its_sign_for_a_negative_weight(tmp_path):
-    # A11 at -4 reads 3 % more than design between x = -0.5 and 0.5, B21 at +2 reads 3 % less
+    # B11 at -4 reads 3 % more than design between x = -1 and 1, A10 at +2 reads 3 % less
     values = ideal_values()
-    for k, level in ((1, -0.5), (3, 0.5)):
-        values[f"ia11_3_{k}"] = values[f"ioffx_3_{k}"] - 4 * 1.03 * level * IUNIT
-        values[f"ib21_2_{k}"] = values[f"ioff_2_{k}"] + 2 * 0.97 * level * IUNIT
+    for k, level in ((0, -1.0), (2, 1.0)):
+        values[f"ib11_4_{k}"] = values[f"ioff_4_{k}"] - 4 * 1.03 * level * IUNIT
+        values[f"ia10_2_{k}"] = values[f"ioff_2_{k}"] + 2 * 0.97 * level * IUNIT
     _, figures, gains = control_figures(values, tmp_path)
     assert max(gains) == pytest.approx(3.0, rel=1e-4)
     assert min(gains) == pytest.approx(-3.0, rel=1e-4)
@@ -124,8 +136,27 @@ def test_gain_keeps_its_sign_for_a_negative_weight(tmp_path):
 
 def test_a_missing_reading_gives_no_figure(tmp_path):
     values = ideal_values()
-    values["ia10_2_3"] = "nosuchvector"
+    values["ia10_2_1"] = "nosuchvector"
     _, figures, _ = control_figures(values, tmp_path)
     assert "error_pct_fs_a10_2" not in figures
     assert "error_pct_fs" not in figures
-    assert "error_pct_fs_a00_2" in figures
+    assert "error_pct_fs_b11_2" in figures
+
+
+def test_the_loaded_case_is_a_template_of_eight():
+    assert weight_decks.largest(weight_decks.LOADED) + sum(weight_decks.BACKGROUND.values()) == 8
+
+
+def test_the_sign_changes_once_and_the_lines_rise_before_it():
+    table, _ = weight_decks.phases()
+    signs = [phase[0] for phase in table]
+    assert sum(a != b for a, b in zip(signs, signs[1:])) == 1
+    for name in weight_decks.WEIGHTS:
+        rising = [value for value, phase in zip(weight_decks.schedule(name), table) if phase[0] > 0]
+        assert rising == sorted(rising)
+    assert weight_decks.BOOST_END < min(weight_decks.iunit_times()) < table[0][3]
+
+
+def test_a_deck_without_the_loaded_weight_is_refused():
+    with pytest.raises(ValueError, match="loaded"):
+        weight_decks.deck(("B21", "Z"))

@@ -30,6 +30,8 @@ class CellSizes:
     rd_segments: int = 4
     unit_width: float = 2.0             # tail unit, um
     unit_length: float = 20.0
+    predistorter_unit_width: float = 10.0   # predistorter tail unit and keep-alive on VBI0, um
+    predistorter_unit_length: float = 5.0
     centre_units: int = 4               # A11, B11 and Z reach 4
     neighbour_units: int = 2            # the others reach 2
     switch_width: float = 2.0           # sign switch finger

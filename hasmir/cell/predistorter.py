@@ -35,7 +35,7 @@ def predistorter(prefix, input_net, out_p, out_n, sizes):
     for half, node in (("I", e_in), ("R", e_ref)):
         for unit in range(sizes.predistorter_tail_units):
             devices.append(hv_nmos(f"M{prefix}T{half}{unit + 1}", node, "VBI0", "VSS", group,
-                                   sizes.unit_width, sizes.unit_length))
+                                   sizes.predistorter_unit_width, sizes.predistorter_unit_length))
 
     segments = sizes.rd_segments
     nodes = [e_in] + [f"{prefix.lower()}_rd{i}" for i in range(1, segments)] + [e_ref]

@@ -20,7 +20,7 @@ class Sizes:
 
     rx_kohm: float = 233.0
     rx_segments: int = 8
-    cx_ff: float = 81.0
+    cx_ff: float = 70.0
     tail_width: float = 1.0      # um per unit
     tail_length: float = 1.0
     upper_sense_units: int = 30

@@ -30,5 +30,6 @@ def summing(sizes):
     # One predistorter tail unit on each of SP and SN keeps the cascodes biased when a side carries
     # little weight current, so that a small weight settles.
     for side in "PN":
-        devices.append(hv_nmos(f"MK{side}", f"S{side}", "VBI0", "VSS", "summing", sizes.unit_width, sizes.unit_length))
+        devices.append(hv_nmos(f"MK{side}", f"S{side}", "VBI0", "VSS", "summing",
+                               sizes.predistorter_unit_width, sizes.predistorter_unit_length))
     return devices

@@ -8,7 +8,7 @@ XRX5 rx4 rx5 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX6 rx5 rx6 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX7 rx6 rx7 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX8 rx7 VMID VSS rppd w=0.5e-6 l=57.041e-6 b=0
-XCX X VSS cap_cmim w=7.348e-6 l=7.348e-6
+XCX X VSS cap_cmim w=6.831e-6 l=6.831e-6
 XMLN X LOAD XIN VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMLP X loadb XIN VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMIN loadb LOAD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -45,10 +45,10 @@ XQPYIB YN X py_ein VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQPYRB YP VMID py_eref VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQPYDN VPD VPD YN VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQPYDP VPD VPD YP VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XMPYTI1 py_ein VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
-XMPYTI2 py_ein VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
-XMPYTR1 py_eref VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
-XMPYTR2 py_eref VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
+XMPYTI1 py_ein VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
+XMPYTI2 py_ein VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
+XMPYTR1 py_eref VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
+XMPYTR2 py_eref VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
 XRPYD1 py_ein py_rd1 VSS rppd w=0.5e-6 l=51.274e-6 b=0
 XRPYD2 py_rd1 py_rd2 VSS rppd w=0.5e-6 l=51.274e-6 b=0
 XRPYD3 py_rd2 py_rd3 VSS rppd w=0.5e-6 l=51.274e-6 b=0
@@ -59,10 +59,10 @@ XQPUIB UN U pu_ein VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQPURB UP VMID pu_eref VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQPUDN VPD VPD UN VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQPUDP VPD VPD UP VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XMPUTI1 pu_ein VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
-XMPUTI2 pu_ein VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
-XMPUTR1 pu_eref VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
-XMPUTR2 pu_eref VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
+XMPUTI1 pu_ein VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
+XMPUTI2 pu_ein VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
+XMPUTR1 pu_eref VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
+XMPUTR2 pu_eref VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
 XRPUD1 pu_ein pu_rd1 VSS rppd w=0.5e-6 l=51.274e-6 b=0
 XRPUD2 pu_rd1 pu_rd2 VSS rppd w=0.5e-6 l=51.274e-6 b=0
 XRPUD3 pu_rd2 pu_rd3 VSS rppd w=0.5e-6 l=51.274e-6 b=0
@@ -277,6 +277,6 @@ XMNM1 nm_1 nm_in VSS VSS sg13_hv_nmos w=24u l=1u ng=1
 XMNM3 nm_in VCM nm_1 VSS sg13_hv_nmos w=16u l=2u ng=1
 XMNM2 nm_2 nm_in VSS VSS sg13_hv_nmos w=24u l=1u ng=1
 XMNM4 X VCM nm_2 VSS sg13_hv_nmos w=16u l=2u ng=1
-XMKP SP VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
-XMKN SN VBI0 VSS VSS sg13_hv_nmos w=2u l=20u ng=1
+XMKP SP VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
+XMKN SN VBI0 VSS VSS sg13_hv_nmos w=10u l=5u ng=1
 .ends frcnn_cell

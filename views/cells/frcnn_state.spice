@@ -8,7 +8,7 @@ XRX5 rx4 rx5 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX6 rx5 rx6 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX7 rx6 rx7 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX8 rx7 VMID VSS rppd w=0.5e-6 l=57.041e-6 b=0
-XCX X VSS cap_cmim w=7.348e-6 l=7.348e-6
+XCX X VSS cap_cmim w=6.831e-6 l=6.831e-6
 XMLN X LOAD XIN VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMLP X loadb XIN VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XMIN loadb LOAD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
