@@ -13,9 +13,9 @@ VPD vpd 0 pwl(0 0 2e-08 2.22)
 VMID vmid 0 pwl(0 0 2e-08 1.5)
 VCLH vclh 0 pwl(0 0 2e-08 1.85)
 VCLL vcll 0 pwl(0 0 2e-08 1.15)
-Vxin xin 0 pwl(0 0 2e-08 1.15 9.7e-07 1.15 9.71e-07 1.15 1.06e-06 1.15 1.061e-06 1.5 1.12e-06 1.5 1.121e-06 1.85 1.3e-06 1.85 1.301e-06 1.15 1.39e-06 1.15 1.391e-06 1.5 1.45e-06 1.5 1.451e-06 1.85 1.63e-06 1.85 1.631e-06 1.15 1.72e-06 1.15 1.721e-06 1.5 1.78e-06 1.5 1.781e-06 1.85 1.96e-06 1.85 1.961e-06 1.15 2.05e-06 1.15 2.051e-06 1.5 2.11e-06 1.5 2.111e-06 1.85 2.29e-06 1.85 2.291e-06 1.15 2.38e-06 1.15 2.381e-06 1.5 2.44e-06 1.5 2.441e-06 1.85 2.62e-06 1.85 2.621e-06 1.15 2.71e-06 1.15 2.711e-06 1.5 2.77e-06 1.5 2.771e-06 1.85 3.4e-06 1.85 3.401e-06 1.15 3.49e-06 1.15 3.491e-06 1.5 3.55e-06 1.5 3.551e-06 1.85)
-VSGA10 sg_a10 0 pwl(0 0 2e-08 {vdd} 2.171e-06 {vdd} 2.172e-06 0)
-VSGB11 sg_b11 0 pwl(0 0 2e-08 {vdd} 2.171e-06 {vdd} 2.172e-06 0)
+Vxin xin 0 pwl(0 0 2e-08 1.15 9.7e-07 1.15 9.71e-07 1.15 1.06e-06 1.15 1.061e-06 1.5 1.12e-06 1.5 1.121e-06 1.85 1.3e-06 1.85 1.301e-06 1.15 1.39e-06 1.15 1.391e-06 1.5 1.45e-06 1.5 1.451e-06 1.85 1.63e-06 1.85 1.631e-06 1.15 1.72e-06 1.15 1.721e-06 1.5 1.78e-06 1.5 1.781e-06 1.85 2.41e-06 1.85 2.411e-06 1.15 2.5e-06 1.15 2.501e-06 1.5 2.56e-06 1.5 2.561e-06 1.85 2.74e-06 1.85 2.741e-06 1.15 2.83e-06 1.15 2.831e-06 1.5 2.89e-06 1.5 2.891e-06 1.85 3.07e-06 1.85 3.071e-06 1.15 3.16e-06 1.15 3.161e-06 1.5 3.22e-06 1.5 3.221e-06 1.85)
+VSGA10 sg_a10 0 pwl(0 0 2e-08 {vdd} 2.381e-06 {vdd} 2.382e-06 0)
+VSGB11 sg_b11 0 pwl(0 0 2e-08 {vdd} 2.381e-06 {vdd} 2.382e-06 0)
 
 * sender
 VWA00s bw_a00s 0 0
@@ -108,8 +108,8 @@ ICMs vdd vcms_ref pwl(0 0 2e-08 5.0u)
 XMCMsT vcms_mid vcms_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMsD vcms_ref vcms_ref vcms_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMs vcms 0 vcms_ref 0 1
-VRwa11s vwa11s 0 pwl(0 0 2e-08 0.0182292 1.181e-06 0.0182292 1.221e-06 0.145833 1.511e-06 0.145833 1.551e-06 0.583333 2.501e-06 0.583333 2.541e-06 0.145833 2.831e-06 0.145833 2.871e-06 0.0182292)
-VRwb11s vwb11s 0 pwl(0 0 2e-08 0.0182292 1.181e-06 0.0182292 1.221e-06 0.145833 1.511e-06 0.145833 1.551e-06 0.583333 2.501e-06 0.583333 2.541e-06 0.145833 2.831e-06 0.145833 2.871e-06 0.0182292)
+VRwa11s vwa11s 0 pwl(0 0 2e-08 0.0182292 1.181e-06 0.0182292 1.221e-06 0.145833 1.511e-06 0.145833 1.551e-06 0.583333 1.841e-06 0.583333 1.881e-06 0.0182292 2.621e-06 0.0182292 2.661e-06 0.145833 2.951e-06 0.145833 2.991e-06 0.583333)
+VRwb11s vwb11s 0 pwl(0 0 2e-08 0.0182292 1.181e-06 0.0182292 1.221e-06 0.145833 1.511e-06 0.145833 1.551e-06 0.583333 1.841e-06 0.583333 1.881e-06 0.0182292 2.621e-06 0.0182292 2.661e-06 0.145833 2.951e-06 0.145833 2.991e-06 0.583333)
 IBOOSTa11s vdd bw_a11s_ref pwl(0 0 2e-08 1e-06 1e-07 1e-06 3e-07 0)
 IBOOSTb11s vdd bw_b11s_ref pwl(0 0 2e-08 1e-06 1e-07 1e-06 3e-07 0)
 XCELLs vdd 0 vpd vmid vclh vcll xs xin vdd xin yps yns ups uns cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es bw_a00s bw_a01s bw_a02s bw_a10s bw_a11s bw_a12s bw_a20s bw_a21s bw_a22s bw_b00s bw_b01s bw_b02s bw_b10s bw_b11s bw_b12s bw_b20s bw_b21s bw_b22s bw_zs vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbi0s vcns vcps vcms vbcls vbls frcnn_cell
@@ -146,19 +146,7 @@ VSwa10a10 swa10a10 0 0
 Fwa10a10 vdd bw_a10a10_ref VSwa10a10 1
 XMRwa10a10 bw_a10a10_ref bw_a10a10_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwa10a10 bw_a10a10 0 bw_a10a10_ref 0 1
-BVwa11a10 vwa11a10 0 V = 0.291667 * min(time / 2e-08, 1)
-XRRwa11a100 vwa11a10 RRwa11a10_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11a101 RRwa11a10_1 RRwa11a10_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11a102 RRwa11a10_2 RRwa11a10_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11a103 RRwa11a10_3 RRwa11a10_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11a104 RRwa11a10_4 RRwa11a10_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11a105 RRwa11a10_5 RRwa11a10_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11a106 RRwa11a10_6 RRwa11a10_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11a107 RRwa11a10_7 swa11a10 0 rppd w=0.5e-6 l=57.041e-6 b=0
-VSwa11a10 swa11a10 0 0
-Fwa11a10 vdd bw_a11a10_ref VSwa11a10 1
-XMRwa11a10 bw_a11a10_ref bw_a11a10_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
-BBwa11a10 bw_a11a10 0 V = v(bw_a11a10_ref) * (min(max((time - 1.841e-06)/4e-08, 0), 1) - min(max((time - 2.171e-06)/4e-08, 0), 1))
+VWA11a10 bw_a11a10 0 0
 VWA12a10 bw_a12a10 0 0
 VWA20a10 bw_a20a10 0 0
 VWA21a10 bw_a21a10 0 0
@@ -167,19 +155,7 @@ VWB00a10 bw_b00a10 0 0
 VWB01a10 bw_b01a10 0 0
 VWB02a10 bw_b02a10 0 0
 VWB10a10 bw_b10a10 0 0
-BVwb11a10 vwb11a10 0 V = 0.583333 * min(time / 2e-08, 1)
-XRRwb11a100 vwb11a10 RRwb11a10_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11a101 RRwb11a10_1 RRwb11a10_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11a102 RRwb11a10_2 RRwb11a10_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11a103 RRwb11a10_3 RRwb11a10_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11a104 RRwb11a10_4 RRwb11a10_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11a105 RRwb11a10_5 RRwb11a10_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11a106 RRwb11a10_6 RRwb11a10_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11a107 RRwb11a10_7 swb11a10 0 rppd w=0.5e-6 l=57.041e-6 b=0
-VSwb11a10 swb11a10 0 0
-Fwb11a10 vdd bw_b11a10_ref VSwb11a10 1
-XMRwb11a10 bw_b11a10_ref bw_b11a10_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
-BBwb11a10 bw_b11a10 0 V = v(bw_b11a10_ref) * (min(max((time - 1.841e-06)/4e-08, 0), 1) - min(max((time - 2.171e-06)/4e-08, 0), 1))
+VWB11a10 bw_b11a10 0 0
 VWB12a10 bw_b12a10 0 0
 VWB20a10 bw_b20a10 0 0
 VWB21a10 bw_b21a10 0 0
@@ -234,7 +210,7 @@ ICMa10 vdd vcma10_ref pwl(0 0 2e-08 5.0u)
 XMCMa10T vcma10_mid vcma10_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMa10D vcma10_ref vcma10_ref vcma10_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMa10 vcma10 0 vcma10_ref 0 1
-VRwa10a10 vwa10a10 0 pwl(0 0 2e-08 0.0364583 1.181e-06 0.0364583 1.221e-06 0.291667 1.511e-06 0.291667 1.551e-06 0.583333 2.501e-06 0.583333 2.541e-06 0.291667 2.831e-06 0.291667 2.871e-06 0.0364583)
+VRwa10a10 vwa10a10 0 pwl(0 0 2e-08 0.0364583 1.181e-06 0.0364583 1.221e-06 0.291667 1.511e-06 0.291667 1.551e-06 0.583333 1.841e-06 0.583333 1.881e-06 0.0364583 2.621e-06 0.0364583 2.661e-06 0.291667 2.951e-06 0.291667 2.991e-06 0.583333)
 IBOOSTa10a10 vdd bw_a10a10_ref pwl(0 0 2e-08 1e-06 1e-07 1e-06 3e-07 0)
 VXa10 xa10 vmid 0
 XCELLa10 vdd 0 vpd vmid vclh vcll xa10 vmid 0 xin ypa10 yna10 upa10 una10 cn_ea10 cn_ea10 cn_ea10 yps cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 yns cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 cn_ea10 bw_a00a10 bw_a01a10 bw_a02a10 bw_a10a10 bw_a11a10 bw_a12a10 bw_a20a10 bw_a21a10 bw_a22a10 bw_b00a10 bw_b01a10 bw_b02a10 bw_b10a10 bw_b11a10 bw_b12a10 bw_b20a10 bw_b21a10 bw_b22a10 bw_za10 vdd vdd vdd sg_a10 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbi0a10 vcna10 vcpa10 vcma10 vbcla10 vbla10 frcnn_cell
@@ -319,7 +295,7 @@ ICMb11 vdd vcmb11_ref pwl(0 0 2e-08 5.0u)
 XMCMb11T vcmb11_mid vcmb11_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMb11D vcmb11_ref vcmb11_ref vcmb11_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMb11 vcmb11 0 vcmb11_ref 0 1
-VRwb11b11 vwb11b11 0 pwl(0 0 2e-08 0.0182292 1.181e-06 0.0182292 1.221e-06 0.145833 1.511e-06 0.145833 1.551e-06 0.583333 2.501e-06 0.583333 2.541e-06 0.145833 2.831e-06 0.145833 2.871e-06 0.0182292)
+VRwb11b11 vwb11b11 0 pwl(0 0 2e-08 0.0182292 1.181e-06 0.0182292 1.221e-06 0.145833 1.511e-06 0.145833 1.551e-06 0.583333 1.841e-06 0.583333 1.881e-06 0.0182292 2.621e-06 0.0182292 2.661e-06 0.145833 2.951e-06 0.145833 2.991e-06 0.583333)
 IBOOSTb11b11 vdd bw_b11b11_ref pwl(0 0 2e-08 1e-06 1e-07 1e-06 3e-07 0)
 VXb11 xb11 vmid 0
 XCELLb11 vdd 0 vpd vmid vclh vcll xb11 vmid 0 xin ypb11 ynb11 upb11 unb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 cn_eb11 bw_a00b11 bw_a01b11 bw_a02b11 bw_a10b11 bw_a11b11 bw_a12b11 bw_a20b11 bw_a21b11 bw_a22b11 bw_b00b11 bw_b01b11 bw_b02b11 bw_b10b11 bw_b11b11 bw_b12b11 bw_b20b11 bw_b21b11 bw_b22b11 bw_zb11 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd sg_b11 vdd vdd vdd vdd vdd vbi0b11 vcnb11 vcpb11 vcmb11 vbclb11 vblb11 frcnn_cell
@@ -329,19 +305,7 @@ VWA00off bw_a00off 0 0
 VWA01off bw_a01off 0 0
 VWA02off bw_a02off 0 0
 VWA10off bw_a10off 0 0
-BVwa11off vwa11off 0 V = 0.291667 * min(time / 2e-08, 1)
-XRRwa11off0 vwa11off RRwa11off_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11off1 RRwa11off_1 RRwa11off_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11off2 RRwa11off_2 RRwa11off_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11off3 RRwa11off_3 RRwa11off_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11off4 RRwa11off_4 RRwa11off_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11off5 RRwa11off_5 RRwa11off_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11off6 RRwa11off_6 RRwa11off_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwa11off7 RRwa11off_7 swa11off 0 rppd w=0.5e-6 l=57.041e-6 b=0
-VSwa11off swa11off 0 0
-Fwa11off vdd bw_a11off_ref VSwa11off 1
-XMRwa11off bw_a11off_ref bw_a11off_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
-BBwa11off bw_a11off 0 V = v(bw_a11off_ref) * (min(max((time - 1.841e-06)/4e-08, 0), 1) - min(max((time - 2.171e-06)/4e-08, 0), 1))
+VWA11off bw_a11off 0 0
 VWA12off bw_a12off 0 0
 VWA20off bw_a20off 0 0
 VWA21off bw_a21off 0 0
@@ -350,19 +314,7 @@ VWB00off bw_b00off 0 0
 VWB01off bw_b01off 0 0
 VWB02off bw_b02off 0 0
 VWB10off bw_b10off 0 0
-BVwb11off vwb11off 0 V = 0.583333 * min(time / 2e-08, 1)
-XRRwb11off0 vwb11off RRwb11off_1 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11off1 RRwb11off_1 RRwb11off_2 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11off2 RRwb11off_2 RRwb11off_3 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11off3 RRwb11off_3 RRwb11off_4 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11off4 RRwb11off_4 RRwb11off_5 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11off5 RRwb11off_5 RRwb11off_6 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11off6 RRwb11off_6 RRwb11off_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
-XRRwb11off7 RRwb11off_7 swb11off 0 rppd w=0.5e-6 l=57.041e-6 b=0
-VSwb11off swb11off 0 0
-Fwb11off vdd bw_b11off_ref VSwb11off 1
-XMRwb11off bw_b11off_ref bw_b11off_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
-BBwb11off bw_b11off 0 V = v(bw_b11off_ref) * (min(max((time - 1.841e-06)/4e-08, 0), 1) - min(max((time - 2.171e-06)/4e-08, 0), 1))
+VWB11off bw_b11off 0 0
 VWB12off bw_b12off 0 0
 VWB20off bw_b20off 0 0
 VWB21off bw_b21off 0 0
@@ -422,7 +374,7 @@ VXoff xoff xoff_ref 0
 XCELLoff vdd 0 vpd vmid vclh vcll xoff vmid 0 xin ypoff ynoff upoff unoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff cn_eoff bw_a00off bw_a01off bw_a02off bw_a10off bw_a11off bw_a12off bw_a20off bw_a21off bw_a22off bw_b00off bw_b01off bw_b02off bw_b10off bw_b11off bw_b12off bw_b20off bw_b21off bw_b22off bw_zoff vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbi0off vcnoff vcpoff vcmoff vbcloff vbloff frcnn_cell
 
 .control
-tran 1e-09 3.61e-06 0 5e-09 uic
+tran 1e-09 3.28e-06 0 5e-09 uic
 meas tran vr_0 find v(xoff) at=9.38e-07
 meas tran ir_0 find i(vxoff) at=9.38e-07
 meas tran vr_1 find v(xoff) at=9.98e-07
@@ -472,63 +424,51 @@ meas tran vi_2_2 find v(xin) at=1.838e-06
 meas tran ia10_2_2 find i(vxa10) at=1.838e-06
 meas tran ib11_2_2 find i(vxb11) at=1.838e-06
 meas tran ioff_2_2 find i(vxoff) at=1.838e-06
-meas tran vs_3_0 find v(xs) at=2.048e-06
-meas tran vi_3_0 find v(xin) at=2.048e-06
-meas tran ia10_3_0 find i(vxa10) at=2.048e-06
-meas tran ioff_3_0 find i(vxoff) at=2.048e-06
-meas tran vs_3_1 find v(xs) at=2.108e-06
-meas tran vi_3_1 find v(xin) at=2.108e-06
-meas tran ia10_3_1 find i(vxa10) at=2.108e-06
-meas tran ioff_3_1 find i(vxoff) at=2.108e-06
-meas tran vs_3_2 find v(xs) at=2.168e-06
-meas tran vi_3_2 find v(xin) at=2.168e-06
-meas tran ia10_3_2 find i(vxa10) at=2.168e-06
-meas tran ioff_3_2 find i(vxoff) at=2.168e-06
-meas tran vs_4_0 find v(xs) at=2.378e-06
-meas tran vi_4_0 find v(xin) at=2.378e-06
-meas tran ia10_4_0 find i(vxa10) at=2.378e-06
-meas tran ib11_4_0 find i(vxb11) at=2.378e-06
-meas tran ioff_4_0 find i(vxoff) at=2.378e-06
-meas tran vs_4_1 find v(xs) at=2.438e-06
-meas tran vi_4_1 find v(xin) at=2.438e-06
-meas tran ia10_4_1 find i(vxa10) at=2.438e-06
-meas tran ib11_4_1 find i(vxb11) at=2.438e-06
-meas tran ioff_4_1 find i(vxoff) at=2.438e-06
-meas tran vs_4_2 find v(xs) at=2.498e-06
-meas tran vi_4_2 find v(xin) at=2.498e-06
-meas tran ia10_4_2 find i(vxa10) at=2.498e-06
-meas tran ib11_4_2 find i(vxb11) at=2.498e-06
-meas tran ioff_4_2 find i(vxoff) at=2.498e-06
-meas tran vs_5_0 find v(xs) at=2.708e-06
-meas tran vi_5_0 find v(xin) at=2.708e-06
-meas tran ia10_5_0 find i(vxa10) at=2.708e-06
-meas tran ib11_5_0 find i(vxb11) at=2.708e-06
-meas tran ioff_5_0 find i(vxoff) at=2.708e-06
-meas tran vs_5_1 find v(xs) at=2.768e-06
-meas tran vi_5_1 find v(xin) at=2.768e-06
-meas tran ia10_5_1 find i(vxa10) at=2.768e-06
-meas tran ib11_5_1 find i(vxb11) at=2.768e-06
-meas tran ioff_5_1 find i(vxoff) at=2.768e-06
-meas tran vs_5_2 find v(xs) at=2.828e-06
-meas tran vi_5_2 find v(xin) at=2.828e-06
-meas tran ia10_5_2 find i(vxa10) at=2.828e-06
-meas tran ib11_5_2 find i(vxb11) at=2.828e-06
-meas tran ioff_5_2 find i(vxoff) at=2.828e-06
-meas tran vs_6_0 find v(xs) at=3.488e-06
-meas tran vi_6_0 find v(xin) at=3.488e-06
-meas tran ia10_6_0 find i(vxa10) at=3.488e-06
-meas tran ib11_6_0 find i(vxb11) at=3.488e-06
-meas tran ioff_6_0 find i(vxoff) at=3.488e-06
-meas tran vs_6_1 find v(xs) at=3.548e-06
-meas tran vi_6_1 find v(xin) at=3.548e-06
-meas tran ia10_6_1 find i(vxa10) at=3.548e-06
-meas tran ib11_6_1 find i(vxb11) at=3.548e-06
-meas tran ioff_6_1 find i(vxoff) at=3.548e-06
-meas tran vs_6_2 find v(xs) at=3.608e-06
-meas tran vi_6_2 find v(xin) at=3.608e-06
-meas tran ia10_6_2 find i(vxa10) at=3.608e-06
-meas tran ib11_6_2 find i(vxb11) at=3.608e-06
-meas tran ioff_6_2 find i(vxoff) at=3.608e-06
+meas tran vs_3_0 find v(xs) at=2.498e-06
+meas tran vi_3_0 find v(xin) at=2.498e-06
+meas tran ia10_3_0 find i(vxa10) at=2.498e-06
+meas tran ib11_3_0 find i(vxb11) at=2.498e-06
+meas tran ioff_3_0 find i(vxoff) at=2.498e-06
+meas tran vs_3_1 find v(xs) at=2.558e-06
+meas tran vi_3_1 find v(xin) at=2.558e-06
+meas tran ia10_3_1 find i(vxa10) at=2.558e-06
+meas tran ib11_3_1 find i(vxb11) at=2.558e-06
+meas tran ioff_3_1 find i(vxoff) at=2.558e-06
+meas tran vs_3_2 find v(xs) at=2.618e-06
+meas tran vi_3_2 find v(xin) at=2.618e-06
+meas tran ia10_3_2 find i(vxa10) at=2.618e-06
+meas tran ib11_3_2 find i(vxb11) at=2.618e-06
+meas tran ioff_3_2 find i(vxoff) at=2.618e-06
+meas tran vs_4_0 find v(xs) at=2.828e-06
+meas tran vi_4_0 find v(xin) at=2.828e-06
+meas tran ia10_4_0 find i(vxa10) at=2.828e-06
+meas tran ib11_4_0 find i(vxb11) at=2.828e-06
+meas tran ioff_4_0 find i(vxoff) at=2.828e-06
+meas tran vs_4_1 find v(xs) at=2.888e-06
+meas tran vi_4_1 find v(xin) at=2.888e-06
+meas tran ia10_4_1 find i(vxa10) at=2.888e-06
+meas tran ib11_4_1 find i(vxb11) at=2.888e-06
+meas tran ioff_4_1 find i(vxoff) at=2.888e-06
+meas tran vs_4_2 find v(xs) at=2.948e-06
+meas tran vi_4_2 find v(xin) at=2.948e-06
+meas tran ia10_4_2 find i(vxa10) at=2.948e-06
+meas tran ib11_4_2 find i(vxb11) at=2.948e-06
+meas tran ioff_4_2 find i(vxoff) at=2.948e-06
+meas tran vs_5_0 find v(xs) at=3.158e-06
+meas tran vi_5_0 find v(xin) at=3.158e-06
+meas tran ia10_5_0 find i(vxa10) at=3.158e-06
+meas tran ib11_5_0 find i(vxb11) at=3.158e-06
+meas tran ioff_5_0 find i(vxoff) at=3.158e-06
+meas tran vs_5_1 find v(xs) at=3.218e-06
+meas tran vi_5_1 find v(xin) at=3.218e-06
+meas tran ia10_5_1 find i(vxa10) at=3.218e-06
+meas tran ib11_5_1 find i(vxb11) at=3.218e-06
+meas tran ioff_5_1 find i(vxoff) at=3.218e-06
+meas tran vs_5_2 find v(xs) at=3.278e-06
+meas tran vi_5_2 find v(xin) at=3.278e-06
+meas tran ia10_5_2 find i(vxa10) at=3.278e-06
+meas tran ib11_5_2 find i(vxb11) at=3.278e-06
+meas tran ioff_5_2 find i(vxoff) at=3.278e-06
 let iunit = (ir_0 - ir_1)/((vr_1 - vr_0)/0.35)
 let iunit_ua = iunit*1e6
 echo "iunit_ua = $&iunit_ua"
@@ -546,7 +486,8 @@ let error_a10_0_1 = max(error_a10_0_0, e_a10_0_1)
 let error_a10_0_2 = max(error_a10_0_1, e_a10_0_2)
 let error_a10_0 = error_a10_0_2
 let gain_a10_0 = 100*((t_a10_0_2 - t_a10_0_0)/(x_a10_0_2 - x_a10_0_0)/0.125 - 1)
-echo "gain_pct = $&gain_a10_0"
+let g_a10_0 = abs(gain_a10_0)
+echo "gain_pct_a10_0 = $&gain_a10_0"
 echo "error_pct_fs_a10_0 = $&error_a10_0"
 let x_b11_0_0 = (vi_0_0 - 1.5)/0.35
 let t_b11_0_0 = (ib11_0_0 - ioff_0_0)/iunit
@@ -562,7 +503,8 @@ let error_b11_0_1 = max(error_b11_0_0, e_b11_0_1)
 let error_b11_0_2 = max(error_b11_0_1, e_b11_0_2)
 let error_b11_0 = error_b11_0_2
 let gain_b11_0 = 100*((t_b11_0_2 - t_b11_0_0)/(x_b11_0_2 - x_b11_0_0)/0.125 - 1)
-echo "gain_pct = $&gain_b11_0"
+let g_b11_0 = abs(gain_b11_0)
+echo "gain_pct_b11_0 = $&gain_b11_0"
 echo "error_pct_fs_b11_0 = $&error_b11_0"
 let x_a10_1_0 = (vs_1_0 - 1.5)/0.35
 let t_a10_1_0 = (ia10_1_0 - ioff_1_0)/iunit
@@ -578,7 +520,8 @@ let error_a10_1_1 = max(error_a10_1_0, e_a10_1_1)
 let error_a10_1_2 = max(error_a10_1_1, e_a10_1_2)
 let error_a10_1 = error_a10_1_2
 let gain_a10_1 = 100*((t_a10_1_2 - t_a10_1_0)/(x_a10_1_2 - x_a10_1_0)/1 - 1)
-echo "gain_pct = $&gain_a10_1"
+let g_a10_1 = abs(gain_a10_1)
+echo "gain_pct_a10_1 = $&gain_a10_1"
 echo "error_pct_fs_a10_1 = $&error_a10_1"
 let x_b11_1_0 = (vi_1_0 - 1.5)/0.35
 let t_b11_1_0 = (ib11_1_0 - ioff_1_0)/iunit
@@ -594,7 +537,8 @@ let error_b11_1_1 = max(error_b11_1_0, e_b11_1_1)
 let error_b11_1_2 = max(error_b11_1_1, e_b11_1_2)
 let error_b11_1 = error_b11_1_2
 let gain_b11_1 = 100*((t_b11_1_2 - t_b11_1_0)/(x_b11_1_2 - x_b11_1_0)/1 - 1)
-echo "gain_pct = $&gain_b11_1"
+let g_b11_1 = abs(gain_b11_1)
+echo "gain_pct_b11_1 = $&gain_b11_1"
 echo "error_pct_fs_b11_1 = $&error_b11_1"
 let x_a10_2_0 = (vs_2_0 - 1.5)/0.35
 let t_a10_2_0 = (ia10_2_0 - ioff_2_0)/iunit
@@ -610,7 +554,8 @@ let error_a10_2_1 = max(error_a10_2_0, e_a10_2_1)
 let error_a10_2_2 = max(error_a10_2_1, e_a10_2_2)
 let error_a10_2 = error_a10_2_2
 let gain_a10_2 = 100*((t_a10_2_2 - t_a10_2_0)/(x_a10_2_2 - x_a10_2_0)/2 - 1)
-echo "gain_pct = $&gain_a10_2"
+let g_a10_2 = abs(gain_a10_2)
+echo "gain_pct_a10_2 = $&gain_a10_2"
 echo "error_pct_fs_a10_2 = $&error_a10_2"
 let x_b11_2_0 = (vi_2_0 - 1.5)/0.35
 let t_b11_2_0 = (ib11_2_0 - ioff_2_0)/iunit
@@ -626,120 +571,111 @@ let error_b11_2_1 = max(error_b11_2_0, e_b11_2_1)
 let error_b11_2_2 = max(error_b11_2_1, e_b11_2_2)
 let error_b11_2 = error_b11_2_2
 let gain_b11_2 = 100*((t_b11_2_2 - t_b11_2_0)/(x_b11_2_2 - x_b11_2_0)/4 - 1)
-echo "gain_pct = $&gain_b11_2"
+let g_b11_2 = abs(gain_b11_2)
+echo "gain_pct_b11_2 = $&gain_b11_2"
 echo "error_pct_fs_b11_2 = $&error_b11_2"
 let x_a10_3_0 = (vs_3_0 - 1.5)/0.35
 let t_a10_3_0 = (ia10_3_0 - ioff_3_0)/iunit
-let e_a10_3_0 = 100*abs(t_a10_3_0 - 2*x_a10_3_0)/2
+let e_a10_3_0 = 100*abs(t_a10_3_0 - -0.125*x_a10_3_0)/0.125
 let x_a10_3_1 = (vs_3_1 - 1.5)/0.35
 let t_a10_3_1 = (ia10_3_1 - ioff_3_1)/iunit
-let e_a10_3_1 = 100*abs(t_a10_3_1 - 2*x_a10_3_1)/2
+let e_a10_3_1 = 100*abs(t_a10_3_1 - -0.125*x_a10_3_1)/0.125
 let x_a10_3_2 = (vs_3_2 - 1.5)/0.35
 let t_a10_3_2 = (ia10_3_2 - ioff_3_2)/iunit
-let e_a10_3_2 = 100*abs(t_a10_3_2 - 2*x_a10_3_2)/2
+let e_a10_3_2 = 100*abs(t_a10_3_2 - -0.125*x_a10_3_2)/0.125
 let error_a10_3_0 = e_a10_3_0
 let error_a10_3_1 = max(error_a10_3_0, e_a10_3_1)
 let error_a10_3_2 = max(error_a10_3_1, e_a10_3_2)
 let error_a10_3 = error_a10_3_2
-let gain_a10_3 = 100*((t_a10_3_2 - t_a10_3_0)/(x_a10_3_2 - x_a10_3_0)/2 - 1)
-echo "gain_pct = $&gain_a10_3"
+let gain_a10_3 = 100*((t_a10_3_2 - t_a10_3_0)/(x_a10_3_2 - x_a10_3_0)/-0.125 - 1)
+let g_a10_3 = abs(gain_a10_3)
+echo "gain_pct_a10_3 = $&gain_a10_3"
 echo "error_pct_fs_a10_3 = $&error_a10_3"
+let x_b11_3_0 = (vi_3_0 - 1.5)/0.35
+let t_b11_3_0 = (ib11_3_0 - ioff_3_0)/iunit
+let e_b11_3_0 = 100*abs(t_b11_3_0 - -0.125*x_b11_3_0)/0.125
+let x_b11_3_1 = (vi_3_1 - 1.5)/0.35
+let t_b11_3_1 = (ib11_3_1 - ioff_3_1)/iunit
+let e_b11_3_1 = 100*abs(t_b11_3_1 - -0.125*x_b11_3_1)/0.125
+let x_b11_3_2 = (vi_3_2 - 1.5)/0.35
+let t_b11_3_2 = (ib11_3_2 - ioff_3_2)/iunit
+let e_b11_3_2 = 100*abs(t_b11_3_2 - -0.125*x_b11_3_2)/0.125
+let error_b11_3_0 = e_b11_3_0
+let error_b11_3_1 = max(error_b11_3_0, e_b11_3_1)
+let error_b11_3_2 = max(error_b11_3_1, e_b11_3_2)
+let error_b11_3 = error_b11_3_2
+let gain_b11_3 = 100*((t_b11_3_2 - t_b11_3_0)/(x_b11_3_2 - x_b11_3_0)/-0.125 - 1)
+let g_b11_3 = abs(gain_b11_3)
+echo "gain_pct_b11_3 = $&gain_b11_3"
+echo "error_pct_fs_b11_3 = $&error_b11_3"
 let x_a10_4_0 = (vs_4_0 - 1.5)/0.35
 let t_a10_4_0 = (ia10_4_0 - ioff_4_0)/iunit
-let e_a10_4_0 = 100*abs(t_a10_4_0 - -2*x_a10_4_0)/2
+let e_a10_4_0 = 100*abs(t_a10_4_0 - -1*x_a10_4_0)/1
 let x_a10_4_1 = (vs_4_1 - 1.5)/0.35
 let t_a10_4_1 = (ia10_4_1 - ioff_4_1)/iunit
-let e_a10_4_1 = 100*abs(t_a10_4_1 - -2*x_a10_4_1)/2
+let e_a10_4_1 = 100*abs(t_a10_4_1 - -1*x_a10_4_1)/1
 let x_a10_4_2 = (vs_4_2 - 1.5)/0.35
 let t_a10_4_2 = (ia10_4_2 - ioff_4_2)/iunit
-let e_a10_4_2 = 100*abs(t_a10_4_2 - -2*x_a10_4_2)/2
+let e_a10_4_2 = 100*abs(t_a10_4_2 - -1*x_a10_4_2)/1
 let error_a10_4_0 = e_a10_4_0
 let error_a10_4_1 = max(error_a10_4_0, e_a10_4_1)
 let error_a10_4_2 = max(error_a10_4_1, e_a10_4_2)
 let error_a10_4 = error_a10_4_2
-let gain_a10_4 = 100*((t_a10_4_2 - t_a10_4_0)/(x_a10_4_2 - x_a10_4_0)/-2 - 1)
-echo "gain_pct = $&gain_a10_4"
+let gain_a10_4 = 100*((t_a10_4_2 - t_a10_4_0)/(x_a10_4_2 - x_a10_4_0)/-1 - 1)
+let g_a10_4 = abs(gain_a10_4)
+echo "gain_pct_a10_4 = $&gain_a10_4"
 echo "error_pct_fs_a10_4 = $&error_a10_4"
 let x_b11_4_0 = (vi_4_0 - 1.5)/0.35
 let t_b11_4_0 = (ib11_4_0 - ioff_4_0)/iunit
-let e_b11_4_0 = 100*abs(t_b11_4_0 - -4*x_b11_4_0)/4
+let e_b11_4_0 = 100*abs(t_b11_4_0 - -1*x_b11_4_0)/1
 let x_b11_4_1 = (vi_4_1 - 1.5)/0.35
 let t_b11_4_1 = (ib11_4_1 - ioff_4_1)/iunit
-let e_b11_4_1 = 100*abs(t_b11_4_1 - -4*x_b11_4_1)/4
+let e_b11_4_1 = 100*abs(t_b11_4_1 - -1*x_b11_4_1)/1
 let x_b11_4_2 = (vi_4_2 - 1.5)/0.35
 let t_b11_4_2 = (ib11_4_2 - ioff_4_2)/iunit
-let e_b11_4_2 = 100*abs(t_b11_4_2 - -4*x_b11_4_2)/4
+let e_b11_4_2 = 100*abs(t_b11_4_2 - -1*x_b11_4_2)/1
 let error_b11_4_0 = e_b11_4_0
 let error_b11_4_1 = max(error_b11_4_0, e_b11_4_1)
 let error_b11_4_2 = max(error_b11_4_1, e_b11_4_2)
 let error_b11_4 = error_b11_4_2
-let gain_b11_4 = 100*((t_b11_4_2 - t_b11_4_0)/(x_b11_4_2 - x_b11_4_0)/-4 - 1)
-echo "gain_pct = $&gain_b11_4"
+let gain_b11_4 = 100*((t_b11_4_2 - t_b11_4_0)/(x_b11_4_2 - x_b11_4_0)/-1 - 1)
+let g_b11_4 = abs(gain_b11_4)
+echo "gain_pct_b11_4 = $&gain_b11_4"
 echo "error_pct_fs_b11_4 = $&error_b11_4"
 let x_a10_5_0 = (vs_5_0 - 1.5)/0.35
 let t_a10_5_0 = (ia10_5_0 - ioff_5_0)/iunit
-let e_a10_5_0 = 100*abs(t_a10_5_0 - -1*x_a10_5_0)/1
+let e_a10_5_0 = 100*abs(t_a10_5_0 - -2*x_a10_5_0)/2
 let x_a10_5_1 = (vs_5_1 - 1.5)/0.35
 let t_a10_5_1 = (ia10_5_1 - ioff_5_1)/iunit
-let e_a10_5_1 = 100*abs(t_a10_5_1 - -1*x_a10_5_1)/1
+let e_a10_5_1 = 100*abs(t_a10_5_1 - -2*x_a10_5_1)/2
 let x_a10_5_2 = (vs_5_2 - 1.5)/0.35
 let t_a10_5_2 = (ia10_5_2 - ioff_5_2)/iunit
-let e_a10_5_2 = 100*abs(t_a10_5_2 - -1*x_a10_5_2)/1
+let e_a10_5_2 = 100*abs(t_a10_5_2 - -2*x_a10_5_2)/2
 let error_a10_5_0 = e_a10_5_0
 let error_a10_5_1 = max(error_a10_5_0, e_a10_5_1)
 let error_a10_5_2 = max(error_a10_5_1, e_a10_5_2)
 let error_a10_5 = error_a10_5_2
-let gain_a10_5 = 100*((t_a10_5_2 - t_a10_5_0)/(x_a10_5_2 - x_a10_5_0)/-1 - 1)
-echo "gain_pct = $&gain_a10_5"
+let gain_a10_5 = 100*((t_a10_5_2 - t_a10_5_0)/(x_a10_5_2 - x_a10_5_0)/-2 - 1)
+let g_a10_5 = abs(gain_a10_5)
+echo "gain_pct_a10_5 = $&gain_a10_5"
 echo "error_pct_fs_a10_5 = $&error_a10_5"
 let x_b11_5_0 = (vi_5_0 - 1.5)/0.35
 let t_b11_5_0 = (ib11_5_0 - ioff_5_0)/iunit
-let e_b11_5_0 = 100*abs(t_b11_5_0 - -1*x_b11_5_0)/1
+let e_b11_5_0 = 100*abs(t_b11_5_0 - -4*x_b11_5_0)/4
 let x_b11_5_1 = (vi_5_1 - 1.5)/0.35
 let t_b11_5_1 = (ib11_5_1 - ioff_5_1)/iunit
-let e_b11_5_1 = 100*abs(t_b11_5_1 - -1*x_b11_5_1)/1
+let e_b11_5_1 = 100*abs(t_b11_5_1 - -4*x_b11_5_1)/4
 let x_b11_5_2 = (vi_5_2 - 1.5)/0.35
 let t_b11_5_2 = (ib11_5_2 - ioff_5_2)/iunit
-let e_b11_5_2 = 100*abs(t_b11_5_2 - -1*x_b11_5_2)/1
+let e_b11_5_2 = 100*abs(t_b11_5_2 - -4*x_b11_5_2)/4
 let error_b11_5_0 = e_b11_5_0
 let error_b11_5_1 = max(error_b11_5_0, e_b11_5_1)
 let error_b11_5_2 = max(error_b11_5_1, e_b11_5_2)
 let error_b11_5 = error_b11_5_2
-let gain_b11_5 = 100*((t_b11_5_2 - t_b11_5_0)/(x_b11_5_2 - x_b11_5_0)/-1 - 1)
-echo "gain_pct = $&gain_b11_5"
+let gain_b11_5 = 100*((t_b11_5_2 - t_b11_5_0)/(x_b11_5_2 - x_b11_5_0)/-4 - 1)
+let g_b11_5 = abs(gain_b11_5)
+echo "gain_pct_b11_5 = $&gain_b11_5"
 echo "error_pct_fs_b11_5 = $&error_b11_5"
-let x_a10_6_0 = (vs_6_0 - 1.5)/0.35
-let t_a10_6_0 = (ia10_6_0 - ioff_6_0)/iunit
-let e_a10_6_0 = 100*abs(t_a10_6_0 - -0.125*x_a10_6_0)/0.125
-let x_a10_6_1 = (vs_6_1 - 1.5)/0.35
-let t_a10_6_1 = (ia10_6_1 - ioff_6_1)/iunit
-let e_a10_6_1 = 100*abs(t_a10_6_1 - -0.125*x_a10_6_1)/0.125
-let x_a10_6_2 = (vs_6_2 - 1.5)/0.35
-let t_a10_6_2 = (ia10_6_2 - ioff_6_2)/iunit
-let e_a10_6_2 = 100*abs(t_a10_6_2 - -0.125*x_a10_6_2)/0.125
-let error_a10_6_0 = e_a10_6_0
-let error_a10_6_1 = max(error_a10_6_0, e_a10_6_1)
-let error_a10_6_2 = max(error_a10_6_1, e_a10_6_2)
-let error_a10_6 = error_a10_6_2
-let gain_a10_6 = 100*((t_a10_6_2 - t_a10_6_0)/(x_a10_6_2 - x_a10_6_0)/-0.125 - 1)
-echo "gain_pct = $&gain_a10_6"
-echo "error_pct_fs_a10_6 = $&error_a10_6"
-let x_b11_6_0 = (vi_6_0 - 1.5)/0.35
-let t_b11_6_0 = (ib11_6_0 - ioff_6_0)/iunit
-let e_b11_6_0 = 100*abs(t_b11_6_0 - -0.125*x_b11_6_0)/0.125
-let x_b11_6_1 = (vi_6_1 - 1.5)/0.35
-let t_b11_6_1 = (ib11_6_1 - ioff_6_1)/iunit
-let e_b11_6_1 = 100*abs(t_b11_6_1 - -0.125*x_b11_6_1)/0.125
-let x_b11_6_2 = (vi_6_2 - 1.5)/0.35
-let t_b11_6_2 = (ib11_6_2 - ioff_6_2)/iunit
-let e_b11_6_2 = 100*abs(t_b11_6_2 - -0.125*x_b11_6_2)/0.125
-let error_b11_6_0 = e_b11_6_0
-let error_b11_6_1 = max(error_b11_6_0, e_b11_6_1)
-let error_b11_6_2 = max(error_b11_6_1, e_b11_6_2)
-let error_b11_6 = error_b11_6_2
-let gain_b11_6 = 100*((t_b11_6_2 - t_b11_6_0)/(x_b11_6_2 - x_b11_6_0)/-0.125 - 1)
-echo "gain_pct = $&gain_b11_6"
-echo "error_pct_fs_b11_6 = $&error_b11_6"
 let error_pct_fs_0 = error_a10_0
 let error_pct_fs_1 = max(error_pct_fs_0, error_b11_0)
 let error_pct_fs_2 = max(error_pct_fs_1, error_a10_1)
@@ -747,13 +683,26 @@ let error_pct_fs_3 = max(error_pct_fs_2, error_b11_1)
 let error_pct_fs_4 = max(error_pct_fs_3, error_a10_2)
 let error_pct_fs_5 = max(error_pct_fs_4, error_b11_2)
 let error_pct_fs_6 = max(error_pct_fs_5, error_a10_3)
-let error_pct_fs_7 = max(error_pct_fs_6, error_a10_4)
-let error_pct_fs_8 = max(error_pct_fs_7, error_b11_4)
-let error_pct_fs_9 = max(error_pct_fs_8, error_a10_5)
-let error_pct_fs_10 = max(error_pct_fs_9, error_b11_5)
-let error_pct_fs_11 = max(error_pct_fs_10, error_a10_6)
-let error_pct_fs_12 = max(error_pct_fs_11, error_b11_6)
-let error_pct_fs = error_pct_fs_12
+let error_pct_fs_7 = max(error_pct_fs_6, error_b11_3)
+let error_pct_fs_8 = max(error_pct_fs_7, error_a10_4)
+let error_pct_fs_9 = max(error_pct_fs_8, error_b11_4)
+let error_pct_fs_10 = max(error_pct_fs_9, error_a10_5)
+let error_pct_fs_11 = max(error_pct_fs_10, error_b11_5)
+let error_pct_fs = error_pct_fs_11
 echo "error_pct_fs = $&error_pct_fs"
+let gain_pct_0 = g_a10_0
+let gain_pct_1 = max(gain_pct_0, g_b11_0)
+let gain_pct_2 = max(gain_pct_1, g_a10_1)
+let gain_pct_3 = max(gain_pct_2, g_b11_1)
+let gain_pct_4 = max(gain_pct_3, g_a10_2)
+let gain_pct_5 = max(gain_pct_4, g_b11_2)
+let gain_pct_6 = max(gain_pct_5, g_a10_3)
+let gain_pct_7 = max(gain_pct_6, g_b11_3)
+let gain_pct_8 = max(gain_pct_7, g_a10_4)
+let gain_pct_9 = max(gain_pct_8, g_b11_4)
+let gain_pct_10 = max(gain_pct_9, g_a10_5)
+let gain_pct_11 = max(gain_pct_10, g_b11_5)
+let gain_pct = gain_pct_11
+echo "gain_pct = $&gain_pct"
 .endc
 .end

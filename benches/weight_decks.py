@@ -34,8 +34,9 @@ POWER_UP_STEPS = 150e-9  # steps of at most 1 ns while the rails and lines rise
 LEVELS = (-1.0, 0.0, 1.0)
 GAIN_LEVELS = (0, 2)    # the gain is read between -1 and 1
 
-# (sign, magnitude index, loaded) of each phase; the sign changes once, and the tail lines rise before it
-ORDER = ((1, 0, False), (1, 1, False), (1, 2, False), (1, 2, True), (-1, 2, False), (-1, 1, False), (-1, 0, False))
+# (sign, magnitude index, loaded) of each phase. The tail lines rise within each sign, and the sign changes
+# once, after the lines have fallen back to 1/8, so that little current is switched.
+ORDER = ((1, 0, False), (1, 1, False), (1, 2, False), (1, 2, True), (-1, 0, False), (-1, 1, False), (-1, 2, False))
 
 # A neighbour on the sender's lines and a centre weight on the cell's own U lines
 SHORT = ("A10", "B11")
@@ -55,23 +56,23 @@ def magnitudes(name):
     return (0.125, 1.0, largest(name))
 
 
-def phases():
+def phases(loaded=True):
     """(sign, magnitude index, loaded, start of the first level, time its lines change) of each phase, and the
-    stop time."""
+    stop time; without the loaded phase if loaded is false."""
     result = []
     time = START
-    for sign, index, loaded in ORDER:
+    for sign, index, case in ORDER if loaded else [phase for phase in ORDER if not phase[2]]:
         gap = FALL_SETTLE if result and index < result[-1][1] and index == 0 else SETTLE
         if result:
             time += gap
-        result.append((sign, index, loaded, time, time - gap + EDGE))
+        result.append((sign, index, case, time, time - gap + EDGE))
         time += len(LEVELS) * HOLD
     return result, time
 
 
-def read_times():
+def read_times(loaded=True):
     """Read time of each phase and level."""
-    table, _ = phases()
+    table, _ = phases(loaded)
     return [[start + (k + 1) * HOLD - READ for k in range(len(LEVELS))] for _, _, _, start, _ in table]
 
 
@@ -92,9 +93,9 @@ def pwl(name, nodes, points, digits=5):
     return f"{name} {nodes} pwl({text})"
 
 
-def input_source(name):
+def input_source(name, loaded=True):
     """The forced input: X of the sender through LOAD, and U of every cell."""
-    table, _ = phases()
+    table, _ = phases(loaded)
     points = [(0.0, 0.0), (RISE, VMID + LEVELS[0] * VFS)]
     for _, _, _, start, _ in table:
         previous = points[-1][1]
@@ -117,30 +118,30 @@ def reference_x():
     return pwl("VXoff_ref", "xoff_ref 0", points)
 
 
-def sign_source(name):
+def sign_source(name, loaded=True):
     """SG of a weight: high in the positive phases."""
-    table, _ = phases()
+    table, _ = phases(loaded)
     points = [(0.0, "0"), (RISE, "{vdd}")]
-    for sign, _, _, _, change in table:
+    for sign, _, _, start, _ in table:
         level = "{vdd}" if sign > 0 else "0"
         before = points[-1][1]
         if level != before:
-            points.append((change, before))
-            points.append((change + SIGN_EDGE, level))
+            points.append((start - HOLD + EDGE, before))
+            points.append((start - HOLD + EDGE + SIGN_EDGE, level))
     return pwl(f"VSG{name}", f"sg_{name.lower()} 0", points)
 
 
-def schedule(name, background=False):
+def schedule(name, background=False, loaded=True):
     """Magnitude of weight name in each phase: its own schedule, or on only in the loaded phase as background."""
-    table, _ = phases()
+    table, _ = phases(loaded)
     if background:
         return [BACKGROUND[name] if phase[2] else 0.0 for phase in table]
     return [magnitudes(name)[phase[1]] for phase in table]
 
 
-def scale_source(name, stem, values):
+def scale_source(name, stem, values, loaded=True):
     """Replica voltage of a tail line, abs(w) VFS / m / units, stepped once SETTLE before each phase that changes it."""
-    table, _ = phases()
+    table, _ = phases(loaded)
     volts = [value * VFS / MODULATION / units_of(name) for value in values]
     points = [(0.0, 0.0), (RISE, volts[0])]
     for (*_, change), value in zip(table, volts):
@@ -164,21 +165,23 @@ def connected(line, on, off):
     return f"B{name[1:]} {gate} 0 V = v({reference}) * ({ramps[0]} - {ramps[1]})"
 
 
-def cell_bias(stem, own, background=()):
+def cell_bias(stem, own, background=(), loaded=True):
     """Bias lines of one cell: the weights in own on their schedule, those in background on only when loaded.
 
     A background weight's reference carries its current throughout, since a reference without current leaves
-    its gate node undefined, and its buffer holds the line at 0 V until the loaded phase.
+    its gate node undefined, and its buffer holds the line at 0 V outside the loaded phase.
     """
-    table, _ = phases()
-    loaded = [p for p, phase in enumerate(table) if phase[2]][0]
-    on, off = table[loaded][4], table[loaded + 1][4]
+    background = background if loaded else ()
     lines = bias({name: 1.0 for name in own} | {name: BACKGROUND[name] for name in background}, stem=stem, ramp=True)
     stepped = tuple(f"BVw{name.lower()}{stem} " for name in own)
-    buffers = tuple(f"EBw{name.lower()}{stem} " for name in background)
     lines = [line for line in lines if not line.startswith(("VSG",) + stepped)]
-    lines = [connected(line, on, off) if line.startswith(buffers) else line for line in lines]
-    lines += [scale_source(name, stem, schedule(name)) for name in own]
+    if background:
+        table, _ = phases(loaded)
+        phase = [p for p, entry in enumerate(table) if entry[2]][0]
+        on, off = table[phase][4], table[phase + 1][4]
+        buffers = tuple(f"EBw{name.lower()}{stem} " for name in background)
+        lines = [connected(line, on, off) if line.startswith(buffers) else line for line in lines]
+    lines += [scale_source(name, stem, schedule(name, loaded=loaded), loaded) for name in own]
     lines += [boost(name, stem) for name in own]
     return lines
 
@@ -212,8 +215,8 @@ def stem_of(name):
     return name.lower()
 
 
-def deck(names=WEIGHTS):
-    if LOADED not in names:
+def deck(names=WEIGHTS, loaded=True):
+    if loaded and LOADED not in names:
         raise ValueError(f"the loaded case needs {LOADED} among the receivers")
     covered = "every weight" if names == WEIGHTS else ", ".join(names)
     title = f"* weight: {covered} at +-1/8, +-1 and +-its largest against the forced input, on minus off"
@@ -222,13 +225,13 @@ def deck(names=WEIGHTS):
               "* keep the solver on them; the shunt carries under 0.4 nA.", ".options method=gear rshunt=1e10 klu", step_bounds(), ""]
     lines += ["* supplies and lines ramp up from zero, which starts every device in a known state"]
     lines += rails(ramp=True)
-    lines.append(input_source("xin"))
-    lines += [sign_source(name) for name in names]
+    lines.append(input_source("xin", loaded))
+    lines += [sign_source(name, loaded) for name in names]
     lines.append("")
 
     # sender: X forced through LOAD, its own A11 and B11 on as the ninth load of its lines
     lines.append("* sender")
-    lines += cell_bias("s", ("A11", "B11"))
+    lines += cell_bias("s", ("A11", "B11"), loaded=loaded)
     lines.append(cell("s", "xs", xin="xin", load="vdd"))
     lines.append("")
 
@@ -240,7 +243,7 @@ def deck(names=WEIGHTS):
     for name in names:
         stem = stem_of(name)
         lines.append(f"* receiver of {name}")
-        lines += cell_bias(stem, (name,), tuple(BACKGROUND) if name == LOADED else ())
+        lines += cell_bias(stem, (name,), tuple(BACKGROUND) if name == LOADED else (), loaded)
         x = "xin" if name == "A11" else "vmid"
         lines.append(f"VX{stem} x{stem} {x} 0")
         z = ("zpz", "znz") if name == "Z" else None
@@ -249,19 +252,19 @@ def deck(names=WEIGHTS):
 
     # references: the background weights on in the loaded phase, X stepped for Iunit at power-up
     lines.append("* reference off")
-    lines += cell_bias("off", (), tuple(BACKGROUND))
+    lines += cell_bias("off", (), tuple(BACKGROUND), loaded)
     lines.append(reference_x())
     lines.append("VXoff xoff xoff_ref 0")
     lines.append(cell("off", "xoff"))
     lines.append("")
     if "A11" in names:
         lines.append("* reference offx, on the forced input for A11")
-        lines += cell_bias("offx", ())
+        lines += cell_bias("offx", (), loaded=loaded)
         lines.append("VXoffx xoffx xin 0")
         lines.append(cell("offx", "xoffx"))
         lines.append("")
 
-    lines += control(names)
+    lines += control(names, loaded)
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -275,9 +278,9 @@ def chained(result, terms):
     return lines
 
 
-def control(names):
-    table, stop = phases()
-    times = read_times()
+def control(names, loaded=True):
+    table, stop = phases(loaded)
+    times = read_times(loaded)
     lines = [".control", f"tran {STEP} {stop:.6g} 0 {LARGEST_STEP} uic"]
     references = ["off"] + (["offx"] if "A11" in names else [])
 
@@ -286,8 +289,7 @@ def control(names):
         lines.append(f"meas tran vr_{k} find v(xoff) at={time:.6g}")
         lines.append(f"meas tran ir_{k} find i(vxoff) at={time:.6g}")
     for p, row in enumerate(times):
-        loaded = table[p][2]
-        read = [LOADED] if loaded else names
+        read = [LOADED] if table[p][2] else names
         for k, time in enumerate(row):
             lines.append(f"meas tran vs_{p}_{k} find v(xs) at={time:.6g}")
             lines.append(f"meas tran vi_{p}_{k} find v(xin) at={time:.6g}")
@@ -300,9 +302,9 @@ def control(names):
     lines.append('echo "iunit_ua = $&iunit_ua"')
 
     low, high = GAIN_LEVELS
-    errors = []
-    for p, (sign, index, loaded, _, _) in enumerate(table):
-        for name in [LOADED] if loaded else names:
+    errors, gains = [], []
+    for p, (sign, index, case, _, _) in enumerate(table):
+        for name in [LOADED] if case else names:
             stem = stem_of(name)
             reference = "offx" if name == "A11" else "off"
             value = sign * magnitudes(name)[index]
@@ -324,16 +326,20 @@ def control(names):
             else:
                 slope = f"(t_{case}_{high} - t_{case}_{low})/(x_{case}_{high} - x_{case}_{low})"
             lines.append(f"let gain_{case} = 100*({slope}/{value:g} - 1)")
-            lines.append(f'echo "gain_pct = $&gain_{case}"')
+            lines.append(f"let g_{case} = abs(gain_{case})")
+            gains.append(f"g_{case}")
+            lines.append(f'echo "gain_pct_{case} = $&gain_{case}"')
             lines.append(f'echo "error_pct_fs_{case} = $&error_{case}"')
 
     lines += chained("error_pct_fs", errors)
     lines.append('echo "error_pct_fs = $&error_pct_fs"')
+    lines += chained("gain_pct", gains)
+    lines.append('echo "gain_pct = $&gain_pct"')
     lines.append(".endc")
     return lines
 
 
-DECKS = {"weight.sp": lambda: deck(SHORT), "weight_full.sp": deck}
+DECKS = {"weight.sp": lambda: deck(SHORT, loaded=False), "weight_full.sp": deck}
 
 
 def main(argv):

@@ -28,9 +28,9 @@ First review
      - serious
      - RD is sized with the VT term, and the weight servo in the bias block sets the reference tail
        from a replica predistorter, weight pair and Rx.
-     - The weight bench at -40 C, 27 C and 125 C, every weight at +1 and -1. The bench is written
-       (``benches/weight.sp``, see its document) but not yet in the cell's configuration, because
-       it did not settle in its first form and its 40-sample run does not fit CI, so the finding
+     - The weight bench (``benches/weight.sp``) at the three corners, which are -40 C, 27 C and
+       125 C, every weight at 1/8, 1 and its largest, both signs. It runs in the cell's
+       configuration on the schematic and reads every weight about 5 % low at 125 C, so the finding
        stays open.
    * - 2
      - The voltage stack did not close. The predistorter wanted its output level at 2.24 V or more,
@@ -174,49 +174,57 @@ list of each ring type, and the ring check finds a ptap pair's ring by its geome
 Third review
 ------------
 
-The third review ran short ngspice decks on the kit's models for its numbers. Each case below holds
-and is not built yet, so each is a rule for the part it names.
+The third review ran short ngspice decks on the kit's models for its numbers. Four faults held.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 18 36 42
+   :widths: 4 30 8 30 28
 
    * - #
-     - Part
-     - Case
-     - Rule for the part
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
    * - 1
-     - Weight tails
      - A weight of 4 asks one 2 um by 20 um tail for 10 uA, which needs about 2.0 V of gate and 1 V of
        drain. The emitters sit at 0.85 V (tt, 27 C) and 0.67 V (ss, wcs, -40 C), so a programmed 4
        reads 3.80 and 3.73, 4.9 % and 6.8 % of the weight's full scale.
-     - Tails are built of unit devices that each carry at most a weight of 1 and stay in saturation
-       at the lowest emitter voltage. A weight above 1 switches in more units. The weight bench runs
-       the largest magnitude at every corner and crossing, and the stack bench reports the tail
-       margin.
+     - serious
+     - Tails are built of unit devices that each carry at most a weight of 1. A11, B11 and z have
+       four units and the neighbours two, all on the weight's one line.
+     - The weight bench runs every weight at its largest magnitude at the three corners (the centre
+       weight B11 at 4 in CI, every weight in ``weight_full.sp``), and the stack bench reports each
+       tail's margin. Open until both pass on the extracted cell.
    * - 2
-     - Bias block, weight servo
      - A servo that alternates its replica between +1 and -1 can't run in a DC bench. A DC solution
        sits in one phase, so the replica's whole offset (10.7 % of full scale for single instances)
        is trimmed into every weight.
+     - serious
      - No chopped servo. Iunit, I0 and Iw come from one reference across rppd matched to Rx and RD,
        with a temperature shape that takes out the VT term. A start-up calibration that holds its
        result is the fallback. The second review's case 1 is replaced by this rule.
+     - The bias block is not built. The benches make I0 with the VT term and Iw across replicas of
+       Rx at the corner, and the weight bench at the slow corner (125 C) reads every weight about
+       5 % low, so the rule is not met yet.
    * - 3
-     - Predistorter fan-out, ZP and ZN driver
      - Every weight on a sender's lines draws base current from them and compresses m by about
        2 T / (beta I0). At wcs and 125 C this is 2.1 % for the CCD row, 3.5 % for two-dimensional
        noise removal and 4.8 % at S = 8. ZP and ZN, which carry every z weight of a row, would be
        12 % to 23 % low with a cell's driver.
-     - Base-current cancellation in the predistorter (or I0 sized against the fan-out), a weight
-       bench whose sender carries the template's fan-out, and a ZP and ZN driver sized for the row.
+     - serious
+     - I0 is 10 uA, sized against the fan-out (1.6 % at S = 8), and the ZP and ZN driver belongs
+       to the bias block.
+     - The weight bench loads the sender's lines with its own A11 and B11 at the value under test
+       and with the receivers. The ZP and ZN driver is not built.
    * - 4
-     - Tau bench
      - Stepping z through its DAC charges the tail's gate line from cut-off with 1.25 uA, so the
        tail reaches 63 % of its current after 158 ns in one cell and 740 ns on a row's line. The
        tau bench would read about 190 ns on a correct cell.
+     - serious
      - z is programmed before t = 0 with X held at VMID through LOAD, and LOAD's release is the
        step. The bound and CCD benches also set their templates before t = 0.
+     - The tau bench (``benches/tau.sp``) does so and meets 20 ns to 40 ns on the schematic at the
+       three corners. Open until it passes on the extracted cell.
 
 The same gate-line charging showed up in the clamp bench, whose tail line feeds about 100 units.
 The bench drives that line from a reference of ten units and charges it with 300 uA for its first

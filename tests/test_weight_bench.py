@@ -77,7 +77,7 @@ def control_figures(values, tmp_path, names=NAMES):
             continue
         lines.append(line)
     result, pairs = run_control(lines, tmp_path)
-    gains = [float(value) for name, value in pairs if name == "gain_pct"]
+    gains = [float(value) for name, value in pairs if name.startswith("gain_pct_")]
     return result, {name: float(value) for name, value in pairs}, gains
 
 
@@ -100,18 +100,18 @@ def test_error_is_the_worst_case_in_either_order(tmp_path, first, second):
     # A10 at +1, x = 1, and B11 at -4, x = -1, each off by a share of its own full scale
     values = ideal_values()
     values["ia10_1_2"] += first / 100 * IUNIT
-    values["ib11_4_0"] += second / 100 * 4 * IUNIT
+    values["ib11_6_0"] += second / 100 * 4 * IUNIT
     _, figures, _ = control_figures(values, tmp_path)
     assert figures["error_pct_fs"] == pytest.approx(2.0, rel=1e-4)
     assert figures["error_pct_fs_a10_1"] == pytest.approx(first, rel=1e-4)
-    assert figures["error_pct_fs_b11_4"] == pytest.approx(second, rel=1e-4)
+    assert figures["error_pct_fs_b11_6"] == pytest.approx(second, rel=1e-4)
 
 
 def test_error_at_an_eighth_is_in_its_own_full_scale(tmp_path):
     values = ideal_values()
-    values["ia10_6_1"] += 0.01 * 0.125 * IUNIT
+    values["ia10_4_1"] += 0.01 * 0.125 * IUNIT
     _, figures, _ = control_figures(values, tmp_path)
-    assert figures["error_pct_fs_a10_6"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["error_pct_fs_a10_4"] == pytest.approx(1.0, rel=1e-4)
 
 
 def test_the_loaded_case_is_read_against_the_loaded_reference(tmp_path):
@@ -127,11 +127,23 @@ def test_gain_keeps_its_sign_for_a_negative_weight(tmp_path):
     # B11 at -4 reads 3 % more than design between x = -1 and 1, A10 at +2 reads 3 % less
     values = ideal_values()
     for k, level in ((0, -1.0), (2, 1.0)):
-        values[f"ib11_4_{k}"] = values[f"ioff_4_{k}"] - 4 * 1.03 * level * IUNIT
+        values[f"ib11_6_{k}"] = values[f"ioff_6_{k}"] - 4 * 1.03 * level * IUNIT
         values[f"ia10_2_{k}"] = values[f"ioff_2_{k}"] + 2 * 0.97 * level * IUNIT
     _, figures, gains = control_figures(values, tmp_path)
     assert max(gains) == pytest.approx(3.0, rel=1e-4)
     assert min(gains) == pytest.approx(-3.0, rel=1e-4)
+    assert figures["gain_pct"] == pytest.approx(3.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, -4.0), (-4.0, 2.0)])
+def test_the_mismatch_figure_is_the_largest_gain_deviation_of_either_sign(tmp_path, first, second):
+    values = ideal_values()
+    for name, phase, deviation in (("a10", 1, first), ("b11", 2, second)):
+        value = weight_decks.magnitudes(name.upper())[weight_decks.phases()[0][phase][1]]
+        for k, level in ((0, -1.0), (2, 1.0)):
+            values[f"i{name}_{phase}_{k}"] = values[f"ioff_{phase}_{k}"] + value * (1 + deviation / 100) * level * IUNIT
+    _, figures, _ = control_figures(values, tmp_path)
+    assert figures["gain_pct"] == pytest.approx(4.0, rel=1e-4)
 
 
 def test_a_missing_reading_gives_no_figure(tmp_path):
@@ -160,3 +172,9 @@ def test_the_sign_changes_once_and_the_lines_rise_before_it():
 def test_a_deck_without_the_loaded_weight_is_refused():
     with pytest.raises(ValueError, match="loaded"):
         weight_decks.deck(("B21", "Z"))
+
+
+def test_the_configured_deck_leaves_the_loaded_case_to_the_full_deck():
+    short = weight_decks.DECKS["weight.sp"]()
+    assert "BBwb11" not in short and "error_pct_fs_a10_6" not in short
+    assert "BBwb11a10" in weight_decks.DECKS["weight_full.sp"]()

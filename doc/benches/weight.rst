@@ -1,13 +1,13 @@
 Weight bench
 ============
 
-The weight bench drives one sending ``frcnn_cell`` through its LOAD switch and reads what each
-weight of a receiving cell puts into X. The sender's XIN steps through x = -1, -0.5, 0, 0.5 and 1
-with LOAD high, and U of every cell follows the same source. Each receiver is a whole
-``frcnn_cell`` with only the weight under test on, and its X is held at VMID by a 0 V source whose
-current is read. A reference cell with every weight off sits on the same lines, and the weight's
-transfer is the receiver's current less the reference's. ``benches/weight_decks.py`` writes two
-decks.
+The weight bench drives one sending ``frcnn_cell`` through its LOAD switch and reads what a weight
+of a receiving cell puts into X. The sender's XIN steps through x = -1, 0 and 1 with LOAD high,
+and U of every cell follows the same source. Each receiver is a whole ``frcnn_cell`` with only the
+weight under test on, and its X is held at VMID by a 0 V source whose current is read. A reference
+cell with every weight off sits on the same lines, and the weight's transfer T is the receiver's
+current less the reference's, in units of the measured Iunit. ``benches/weight_decks.py`` writes
+two decks.
 
 .. list-table::
    :header-rows: 1
@@ -16,30 +16,35 @@ decks.
    * - deck
      - what it runs
    * - ``weight.sp``
-     - receivers of A00, A10, A11, B11, B21 and z, a corner and an edge neighbour of each kind,
-       the centre weights and z. This is the form meant for CI.
+     - receivers of A10 and B11: a neighbour on the sender's lines and a centre weight of four
+       units on the cell's own U lines. This is the form in ``signoff/frcnn_cell.toml``.
    * - ``weight_full.sp``
-     - a receiver for each of the 19 weights, with the same schedule, at tt only.
+     - a receiver for each of the 19 weights, with a second reference whose X follows the input
+       for A11. It is run by hand at the three corners.
 
-Both decks run every receiver at +1, -1, +-its largest value (4 for A11, B11 and z, 2 for the
-others) and +-1/8 in one transient. The magnitude and the sign change between phases of the
-transient, and each phase steps through the five input levels.
+Schedule
+--------
 
-Operation
----------
+The phases run +1/8, +1, +largest (4 for A11, B11 and z, 2 for the others), the loaded case,
+then -largest, -1 and -1/8. Each phase holds every input level for 60 ns. A tail line settles fast
+when its current rises and slowly when it falls to 1/8 (a time constant near 100 ns at 1/8 on a
+unit), so the magnitudes rise while the sign is positive, the sign changes once, and the fall to
+1/8 gets 600 ns. During power-up every tail reference gets 1 uA more for 100 ns, ramped off by
+300 ns, and the first level is read at 1 us.
 
-The sender's YP and YN feed the A receivers on the port of their position, and its UP and UN feed
-the B receivers. The sender's own A11 and B11 follow the same schedule, so that its lines carry
-nine weights of the value under test, as in a template with every weight at that value. A11 reads
-the cell's own lines, so its receiver's X is held on the input source instead of VMID, with a
-second reference held there too. B11 reads the cell's own U. The z receiver reads the fixed +1
-lines from ``z_lines()``, so its input is 1 at every level.
+In the loaded case A10 is at +2 and its receiver, like the reference, has B11 at +4 and A11 at +2
+on, so the summing stage carries S = 8. The receiver's X sits at VMID, so A11 adds common-mode
+current only and B11 follows the input. The reference's background weights are on in that phase
+alone, through buffers that hold their lines at 0 V before and after.
 
-Each cell has its own bias lines from ``cell_bench.bias``, which drives every line from its
-reference device through an ideal buffer, as the bias block's line drivers will. On a bare diode
-the gates of the tail units took microseconds to charge at 1/8, and every step of X kicked the
-lines through the gate-drain capacitance. Iunit is read from the reference on the input source, as
-the change of its current between x = -0.5 and 0.5.
+Iunit is read on the reference before the first phase, from the change of its X current between
+x = -0.5 and 0.5 with every weight off. It includes every conductance on X besides Rx, so the
+weights are judged against the leak that the state equation sees.
+
+Each cell has its own bias lines from ``cell_bench.bias``. Only the weight under test follows the
+shared sign schedule. Every other sign line of every cell sits on VDD, so the off weights of the
+receivers match those of the reference. ZP and ZN of every cell but the z receiver sit on the
+cell's quiet line. The fixed +1 lines from ``z_lines()`` feed the z receiver only.
 
 .. list-table::
    :header-rows: 1
@@ -50,126 +55,85 @@ the change of its current between x = -0.5 and 0.5.
    * - iunit_ua
      - Iunit as read on the reference at x = +-0.5
    * - error_pct_fs_NAME_P
-     - the largest abs(T - a x) over the five levels of phase P, in % of abs(a), where T is the
-       on-minus-off current over Iunit and x the measured input
+     - the largest abs(T - a x) over the three levels of phase P, in % of abs(a), where x is the
+       measured input
    * - error_pct_fs
      - the largest of them over every weight and phase (row weight_error)
    * - gain_pct
-     - printed once per weight and phase, 100 (slope / a - 1) between x = -0.5 and 0.5, signed
-       (row weight_mismatch). For z it is 100 (T / z - 1).
+     - printed once per weight and phase, 100 (slope / a - 1) between x = -1 and 1, signed (row
+       weight_mismatch). For z it is 100 (T / z - 1) at the middle level.
 
 The input x is read from the sender's X for the A neighbours, since LOAD's switch drops a few mV,
 and from the input source for the others. The worst error is chained through new names, so that
 a missing reading leaves it undefined and gives no figure. ``tests/test_weight_bench.py`` runs
 this arithmetic in ngspice on chosen readings.
 
+Solver settings
+---------------
+
+The emitters of the off pairs float, since their tails carry no current, and the kit's HBT model
+then stalls ngspice. The deck sets Gear integration, KLU, 10 GOhm from every node to ground
+(0.15 nA at VMID, 0.1 % of a weight of 1/8), steps of at most 1 ns for the first 150 ns and of at
+most 5 ns after that, and edges of 1 ns on the input and the sign lines. Slower edges (5 ns and
+20 ns) let the solver take steps through a sign change that it could not finish, and ngspice
+stopped with too small a time step at one corner or another in each of the 20 or so tries with
+other settings. Sign changes on off weights stalled it as well, which is why those lines are held.
+
 Results
 -------
 
-The bench is not yet in ``signoff/frcnn_cell.toml``, so the rows weight_error and weight_mismatch
-stay pending. Its first form held each level for 25 ns with the bias lines on bare diodes, and the
-runs below are ``signoff sim`` of that form on the schematic with no mismatch samples.
+The figures below are from ``signoff sim signoff/frcnn_cell.toml weight --schematic --samples 6``
+on the cell as committed, which runs ``weight.sp`` once at each corner and six mismatch samples at
+tt. Each corner run takes about a minute.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 20 20 30
 
    * - corner
      - iunit_ua
      - error_pct_fs
-     - CPU time
-     - state
-   * - tt
-     - 1.506
-     - 156.3
-     - 254 s
-     - readings not settled
-   * - fast
-     - 1.730
-     - 250.0
-     - 276 s
-     - readings not settled
-   * - slow
-     - none
-     - none
-     - 74 s
-     - ngspice stopped at 0.32 ns with too small a time step, on the off z pair of a reference
+     - worst case
+   * - tt (27 C)
+     - 1.512
+     - 1.59
+     - A10 at +2
+   * - slow (125 C)
+     - 1.393
+     - 6.27
+     - every weight about 5 % low
+   * - fast (-40 C)
+     - 1.688
+     - 1.57
+     - A10 at +1/8
 
-The errors are not the cell's. At the first level, which follows 200 ns of power-up, the
-readings are close to design. At every later level the transfer had moved only about a quarter
-of the way in 25 ns. A one-cell deck with A11 = 2 and a step of X from 0 to 0.5 traced this to the
-bias lines, which the step kicked and which recovered with the time constant of a diode-connected
-reference against the gate capacitance of its units, and to the summing mirrors (8 um by 4 um).
-With buffered lines and mirrors of 4 um by 1 um (PMOS) and 2 um by 1 um (NMOS), the same deck
-settled within 1 % in 50 ns and read 0.766 uA against the 0.75 uA that the calculation gives.
+Over the six samples the largest gain deviation of a run came to 6.42 % at the upper end of mean
++- 3 sigma, against the row's 5 %. The 40-sample figure is the CI run's.
 
-The committed decks hold each level for 100 ns and settle 200 ns after each change of magnitude,
-with 1 ns time steps (a try with 5 ns steps stopped at power-up with too small a time step). The
-committed ``weight.sp`` was run once at tt on the schematic, through ``signoff sim`` of a
-configuration that holds only this bench, with no mismatch samples. It took 503 s. The largest
-error of each weight over the five levels, in % of its own full scale, was:
+At 125 C every weight reads low by about the same share, whatever its magnitude, so it is a scale
+error and not a settling or headroom one. The reference read Iunit 2.3 % above VFS / Rx at that
+corner (Rx from the charge run of the tau bench), since the clamps leak on X when hot and the
+Iunit reading counts them. The other 3 % is m, which the bench's I0 with its VT term does not hold
+at 125 C. Both belong to the bias block and the clamps, neither of which is built, so the row stays
+pending.
 
-.. list-table::
-   :header-rows: 1
-
-   * - weight
-     - +1
-     - -1
-     - +largest
-     - -largest
-     - +1/8
-     - -1/8
-   * - A00, A10
-     - 2.02
-     - 1.72
-     - 2.24
-     - 0.83
-     - 17.5
-     - 24.2
-   * - A11
-     - 2.37
-     - 2.27
-     - 3.01
-     - 3.29
-     - 17.6
-     - 26.7
-   * - B11
-     - 2.53
-     - 2.25
-     - 4.51
-     - 2.12
-     - 17.5
-     - 26.7
-   * - B21
-     - 2.35
-     - 2.12
-     - 2.61
-     - 1.63
-     - 17.9
-     - 25.8
-   * - z
-     - 0.31
-     - 0.10
-     - 1.15
-     - 1.97
-     - 16.4
-     - 15.7
-
-Iunit read 1.507 uA. At +-1 and at the neighbours' largest value every weight is inside 3 % FS.
-The centre weights at 4 reach 3.0 % to 4.5 %, and every weight at 1/8 is 16 % to 27 % of its own
-full scale off, about 0.03 Iunit to 0.05 Iunit. So weight_error misses at tt with 26.7 % FS, and
-the small weights are the fault to chase first. The weight_mismatch row runs the same bench over 40
-samples, and at several minutes of CPU a sample that does not fit CI's hour, which is the second
-reason the bench is not yet in the configuration. The -40 C and 125 C runs were not made.
+``weight_full.sp`` was run by hand at the three corners, each in about 13 minutes. Its worst
+errors were 2.56 % FS at tt, 8.85 % at slow and 1.53 % at fast, the neighbours at their largest
+value worst at every corner. With nine receivers on each of the sender's lines, m is compressed
+further by their base currents, which shows most at 125 C. The loaded case (A10 at 2 with B11 at 4
+and A11 at 2, S = 8) read 2.50 % at tt, 8.85 % at slow and 1.18 % at fast. These runs used the
+schedule before the sign change was moved to 1/8, with the same levels and settling times.
 
 Comparison with a hand calculation
 ----------------------------------
 
 A weight of 1 has a tail of Iw = Iunit / m = 2.5 uA, and its pair passes Iw m x = 1.5 uA x into
-X. At the tt run's first level, with the sender at x = -0.991 and A10 at +1, the receiver read
--1.534 uA and the reference -0.034 uA, so T = -1.500 uA = -0.996 Iunit against -0.991 from the calculation.
-The sign follows the input, and a factor of 2 would show as -0.5 or -2. A11 at +1 read -1.016
-against -1.0. z at +1 read 1.078, 7.8 % high, at the same settled point. That has not been traced.
+X. In the tt run of ``weight.sp`` above, A10 at +1 read T = -0.963 at x = -0.963 (the sender's X),
+against -0.963 from the calculation. The sign follows the input, and a factor of 2 would show as half or twice
+that. The bench's own arithmetic is checked against chosen readings in
+``tests/test_weight_bench.py``, in both orders of the worst case and with one reading missing.
 
-Under the fault ``tail_mirror_wide`` (one A10 tail unit twice as wide) the same point read
-A10 at -1.549, 1.56 times the design value, and error_pct_fs_a10_0 rose from 52.3 to 72.0.
+Under the fault ``tail_mirror_wide`` (one A10 tail unit twice as wide as its reference) A10 comes
+out near 1.5 times its value, since that unit carries twice its share of the two-unit tail. A run
+of ``weight.sp`` at tt on the patched schematic read A10's error at 52 % to 54 % FS in every phase,
+against 1.6 % on the clean one. The fault's entry in the configuration can't catch it yet, because
+the row already misses at slow.
