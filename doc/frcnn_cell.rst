@@ -45,7 +45,7 @@ Levels
      - 233 kOhm
      - eight rppd segments from X to VMID
    * - Cx
-     - 96 fF drawn
+     - 70 fF drawn
      - cap_cmim; the devices on X bring the rest
    * - I0
      - 10 uA
@@ -160,9 +160,11 @@ and A10 the one to the west, and so on.
 
 Figures
 -------
-The figures below are from ``signoff sim signoff/frcnn_cell.toml BENCH --schematic`` on the cell
-as committed, one run per corner (and per ``at`` temperature where the row has one). The benches
-and their hand comparisons are in their own documents.
+
+The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, with
+the weight rows from ``signoff sim signoff/frcnn_cell.toml weight --schematic --samples 6`` after
+the weight bench's last change. The benches and their hand comparisons are in their own
+documents.
 
 .. list-table::
    :header-rows: 1
@@ -173,17 +175,29 @@ and their hand comparisons are in their own documents.
      - slow
      - fast
      - state
+   * - weight_error (% FS)
+     - 3
+     - 1.59
+     - 6.27
+     - 1.57
+     - missed at slow, every weight about 5 % low at 125 C
+   * - weight_mismatch (%)
+     - 5
+     - 6.42
+     -
+     -
+     - missed, 3 sigma over 6 samples at tt
    * - tau (ns)
      - 20 to 40
-     - 30.5
-     - 36.0
-     - 25.7
+     - 31.2
+     - 36.7
+     - 26.4
      - met on the schematic
    * - supply (uA)
      - 150
-     - 172.1
-     - 164.7
-     - 178.4
+     - 186.9
+     - 177.1
+     - 198.2
      - missed, the clamps take about 110 uA
    * - vce (V)
      - 1.4
@@ -203,29 +217,29 @@ and their hand comparisons are in their own documents.
      - 1.14
      - 1.09
      - met
-   * - weight_error (% FS)
-     - 3
-     - 26.7
-     - not run
-     - not run
-     - missed at 1/8; one run outside the configuration, see the weight bench's document
 
 The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, and counts the cell's
-VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA.
+VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA. The
+supply rose by about 15 uA with the summing stage below. By calculation the keep-alive units
+account for 10 uA of it, since each side's 2.5 uA flows in a PMOS mirror's input and again in its
+output. The rest has not been traced.
 
-Two changes were made to the plan's sizes while these benches were brought up. Cx is drawn at
-81 fF, so that X carries about 129 fF in the cell (the tau bench read 34 ns at tt with 96 fF), and
-the summing mirrors are 4 um by 1 um (PMOS) and 2 um by 1 um (NMOS) instead of 8 um by 4 um and
-4 um by 4 um. With the larger mirrors and bias lines on bare diodes, a weight's current took about
-80 ns to settle after a step of its input, which is longer than tau. The smaller mirrors settle
-within 1 % in about 50 ns, and their mismatch is not yet measured.
+Several sizes moved from the plan while these benches were brought up:
+
+- Cx is drawn at 70 fF. The wider summing stage adds about 14 fF on X, and with 81 fF the tau
+  bench read 39.8 ns at slow.
+- The summing stage was resized for 2.5 uA to 22 uA a side (the sub-block description above), and
+  VCP and VCM come from stacked references. With the earlier 4 um by 1 um and 2 um by 1 um mirrors
+  the stack bench found them out of saturation by 0.75 V to 1.37 V at S = 8.
+- The predistorter's tail units are 10 um by 5 um instead of 2 um by 20 um. The long unit needed
+  about 0.75 V of drain at 2.5 uA, and at x = -1 the input side's emitter sits near 0.3 V when
+  cold, so the weights read 2 % to 4 % high at x = -1 at the fast corner.
 
 Open points of the cell, each on the pending list or in the design review table:
 
+- Every weight reads about 5 % low at 125 C, about 3 % of it from the Iunit reading (clamp leak on
+  X) and the rest, not yet traced, taken to be m.
 - The upper clamp's steering device QU5 passes BVCEO when cold, as the clamp study found.
-- The predistorter's tail units leave saturation at x = -1.05, and the summing stage leaves
-  saturation when one side carries most of a template of S = 8 (the stack bench's document).
+- The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.
 - The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the
   shared clamp bias is built.
-- The weight bench is not in the configuration, because its 40-sample mismatch run does not fit
-  CI, and its one run at tt missed at 1/8 and at the centre weights' largest value.

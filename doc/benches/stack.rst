@@ -94,10 +94,11 @@ a deck.
 Results
 -------
 
-The cell as committed has summing mirrors of 4 um by 1 um (PMOS) and 2 um by 1 um (NMOS), Cx at
-81 fF, and bias lines that the bench drives through ideal buffers. ``signoff sim
-signoff/frcnn_cell.toml vce --schematic`` on it gave the figures below. The stack stretch rows hold
-only the ``at`` temperatures, so the plain tt run shows no row for them.
+The cell as committed has the summing stage sized for 2.5 uA to 22 uA a side (the cell's document),
+predistorter tail units of 10 um by 5 um, Cx at 70 fF, and bias lines that the bench drives through
+ideal buffers. ``signoff run signoff/frcnn_cell.toml`` on it gave the figures below. The stack
+stretch rows hold only the ``at`` temperatures. The plain corners read vce_max_v = 1.312 V at tt,
+1.140 V at slow and 1.413 V at fast.
 
 .. list-table::
    :header-rows: 1
@@ -109,53 +110,52 @@ only the ``at`` temperatures, so the plain tt run shows no row for them.
      - tail margin
      - cascode margin
      - mirror margin
-   * - tt, 27 C
-     - 1.312
-     - no row
-     - no row
-     - no row
-     - no row
    * - tt, -40 C
      - 1.439
-     - 0.061
-     - -0.127
-     - -0.922
-     - -1.126
+     - 0.338
+     - 0.139
+     - 0.289
+     - 0.055
    * - tt, 125 C
      - 1.096
-     - 0.096
-     - -0.013
-     - -0.753
-     - -0.883
+     - 0.115
+     - 0.255
+     - -0.001
+     - 0.067
    * - slow, 3.0 V, 125 C
      - 1.140
-     - 0.096
-     - -0.007
-     - -0.755
-     - -0.659
+     - 0.136
+     - 0.202
+     - 0.025
+     - 0.088
    * - slow, 3.0 V, -40 C
      - 1.468
-     - 0.065
-     - -0.122
-     - -0.913
-     - -0.889
+     - 0.338
+     - 0.139
+     - 0.289
+     - 0.071
    * - fast, 3.6 V, -40 C
      - 1.413
-     - 0.056
-     - -0.135
-     - -0.929
-     - -1.368
+     - 0.338
+     - 0.134
+     - 0.256
+     - 0.038
    * - fast, 3.6 V, 125 C
      - 1.087
-     - 0.092
-     - -0.023
-     - -0.757
-     - -1.115
+     - 0.098
+     - 0.309
+     - -0.028
+     - 0.045
 
-The largest Vce is unchanged, because it is the clamp's. The smallest Vce of a device that carries
-current fell to about 0.06 V and the cascode and mirror margins to -0.75 V to -1.37 V, so at
-S = 8 the summing stage with the smaller mirrors sits further inside triode than before. That is
-open with the stack findings below, and it has not been traced to a device yet.
+The largest Vce is the clamp's QU5 and is unchanged. Every tail and mirror device now keeps
+positive margin. At 125 C the NMOS mirror's cascode MNM3 is short by 0.001 V at tt and by 0.028 V
+at fast, and the PMOS cascode MPP3 by 0.020 V at fast. The cascode line's window closes there; a
+line that follows the side current, or wider cascodes, would open it. The smallest Vce of a device that carries current is about 0.1 V at
+125 C, under the plan's 0.3 V.
+
+Before this change, with mirrors of 4 um by 1 um and 2 um by 1 um and predistorter units of 2 um by
+20 um, the same run read tail margins down to -0.135 V and cascode and mirror margins of -0.75 V to
+-1.37 V.
 
 The figures in the rest of this section are from an earlier run, with mirrors of 8 um by 4 um and
 4 um by 4 um, Cx at 96 fF and bias lines on bare diodes: ``signoff run --only spec`` of the rows

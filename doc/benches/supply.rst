@@ -47,13 +47,12 @@ either state the larger one, and a missing current gives no figure.
 Results
 -------
 
-The figures are from ``signoff sim`` of the supply bench on the schematic (``--schematic``), one
-run at each corner, with the bench entry that the cell's signoff configuration takes. The run
-times are the CPU time of one run.
+The figures are from ``signoff run signoff/frcnn_cell.toml`` on the schematic, one run at each
+corner, on the cell as committed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 10 10 10 10 10 10 10
+   :widths: 20 10 10 10 10 10 10 10
 
    * - corner
      - idd_ua
@@ -63,39 +62,34 @@ times are the CPU time of one run.
      - idd_minus_ua
      - vdd_minus_ua
      - vpd_minus_ua
-     - run
    * - tt, 3.3 V, 27 C
-     - 172.1
-     - 162.9
-     - 39.83
-     - 100.9
-     - 172.1
-     - 39.84
-     - 110.7
-     - 79 s
+     - 186.9
+     - 169.0
+     - 50.16
+     - 96.69
+     - 186.9
+     - 50.16
+     - 115.2
    * - slow, ss wcs, 3.0 V, 125 C
-     - 164.7
-     - 155.9
-     - 35.38
-     - 98.73
-     - 164.7
-     - 35.42
-     - 108.0
-     - 77 s
+     - 177.1
+     - 161.3
+     - 44.33
+     - 95.21
+     - 177.1
+     - 44.33
+     - 111.5
    * - fast, ff bcs, 3.6 V, -40 C
-     - 178.4
-     - 173.6
-     - 44.74
-     - 106.1
-     - 178.4
-     - 44.68
-     - 111.8
-     - 73 s
+     - 198.2
+     - 178.3
+     - 56.56
+     - 99.05
+     - 198.2
+     - 56.56
+     - 119.8
 
 The VBL line carries 21.3 uA to 22.7 uA in every case. The row is missed at every corner, by
-15 uA to 28 uA. Both states hold still over the window, with swings under 0.0001. The state at +1
-sits at x = 0.995 to 0.999, and the one at -1 at x = -0.929 (slow) to -0.972 (fast), so the
-lower clamp holds the state a little inside its bound.
+27 uA to 48 uA. The state at +1 sits at x = 1.007 to 1.010, and the one at -1 at x = -0.942 (slow) to -0.980
+(fast), so the lower clamp holds the state a little inside its bound.
 
 The plan's worst case for supply (res_bcs, 3.6 V and 125 C) was tried once with
 ``--at temp=125`` at the fast corner. ngspice stopped at 0.32 ns with "timestep too small" at the
@@ -105,7 +99,8 @@ Comparison with a hand calculation
 ----------------------------------
 
 At tt the two tails carry 8 Iunit / m = 8 x 1.5 uA / 0.6 = 20 uA, so the summing stage draws
-40 uA from VDD whatever the states. The bench reads 39.83 uA and 39.84 uA. The two predistorters
+40 uA from VDD whatever the states. The two keep-alive units add 2.5 uA each to SP and SN, which
+flow in a PMOS mirror's input and again in its output, so 10 uA more. The bench reads 50.16 uA. The two predistorters
 draw 2 I0 = 20 uA from VPD. The clamp bench read 106 uA to 111 uA for both clamps at x = 0, VBL
 line included. At the bound the excess drive is 7 Iunit = 10.5 uA. At +1 the upper clamp sinks it
 from X, out of the current that its steering tail took from VPD at x = 0, so the clamps draw
@@ -119,9 +114,9 @@ LOAD inverter and the nineteen sign inverters are static CMOS and draw no curren
    * - part
      - state +1, uA
      - state -1, uA
-   * - summing stage, 2 x 20 uA
-     - 40
-     - 40
+   * - summing stage, 2 x 20 uA and 4 x 2.5 uA
+     - 50
+     - 50
    * - predistorters, 2 x I0
      - 20
      - 20
@@ -132,17 +127,14 @@ LOAD inverter and the nineteen sign inverters are static CMOS and draw no curren
      - -10.5
      - +10.5
    * - hand sum
-     - 155.5 to 160.5
-     - 176.5 to 181.5
+     - 165.5 to 170.5
+     - 186.5 to 191.5
    * - bench at tt
-     - 162.9
-     - 172.1
+     - 169.0
+     - 186.9
 
-The bench lies 2.4 uA over the hand range at +1 and 4.4 uA under it at -1. The clamps' own
-current at the bounds is not the same as at x = 0, and this bench does not split it from the
-predistorters' on VPD, so the residual has not been traced. Both states agree with the hand sum to
-within 3 %. The hand sum puts 21 uA between the two states where the bench reads 9.2 uA, with the
-same sign, so the clamps' own current at the bounds moves by about 12 uA against the excess.
+Both states fall inside the hand range. The hand sum puts 21 uA between the two states where the
+bench reads 17.9 uA, with the same sign.
 
 The clamps take about 110 uA of the 150 uA, so the summing stage and the predistorters alone leave
 no room for the excess at -1. The plan's budget counted 88 uA for both clamps and 5 uA for the

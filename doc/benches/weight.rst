@@ -20,7 +20,7 @@ two decks.
        units on the cell's own U lines. This is the form in ``signoff/frcnn_cell.toml``.
    * - ``weight_full.sp``
      - a receiver for each of the 19 weights, with a second reference whose X follows the input
-       for A11. It is run by hand at the three corners.
+       for A11. It runs outside the configuration, at the three corners.
 
 Schedule
 --------
@@ -110,18 +110,19 @@ Over the six samples the largest gain deviation of a run came to 6.42 % at the u
 +- 3 sigma, against the row's 5 %. The 40-sample figure is the CI run's.
 
 At 125 C every weight reads low by about the same share, whatever its magnitude, so it is a scale
-error and not a settling or headroom one. The reference read Iunit 2.3 % above VFS / Rx at that
-corner (Rx from the charge run of the tau bench), since the clamps leak on X when hot and the
-Iunit reading counts them. The other 3 % is m, which the bench's I0 with its VT term does not hold
-at 125 C. Both belong to the bias block and the clamps, neither of which is built, so the row stays
+error and not a settling or headroom one. The reference read Iunit about 3 % above VFS / Rx at
+that corner (Rx near 260 kOhm from the plan's spread of rppd, as in the tau bench's document). The
+clamps leak on X when hot (the clamp_leak rows read up to 8.6 % of Iunit at x = 0.9 and 125 C), and
+the Iunit reading counts that leak. The remaining 2 % to 3 % is taken to be m, which the bench's I0
+with its VT term does not hold at 125 C; that part has not been traced. Both belong to the bias block and the clamps, neither of which is built, so the row stays
 pending.
 
-``weight_full.sp`` was run by hand at the three corners, each in about 13 minutes. Its worst
+``weight_full.sp`` was run outside CI at the three corners, each run taking about 10 minutes. Its worst
 errors were 2.56 % FS at tt, 8.85 % at slow and 1.53 % at fast, the neighbours at their largest
 value worst at every corner. With nine receivers on each of the sender's lines, m is compressed
 further by their base currents, which shows most at 125 C. The loaded case (A10 at 2 with B11 at 4
-and A11 at 2, S = 8) read 2.50 % at tt, 8.85 % at slow and 1.18 % at fast. These runs used the
-schedule before the sign change was moved to 1/8, with the same levels and settling times.
+and A11 at 2, S = 8) read 2.50 % at tt, 8.85 % at slow and 1.18 % at fast. A run of the same deck
+with the earlier schedule, whose sign changed at the largest magnitude, read the same worst figures.
 
 Comparison with a hand calculation
 ----------------------------------
