@@ -1,7 +1,7 @@
-"""Writes the weight deck (weight.sp) for frcnn_cell.
+"""Writes the weight decks (weight.sp, weight_full.sp) for frcnn_cell.
 
-    python3 benches/weight_decks.py          # rewrites the deck beside this file
-    python3 benches/weight_decks.py --check  # exits 1 if the committed deck differs
+    python3 benches/weight_decks.py          # rewrites both decks beside this file
+    python3 benches/weight_decks.py --check  # exits 1 if a committed deck differs
 """
 
 import sys
@@ -52,7 +52,7 @@ def largest(name):
 
 
 def magnitudes(name):
-    """Magnitude of each magnitude index; they only rise, which the tail lines follow fastest."""
+    """Magnitude of each magnitude index, smallest first."""
     return (0.125, 1.0, largest(name))
 
 
