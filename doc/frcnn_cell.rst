@@ -162,9 +162,8 @@ Figures
 -------
 
 The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, with
-the weight rows from ``signoff sim signoff/frcnn_cell.toml weight --schematic --samples 6`` after
-the weight bench's last change. The benches and their hand comparisons are in their own
-documents.
+the weight rows from a ``.ci/run`` on a clean clone after the weight bench's last change. The
+benches and their hand comparisons are in their own documents.
 
 .. list-table::
    :header-rows: 1
@@ -183,10 +182,10 @@ documents.
      - missed at slow, every weight about 5 % low at 125 C
    * - weight_mismatch (%)
      - 5
-     - 6.42
+     - 8.22
      -
      -
-     - missed, 3 sigma over 6 samples at tt
+     - missed, mean + 3 sigma over 40 samples at tt (a .ci/run)
    * - tau (ns)
      - 20 to 40
      - 31.2

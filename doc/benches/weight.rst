@@ -107,7 +107,9 @@ tt. Each corner run takes about a minute.
      - A10 at +1/8
 
 Over the six samples the largest gain deviation of a run came to 6.42 % at the upper end of mean
-+- 3 sigma, against the row's 5 %. The 40-sample figure is the CI run's.
++- 3 sigma, against the row's 5 %. In the 40 samples of a ``.ci/run`` on a clean clone it was
+3.72 % on average with a sigma of 1.50 %, so 8.22 % at the upper end. Each run of ``weight.sp``
+took about a minute of one core there.
 
 At 125 C every weight reads low by about the same share, whatever its magnitude, so it is a scale
 error and not a settling or headroom one. The reference read Iunit about 3 % above VFS / Rx at
