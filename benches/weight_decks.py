@@ -140,7 +140,7 @@ def schedule(name, background=False, loaded=True):
 
 
 def scale_source(name, stem, values, loaded=True):
-    """Replica voltage of a tail line, abs(w) VFS / m / units, stepped once SETTLE before each phase that changes it."""
+    """Replica voltage of a tail line, abs(w) VFS / m / units, stepped at the change time of each phase that moves it."""
     table, _ = phases(loaded)
     volts = [value * VFS / MODULATION / units_of(name) for value in values]
     points = [(0.0, 0.0), (RISE, volts[0])]

@@ -41,9 +41,9 @@ def test_every_receiver_reads_the_lines_of_its_position():
         assert nets[f"BW_{name}"] == f"bw_{name.lower()}{name.lower()}"
 
 
-def ideal_values(iunit=IUNIT, names=NAMES):
+def ideal_values(iunit=IUNIT, names=NAMES, loaded=True):
     """Readings of a perfect bench: each weight gives a x Iunit on top of its reference."""
-    table, _ = weight_decks.phases()
+    table, _ = weight_decks.phases(loaded)
     values = {}
     for k, level in enumerate(weight_decks.IUNIT_LEVELS):
         values[f"vr_{k}"] = weight_decks.VMID + level * weight_decks.VFS
@@ -63,9 +63,9 @@ def ideal_values(iunit=IUNIT, names=NAMES):
     return values
 
 
-def control_figures(values, tmp_path, names=NAMES):
+def control_figures(values, tmp_path, names=NAMES, loaded=True):
     """The deck's own arithmetic, run in ngspice on readings that the test chooses."""
-    text = weight_decks.deck(names)
+    text = weight_decks.deck(names, loaded)
     control = text[text.index(".control"):text.index(".endc")].splitlines()[1:]
     lines = []
     for line in control:
@@ -178,3 +178,13 @@ def test_the_configured_deck_leaves_the_loaded_case_to_the_full_deck():
     short = weight_decks.DECKS["weight.sp"]()
     assert "BBwb11" not in short and "error_pct_fs_a10_6" not in short
     assert "BBwb11a10" in weight_decks.DECKS["weight_full.sp"]()
+
+
+def test_the_configured_deck_reads_a_perfect_weight_as_perfect_and_a_wrong_one_as_wrong(tmp_path):
+    _, figures, gains = control_figures(ideal_values(loaded=False), tmp_path, loaded=False)
+    assert figures["error_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+    assert len(gains) == len(NAMES) * 6
+    values = ideal_values(loaded=False)
+    values["ia10_5_2"] += 0.031 * 2 * IUNIT
+    _, figures, _ = control_figures(values, tmp_path, loaded=False)
+    assert figures["error_pct_fs"] == pytest.approx(3.1, rel=1e-4)
