@@ -24,6 +24,10 @@ TAIL_REFERENCE_UA = 10          # VBCL, as in the clamp decks
 TAIL_REFERENCE_UNITS = 10
 VBL_CURRENT_UA = 50
 VBL_OFFSET_KOHM = 5.0
+# The clamp bench feeds VBL unbuffered, and the lower clamp's gain pair takes its tail's share of that
+# current. The buffered reference here carries only the rest, so that the cell's lower clamp turns on
+# where the clamp bench places it.
+VBL_REFERENCE_UA = VBL_CURRENT_UA - STATE.lower_gain_units * TAIL_REFERENCE_UA / TAIL_REFERENCE_UNITS
 CASCODE_UA = 2.5                # SP and SN replica current
 MIRROR_REFERENCE_UA = 5.0
 # VCP and VCM come from a stacked pair, (width, length) in um: a diode of the cascode's length under a
@@ -133,7 +137,7 @@ def bias(weights, stem="", ramp=False):
         f"IBCL{stem} vdd vbcl{stem}_ref {level(f'{TAIL_REFERENCE_UA}u', ramp)}",
         f"XMB{stem} vbcl{stem}_ref vbcl{stem}_ref 0 0 sg13_hv_nmos w={TAIL_REFERENCE_UNITS * STATE.tail_width:g}u "
         f"l={STATE.tail_length:g}u ng={TAIL_REFERENCE_UNITS}",
-        f"IBL{stem} vdd vbl{stem}_ref {level(f'{VBL_CURRENT_UA}u', ramp)}",
+        f"IBL{stem} vdd vbl{stem}_ref {level(f'{VBL_REFERENCE_UA:g}u', ramp)}",
         f"XRB{stem} vbl{stem}_ref vbm{stem} 0 rppd w=0.5e-6 l={offset_um:.3f}e-6 b=0",
         f"XQB{stem} vbm{stem} vbm{stem} vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u",
     ]
