@@ -1,3 +1,4 @@
+import contextlib
 import os
 import re
 import shlex
@@ -8,9 +9,9 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-ENVIRONMENT = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+ENVIRONMENT = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-WORKERS = 4
+WORKERS = 3
 
 VDD = 3.3
 VMID = 1.5
@@ -19,7 +20,8 @@ TEMPERATURES = (-40, 27, 125)
 DEVICE = "npn13G2 Nx=1 le=0.9u we=0.07u"
 
 DECK = """* upper clamp
-.lib cornerHBT.lib hbt_typ
+.lib cornerHBT.lib {library}
+{options}
 VDD vdd 0 {vdd}
 VRAIL rail 0 {rail}
 VTHRESHOLD threshold 0 {threshold}
@@ -73,7 +75,7 @@ ATTEMPTS = [
 
 
 # netlist
-def pair(name, plus, minus, fall, rise, tail, load, resistor=0, capacitor=0):
+def pair(name, plus, minus, fall, rise, tail, load, resistor=0, capacitor=0, instances=1):
     # the device on plus pulls fall down, so rise follows plus
     lines = [f"R{name}f rail {fall} {load}", f"R{name}r rail {rise} {load}"]
     if resistor:
@@ -87,17 +89,20 @@ def pair(name, plus, minus, fall, rise, tail, load, resistor=0, capacitor=0):
         if capacitor:
             lines.append(f"CE{name} e{name}f e{name}r {capacitor}")
     else:
-        lines += [
-            f"XQ{name}f {fall} {plus} e{name} 0 {DEVICE}",
-            f"XQ{name}r {rise} {minus} e{name} 0 {DEVICE}",
-            f"I{name} e{name} 0 {tail}",
-        ]
+        # repeated instances, so that each draws its own mismatch
+        for index in range(instances):
+            suffix = f"_{index}" if instances > 1 else ""
+            lines += [
+                f"XQ{name}f{suffix} {fall} {plus} e{name} 0 {DEVICE}",
+                f"XQ{name}r{suffix} {rise} {minus} e{name} 0 {DEVICE}",
+            ]
+        lines.append(f"I{name} e{name} 0 {tail}")
     return lines
 
 
 def netlist(clamp):
     lines = pair("1", "x", "threshold", "fall1", "rise1", clamp["sense"], clamp["load"],
-                 clamp.get("emitter_resistor", 0), clamp.get("emitter_capacitor", 0))
+                 clamp.get("emitter_resistor", 0), clamp.get("emitter_capacitor", 0), clamp.get("instances", 1))
     rise, fall = "rise1", "fall1"
 
     if clamp.get("gain"):
@@ -123,14 +128,22 @@ def bias(clamp):
 
 
 # simulation
-def simulate(clamp, temperature, bench, analysis, name):
-    deck = DECK.format(vdd=VDD, rail=clamp["rail"], threshold=clamp["threshold"], clamp=netlist(clamp),
+def run(clamp, temperature, bench, analysis, names, library="hbt_typ", seed=None):
+    deck = DECK.format(library=library, options=f".option seed={seed}" if seed is not None else "",
+                       vdd=VDD, rail=clamp["rail"], threshold=clamp["threshold"], clamp=netlist(clamp),
                        bench=bench, temperature=temperature, analysis=analysis)
     result = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, env=ENVIRONMENT)
-    found = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
-    if not found:
-        raise RuntimeError(f"no {name} from ngspice\n{deck}\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return float(found.group(1))
+    values = {}
+    for name in names:
+        found = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M)
+        if not found:
+            raise RuntimeError(f"no {name} from ngspice\n{deck}\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        values[name] = float(found.group(1))
+    return values
+
+
+def simulate(clamp, temperature, bench, analysis, name):
+    return run(clamp, temperature, bench, analysis, [name])[name]
 
 
 def bisect(rising, low, high, steps):
@@ -155,16 +168,14 @@ def threshold(clamp, bench):
                   VMID + 0.5 * bench["vfs"], VMID + 1.5 * bench["vfs"], 16)
 
 
-def peak(clamp, bench, temperature):
+def node(bench, drive):
     rx = bench["vfs"] / bench["iunit"]
+    return "\n".join([f"VMID vmid 0 {VMID}", f"RX x vmid {rx}", f"CX x 0 {TAU / rx}", f"IDRIVE 0 x {drive}"])
+
+
+def peak(clamp, bench, temperature):
     drive = (1 + bench["excess"]) * bench["iunit"]
-    step = "\n".join([
-        f"VMID vmid 0 {VMID}",
-        f"RX x vmid {rx}",
-        f"CX x 0 {TAU / rx}",
-        f"IDRIVE 0 x pwl(0 0 0.5n 0 0.51n {drive})",
-        f".ic v(x)={VMID}",
-    ])
+    step = node(bench, f"pwl(0 0 0.5n 0 0.51n {drive})") + f"\n.ic v(x)={VMID}"
     analysis = f"tran 2p 40n\nlet state = (v(x) - {VMID}) / {bench['vfs']}\nmeas tran peak max state"
     return simulate(clamp, temperature, step, analysis, "peak")
 
@@ -193,26 +204,43 @@ def row(attempt, variant):
             + "  " + " ".join(f"{v:7.3f}" for v in leaks[3:]) + f"  {bias(clamp) * 1e6:5.0f}")
 
 
-def main():
+# output and working folder
+def report(script):
     streams = [sys.stdout] + [open(path, "w") for path in sys.argv[1:2]]
 
-    def show(line):
+    def show(line=""):
         for stream in streams:
             print(line, file=stream, flush=True)
 
-    show(f"Written by attempts.py, run as: {shlex.join(['python3'] + sys.argv)}")
+    show(f"Written by {script}, run as: {shlex.join(['python3'] + sys.argv)}")
+    return show
+
+
+@contextlib.contextmanager
+def workspace():
+    # ngspice reads the kit's .spiceinit from the folder it runs in
+    with tempfile.TemporaryDirectory(prefix="clamp-") as folder:
+        shutil.copy(SPICEINIT, folder)
+        home = os.getcwd()
+        os.chdir(folder)
+        try:
+            yield
+        finally:
+            os.chdir(home)
+
+
+def main():
+    show = report("attempts.py")
     for line in HEADER:
         show(line)
 
-    with tempfile.TemporaryDirectory(prefix="clamp-") as folder:
-        shutil.copy(SPICEINIT, folder)
-        os.chdir(folder)
+    with workspace():
         jobs = [(attempt, variant) for attempt, variants in ATTEMPTS for variant in variants]
         with ThreadPoolExecutor(WORKERS) as pool:
             previous = jobs[0][0]
             for (attempt, _), line in zip(jobs, pool.map(lambda job: row(*job), jobs)):
                 if attempt != previous:
-                    show("")
+                    show()
                 previous = attempt
                 show(line)
 

@@ -12,7 +12,7 @@ Each row of the table gives the threshold position in x, the largest x after a s
 
 ## Running
 
-The script needs Python 3.11 and ngspice on the path, and the kit under `PDK_ROOT` (default `/opt/pdk`). It copies the kit's `.spiceinit` into a temporary folder, runs at most four ngspice processes at once and takes about half a minute.
+The script needs Python 3.11 and ngspice on the path, and the kit under `PDK_ROOT` (default `/opt/pdk`). It copies the kit's `.spiceinit` into a temporary folder, runs at most three ngspice processes at once and takes about half a minute.
 
 ```
 cd studies/clamp
