@@ -4,22 +4,30 @@
 
 The state node X of the CNN cell holds the state x as V(X) = VMID + x·VFS, with VMID = 1.5 V and VFS = 0.35 V. X has Cx to ground and Rx = VFS/Iunit to VMID, with Iunit = 1.5 µA and a time constant of 24 ns. The upper clamp senses X against a threshold line with a differential pair and drives a steering pair whose one collector sits on X. It must sink the excess drive once x passes +1, so that x stays at or below 1.05.
 
-## What the script simulates
+## Scripts
 
-`attempts.py` builds each clamp from the kit's npn13G2 models at tt, with ideal tail currents, load resistors, rails and drive. X is modelled by an ideal Cx and Rx. VDD is 3.3 V and the load rail is 2.0 V for A0 and 2.4 V for all other attempts. For every variant the threshold line is first set at 27 C so that the clamp leaks the target current at x = 0.97, and it is then kept at that voltage for -40 C and 125 C.
+| Script | What it runs | Output |
+| --- | --- | --- |
+| `attempts.py` | The attempts A0 to A6 listed below, with the peak x after a step, the static x and the leak | `attempts.txt` |
+| `levers.py` | The follower clamp with one lever changed at a time (clamp current, sense instances per side, VFS, the threshold line's place, the excess), split into static, dynamic and offset parts | `levers.txt` |
 
-Each row of the table gives the threshold position in x, the largest x after a step of (1 + excess)·Iunit into X from x = 0 at the three temperatures, the static x at 27 C where the clamp sinks the excess in DC, the clamp current at x = 0.9 and x = 0.97 in percent of Iunit, and the total bias current of the clamp. The excess is 7 unless stated otherwise.
+Both build each clamp from the kit's npn13G2 models at tt, with ideal tail currents, load resistors, rails and drive, and `levers.py` takes its netlist and measurements from `attempts.py`. X is modelled by an ideal Cx and Rx. VDD is 3.3 V and the load rail is 2.0 V for A0 and 2.4 V for all other clamps. For every variant the threshold line is first set at 27 C so that the clamp leaks the target current at x = 0.97, and it is then kept at that voltage for -40 C and 125 C.
+
+Each row of `attempts.txt` gives the threshold position in x, the largest x after a step of (1 + excess)·Iunit into X from x = 0 at the three temperatures, the static x at 27 C where the clamp sinks the excess in DC, the clamp current at x = 0.9 and x = 0.97 in percent of Iunit, and the total bias current of the clamp. The excess is 7 unless stated otherwise.
+
+Each row of `levers.txt` gives the threshold line's x, the static x (the DC operating point with the full drive into X) and the dynamic part (the step's peak minus the static x) at the three temperatures, the peak of a drive that ramps to (1 + excess)·Iunit over 2 µs at 27 C as a check of the static x, and the turn-on x at 27 C where the leak reaches 5 % of Iunit. The turn-on x is given without mismatch and as the mean and 3 sigma over seeds 1 to 40 of the kit's HBT mismatch library (`hbt_typ_mismatch`, 10 % area sigma for every npn13G2 instance). The sum is the peak at the worst temperature plus that 3 sigma. The leak target is 5 % of Iunit at x = 0.97 and the excess is 7 unless the lever changes them. The last lines show that one seed repeats and two seeds differ, and the AC admittance of the clamp at its static point that the hand check in the clamp study document uses.
 
 ## Running
 
-The script needs Python 3.11 and ngspice on the path, and the kit under `PDK_ROOT` (default `/opt/pdk`). It copies the kit's `.spiceinit` into a temporary folder, runs at most three ngspice processes at once and takes about half a minute.
+The scripts need Python 3.11 and ngspice on the path, and the kit under `PDK_ROOT` (default `/opt/pdk`). Each copies the kit's `.spiceinit` into a temporary folder and runs at most three ngspice processes at once. `attempts.py` takes about half a minute and `levers.py` about 35 s.
 
 ```
 cd studies/clamp
 python3 attempts.py attempts.txt
+python3 levers.py levers.txt
 ```
 
-The table is printed and also written to the file named on the command line. The current results are in `attempts.txt`.
+The table is printed and also written to the file named on the command line.
 
 ## Attempts
 
