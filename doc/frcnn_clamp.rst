@@ -13,8 +13,9 @@ the state_bound finding of the first design review stays open.
 
 Figures come from two sources. The attempts on the plan's list were run on a study model with
 the kit's npn13G2 at tt and ideal tails, loads, Cx and Rx (``studies/clamp/attempts.py``, whose
-output is ``studies/clamp/attempts.txt``). The chosen clamp was run with kit devices only, in the
-clamp bench under ``signoff run signoff/frcnn_cell.toml`` on the schematic of ``frcnn_state``.
+output is ``studies/clamp/attempts.txt``), and so were the levers of the overshoot budget
+(``studies/clamp/levers.py``, whose output is ``studies/clamp/levers.txt``). The chosen clamp was
+run with kit devices only, in the clamp bench under ``signoff run signoff/frcnn_cell.toml`` on the schematic of ``frcnn_state``.
 
 How the overshoot splits
 ------------------------
@@ -319,6 +320,232 @@ the peak to 1.073 to 1.089. With a 2 um cascode and the followers' collector res
 was 1.074 to 1.093, and the steering device's Vce rose to 1.58 V again while it was off, because
 the cascode's source floats up with no current. Neither cascode was kept; the collector resistors
 were.
+
+Levers on the study model
+-------------------------
+
+The levers that the overshoot budget names were run one at a time on the follower clamp of the
+study model, with everything else at its values (``python3 levers.py levers.txt`` in
+``studies/clamp``, whose output is ``studies/clamp/levers.txt``). The threshold line is placed at
+27 C for a leak of 5 % of Iunit at x = 0.97 and the excess is 7, except where the lever is the
+line or the excess.
+
+Each figure is split into three parts. The static part is the DC operating point of X with the
+full drive of (1 + excess) Iunit at each temperature. A drive that ramps to the same current over
+2 us peaked at the same x within 1e-4 at 27 C in every row, and the static x that the attempts
+found by DC bisection for the same clamp (A2, plain) is the same 1.0063. The dynamic part is the step's peak minus the static part at the same temperature. The offset is 3 sigma of
+the turn-on x, the x at which the leak reaches 5 % of Iunit at 27 C, over seeds 1 to 40 of the
+kit's HBT mismatch library, in which every npn13G2 instance draws its own 10 % area sigma. It was
+run at 27 C only. Seed 1 gave a turn-on x of 0.98467 in two runs and seed 2 gave 0.96260. The table
+gives the static and dynamic parts at the temperature of the highest peak, and the sum adds the
+offset to them.
+
+The current lever scales the tails of the sense pair and the steering pair together and the sense
+loads inversely, so that the sense stage keeps its swing and its DC gain. At 66 uA the pairs carry
+38.2 uA and 17.8 uA with 19.6 kOhm loads, and at 90 uA they carry 54.5 uA and 25.5 uA with
+13.8 kOhm. The followers stay at 5 uA each. With 25 kOhm kept, the 90 uA sense pair would drop
+0.68 V on each load at balance, which puts its collectors below the X-side base. The instance
+lever repeats the npn13G2 on each side of the sense pair under the same 30 uA tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 16 9 9 8 9 9 9 9 7
+
+   * - lever
+     - setting
+     - threshold line, x
+     - turn-on x, 27 C
+     - worst temp, C
+     - static x
+     - dynamic
+     - offset, 3 sigma
+     - sum
+     - bias, uA
+   * - current
+     - 54 uA in all
+     - 1.0003
+     - 0.9700
+     - 125
+     - 1.0112
+     - 0.0246
+     - 0.0339
+     - 1.0697
+     - 54
+   * - current
+     - 66 uA in all
+     - 1.0022
+     - 0.9700
+     - -40
+     - 1.0034
+     - 0.0254
+     - 0.0341
+     - 1.0629
+     - 66
+   * - current
+     - 90 uA in all
+     - 1.0054
+     - 0.9700
+     - -40
+     - 1.0043
+     - 0.0191
+     - 0.0344
+     - 1.0578
+     - 90
+   * - instances
+     - 1 per side
+     - 1.0003
+     - 0.9700
+     - 125
+     - 1.0112
+     - 0.0246
+     - 0.0339
+     - 1.0697
+     - 54
+   * - instances
+     - 2 per side
+     - 1.0001
+     - 0.9700
+     - 125
+     - 1.0109
+     - 0.0367
+     - 0.0230
+     - 1.0706
+     - 54
+   * - instances
+     - 4 per side
+     - 1.0000
+     - 0.9700
+     - 125
+     - 1.0108
+     - 0.0544
+     - 0.0163
+     - 1.0815
+     - 54
+   * - VFS
+     - VFS 0.35 V
+     - 1.0003
+     - 0.9700
+     - 125
+     - 1.0112
+     - 0.0246
+     - 0.0339
+     - 1.0697
+     - 54
+   * - VFS
+     - VFS 0.5 V
+     - 0.9912
+     - 0.9700
+     - 125
+     - 0.9989
+     - 0.0279
+     - 0.0238
+     - 1.0506
+     - 54
+   * - threshold
+     - line at x = 0.97
+     - 0.9700
+     - 0.9397
+     - 125
+     - 0.9811
+     - 0.0247
+     - 0.0339
+     - 1.0397
+     - 54
+   * - threshold
+     - line at x = 0.98
+     - 0.9800
+     - 0.9497
+     - 125
+     - 0.9911
+     - 0.0246
+     - 0.0339
+     - 1.0496
+     - 54
+   * - threshold
+     - line at x = 0.99
+     - 0.9900
+     - 0.9597
+     - 125
+     - 1.0010
+     - 0.0246
+     - 0.0339
+     - 1.0595
+     - 54
+   * - threshold
+     - line at x = 1.0
+     - 1.0000
+     - 0.9697
+     - 125
+     - 1.0110
+     - 0.0246
+     - 0.0339
+     - 1.0695
+     - 54
+   * - excess
+     - excess 5
+     - 1.0003
+     - 0.9700
+     - -40
+     - 1.0008
+     - 0.0221
+     - 0.0339
+     - 1.0568
+     - 54
+   * - excess
+     - excess 7
+     - 1.0003
+     - 0.9700
+     - 125
+     - 1.0112
+     - 0.0246
+     - 0.0339
+     - 1.0697
+     - 54
+
+Current is the only lever that costs supply. From 54 uA to 66 uA the sum falls by 0.0068, about
+0.0006 of x per uA, and from 66 uA to 90 uA by a further 0.0051, about 0.0002 per uA. The dynamic
+part at 27 C falls from 0.0289 to 0.0242 and 0.0182, and the offset stays at 0.034. The static part
+at 125 C falls too, from 1.0112 to 1.0019, because the larger steering tail sinks the 10.5 uA of
+excess at a smaller fraction of its current. The line sits 0.005 higher at 90 uA, since more of the
+5 % leak is then the sense device's base current from X, which grows with the tail.
+
+The other levers cost no current. Instances at the same current trade offset for speed and lose.
+The offset falls close to 1/sqrt(N), from 0.0339 to 0.0230 and 0.0163, but each instance adds
+its junction capacitance to X and to the sense loads while the current per device falls, and the
+dynamic part at the worst temperature rises from 0.0246 to
+0.0367 and 0.0544, so the sum rises from 1.0697 to 1.0706 and 1.0815. Instances can only pay off
+with the current that keeps every device at 15 uA, and that case was not run. VFS of 0.5 V takes
+0.0191 off the sum, because the static window and the offset are fixed in volts (the offset falls
+from 0.0339 to 0.0238, close to the ratio 0.35/0.5). Its cost is the Vce window described in the
+attempts above. Every 0.01 that the line moves down takes 0.01 off the sum, from 1.0695 with the
+line at 1.0 to 1.0397 at 0.97, but the turn-on x moves down with it, to 0.940 at 27 C. At that
+place the clamp leaks 5 % of Iunit inside the range, several times more at 125 C, and half of the
+steering current at the line itself. An excess of 5 instead of 7 takes 0.0129 off the sum, and the
+dynamic part at 27 C scales with the excess (0.0207 against 0.0289, a ratio of 0.72 where 5/7 is
+0.71). Its cost is the range of the templates.
+
+Alone, only the line at 0.98 or below meets the bound, at the leak that it costs, and VFS of
+0.5 V misses it by 0.0006. The model has no cascode under X, whose part the budget puts at 0.008
+to 0.03. Combinations of levers were not run.
+
+The offset checks against a single pair. With 10 % area sigma on each device the sense pair alone
+gives VT times 0.1 sqrt(2), 3.7 mV at 27 C, so 3 sigma is 0.031 of x at VFS = 0.35 V. The run read
+0.0339, and the rest comes from the followers and the steering pair behind the sense stage's gain.
+Forty seeds leave the 3 sigma figure with a standard error of about 11 %.
+
+The dynamic part checks against the linear loop. The AC line at the end of ``levers.txt`` is a run
+of the 54 uA clamp at 27 C with X held at its static x of 1.0063. The clamp's current from X reads
+G0 = 1.345 mS at 1 MHz and falls by 3 dB at 1.306 GHz, which is taken as its one pole,
+p = 8.21e9 rad/s. G0 p is then 1.10e7 S/s, and with Cx = tau / Rx = 24 ns / 233 kOhm = 103 fF,
+
+    wn = sqrt(G0 p / Cx) = sqrt(1.10e7 / 103e-15) = 10.4 Grad/s
+
+    excess / (tau wn) = 7 / (24 ns x 10.4 Grad/s) = 0.028
+
+against the 0.0289 of the step at 27 C. The estimate leaves out the devices' own capacitance on X
+and folds the poles of the sense loads, the followers and the steering pair into one.
+
+The lever run that wrote ``levers.txt`` took 33 s with at most three ngspice processes at once.
 
 What the next issue uses
 ------------------------
