@@ -161,9 +161,8 @@ and A10 the one to the west, and so on.
 Figures
 -------
 
-The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, with
-the weight rows from a ``.ci/run`` on a clean clone after the weight bench's last change. The
-benches and their hand comparisons are in their own documents.
+The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, run
+on a clean clone. The benches and their hand comparisons are in their own documents.
 
 .. list-table::
    :header-rows: 1
@@ -176,16 +175,16 @@ benches and their hand comparisons are in their own documents.
      - state
    * - weight_error (% FS)
      - 3
-     - 1.59
-     - 6.27
-     - 1.57
-     - missed at slow, every weight about 5 % low at 125 C
+     - 1.35
+     - 3.48
+     - 1.58
+     - missed at slow, every weight 2 % to 3 % low at 125 C
    * - weight_mismatch (%)
      - 5
-     - 8.22
+     - 8.17
      -
      -
-     - missed, mean + 3 sigma over 40 samples at tt (a .ci/run)
+     - missed, mean + 3 sigma over 40 samples at tt
    * - tau (ns)
      - 20 to 40
      - 31.2
@@ -195,8 +194,8 @@ benches and their hand comparisons are in their own documents.
    * - supply (uA)
      - 150
      - 186.9
-     - 177.1
-     - 198.2
+     - 177.2
+     - 198.3
      - missed, the clamps take about 110 uA
    * - vce (V)
      - 1.4
@@ -236,8 +235,8 @@ Several sizes moved from the plan while these benches were brought up:
 
 Open points of the cell, each on the pending list or in the design review table:
 
-- Every weight reads about 5 % low at 125 C, about 3 % of it from the Iunit reading (clamp leak on
-  X) and the rest, not yet traced, taken to be m.
+- Every weight reads 2 % to 3 % low at 125 C, from base current: the state predistorter's input
+  pair on X, the weight pairs' alpha and the compression of the senders' lines by their fan-out.
 - The upper clamp's steering device QU5 passes BVCEO when cold, as the clamp study found.
 - The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.
 - The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the

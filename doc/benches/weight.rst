@@ -82,9 +82,10 @@ other settings. Sign changes on off weights stalled it as well, which is why tho
 Results
 -------
 
-The figures below are from ``signoff sim signoff/frcnn_cell.toml weight --schematic --samples 6``
-on the cell as committed, which runs ``weight.sp`` once at each corner and six mismatch samples at
-tt. Each corner run takes about a minute.
+The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, run
+on a clean clone with every core of an 8-core machine (5 min 46 s for the whole configuration). It
+runs ``weight.sp`` once at each corner and 40 mismatch samples at tt. Each corner run takes about
+25 s of one core.
 
 .. list-table::
    :header-rows: 1
@@ -94,30 +95,56 @@ tt. Each corner run takes about a minute.
      - error_pct_fs
      - worst case
    * - tt (27 C)
-     - 1.512
-     - 1.59
-     - A10 at +2
+     - 1.508
+     - 1.35
+     - A10 and B11 at the largest magnitude
    * - slow (125 C)
-     - 1.393
-     - 6.27
-     - every weight about 5 % low
+     - 1.353
+     - 3.48
+     - B11 at +1, every weight 2 % to 3 % low
    * - fast (-40 C)
      - 1.688
-     - 1.57
+     - 1.58
      - A10 at +1/8
 
-Over the six samples the largest gain deviation of a run came to 6.42 % at the upper end of mean
-+- 3 sigma, against the row's 5 %. In the 40 samples of a ``.ci/run`` on a clean clone it was
-3.72 % on average with a sigma of 1.50 %, so 8.22 % at the upper end. Each run of ``weight.sp``
-took about a minute of one core there.
+Over the 40 samples the largest gain deviation of a run came to 8.17 % at the upper end of mean
++- 3 sigma (mean 3.63 %, sigma 1.51 %), against the row's 5 %.
 
 At 125 C every weight reads low by about the same share, whatever its magnitude, so it is a scale
-error and not a settling or headroom one. The reference read Iunit about 3 % above VFS / Rx at
-that corner (Rx near 260 kOhm from the plan's spread of rppd, as in the tau bench's document). The
-clamps leak on X when hot (the clamp_leak rows read up to 8.6 % of Iunit at x = 0.9 and 125 C), and
-the Iunit reading counts that leak. The remaining 2 % to 3 % is taken to be m, which the bench's I0
-with its VT term does not hold at 125 C; that part has not been traced. Both belong to the bias block and the clamps, neither of which is built, so the row stays
-pending.
+error and not a settling or headroom one. Until the cell bench's VBL reference was corrected, the
+slow corner read 6.27 %. That reference was fed the clamp bench's 50 uA into an unloaded diode,
+while the clamp bench's own VBL diode carries 30 uA once the lower clamp's gain pair takes its
+20 uA, so the cell's lower follower sat about 0.12 V higher than the clamp study placed it. At
+125 C it then sourced 41 nA into X at x = -0.5, 3 % of Iunit, and the Iunit reading counted that.
+
+The rest of the slow-corner error is base current, which scales with 1 / beta (beta near 250 at
+wcs and 125 C). ``studies/weight/reference_dc.py`` solves the reference cell at DC at the slow
+corner (``studies/weight/reference_dc.txt``). Besides Rx, the cell draws 19.2 nA from X at
+x = -0.5 and 32.3 nA at 0.5, a slope of 13.1 nA a unit or 0.98 % of Iunit, and 10.2 nA a unit of
+it is the base current of the state predistorter's input pair. The Iunit reading of 1.353 uA is
+1.0 % above the 1.340 uA that the replica of Rx passes. The weight pair's own collectors pass
+alpha times its tail, about 0.4 % low, and the sender's lines are compressed by the base current
+of the weights that read them. Three changes were tried at the slow corner with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - error_pct_fs at slow
+   * - none
+     - 3.48
+   * - VPD 0.1 V higher, so the predistorter's input pair has more Vce
+     - 3.45
+   * - I0 of 15 uA instead of 10 uA
+     - 3.41
+   * - every tail reference 0.4 % higher, which a reference that tracks the weight pair's alpha
+       would give
+     - 3.08
+
+None was kept. The first two barely move the figure, and the third is a probe of how much a
+reference with the weight pair's alpha would buy, not a circuit. What remains needs base-current
+cancellation in the predistorters and a reference that tracks beta, which the clamp and bias block
+issues take on, so the row stays pending.
 
 ``weight_full.sp`` was run outside CI at the three corners, each run taking about 10 minutes. Its worst
 errors were 2.56 % FS at tt, 8.85 % at slow and 1.53 % at fast, the neighbours at their largest
@@ -139,4 +166,4 @@ Under the fault ``tail_mirror_wide`` (one A10 tail unit twice as wide as its ref
 out near 1.5 times its value, since that unit carries twice its share of the two-unit tail. A run
 of ``weight.sp`` at tt on the patched schematic read A10's error at 52 % to 54 % FS in every phase,
 against 1.6 % on the clean one. The fault's entry in the configuration can't catch it yet, because
-the row already misses at slow.
+the row still misses at slow.
