@@ -547,14 +547,86 @@ and folds the poles of the sense loads, the followers and the steering pair into
 
 The lever run that wrote ``levers.txt`` took 33 s with at most three ngspice processes at once.
 
+First attempts at the rebuilt clamp
+-----------------------------------
+
+Three forms of the rebuilt clamp were tried in the state node with kit devices. Each is kept as a
+patch on ``hasmir/cell/state_node.py`` (and ``frcnn.py``) in ``studies/clamp/rebuilt``, so that it can
+be applied to a copy and run again. None was kept in the product.
+
+**Steered bias, first form** (the first version of ``steered_bias.patch``). An hv PMOS pair (4 um by
+1 um) with X and VMID on its gates steers 5 uA from a PMOS mirror to one of two diode-connected
+lines, VBU for the upper clamp and VBD for the lower one, and every tail of each clamp mirrors its
+line. An hv NMOS cascode (4 um by 0.45 um, gate on VPU) sits between X and the upper steering
+collector, with a 1 uA idle unit under it and a 1 uA PMOS source that returns the idle current to X.
+At tt and 27 C, DC operating points of ``frcnn_state`` alone with X forced found two faults. The
+return source gave 1.227 uA against the idle unit's 1.09 uA, a net 0.14 uA into X, because the
+short 1 um devices of the two chains sit at different drain voltages. And the starved clamp was not
+off: at x = -0.7 the upper clamp's sense pair had too little current to switch its steering pair,
+which then split its own residual tail, and QU5 took 0.155 uA from X. The clamp bench at tt and
+27 C (``signoff sim signoff/frcnn_cell.toml clamp --schematic --corner tt --at temp=27`` on the
+patched copy) read a peak of 1.078 and 82 uA on VPU, VPL and VBL, with 7 uA more on VDD that the
+bench does not count.
+
+**Steered bias, second form** (``steered_bias.patch`` as kept). The idle unit and the mirror's
+reference became 4 um by 4 um and the PMOS units 2 um by 8 um, the PMOS pair 8 um by 1 um. The
+upper clamp's X-side follower keeps an unsteered tail, so that the dump side wins while the bias is
+away, and a 10-unit tail on VBU holds the lower follower's base down while the upper clamp has the
+bias. The return mismatch fell to 16 nA at tt and 27 C (1.1 % of Iunit) and 7 nA at slow and
+125 C. QU5 still took 10.5 nA at x = -0.5 at slow and 125 C (0.78 % of Iunit, over the 0.5 % that
+clamp_leak_050 allows), because a MOS pair at a few uA is in moderate inversion and needs more
+than the 0.175 V that x = 0.5 gives it. It still sent a fifth of the bias to the upper clamp
+there, 3.0 uA of the steering tail's 14.7 uA. The cascode with its gate on VPU sat in triode below
+x = -0.6, where its source would have to sit above X. This form was not run on the clamp bench.
+
+**npn sense pair in the lower clamp** (``npn_lower_sense.patch``). The hv NMOS input pair was
+replaced by an npn13G2 pair on X and VCLL under the same 30 uA tail, with no steering and no
+cascode. The clamp bench at three points read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and temperature
+     - peak abs(x), as committed
+     - peak abs(x), npn lower sense pair
+     - settled x, lower clamp
+     - lower leak at x = -0.9
+   * - fast, -40 C
+     - 1.077
+     - 1.055
+     - -1.053
+     - 15.1 %
+   * - tt, 27 C
+     - 1.065
+     - 1.050
+     - -0.953
+     - 11.0 %
+   * - slow, 125 C
+     - 1.053
+     - 1.046
+     - -0.990
+     - 15.6 %
+
+The lower clamp got faster and no longer settles at -0.91 when cold, but the X-side device carries
+the whole tail in the normal range, and its base current (about 130 nA at the fast corner and
+-40 C, from the Iunit that the x = 0.5 instance then reads) is an offset of 8 % of Iunit on every
+state. The leak at x = -0.9 rose to 11 % to 16 %. Its Vce was not read, since the bench's table of
+HBTs does not name the new devices. The plan's rule that this device has an unsteered tail needs a
+tail small enough, or a matched return of its base current, for that offset to fit the offset row.
+
+What the three attempts show is that the steering pair has to be sharper than one MOS pair at a
+few uA can be at VFS = 0.35 V, that every idle current returned to X must come from chains of long
+devices at equal drain voltages, and that an npn on X with a standing tail brings an offset that
+has to be returned as well.
+
 What the next issue uses
 ------------------------
 
 VFS = 0.35 V and Iunit = 1.5 uA stay as planned. The clamp bias is VBCL at 1 uA per tail unit, 54
 units for the upper clamp and 50 for the lower one, plus the VBL line. The range that the clamp
 holds is not stated yet, because it misses the bound at S = 8, and at S = 6 it meets it only before
-mismatch. The fixes that come
-next are, in order, the shared clamp bias steered by the sign of x (which frees current for the
-active clamp and brings the supply back under the budget), four npn13G2 instances on each side of
-the upper sense pair against the 0.03 of x that a single pair's 3 sigma offset costs, and the
-cascodes that the review of this choice asks for. They are listed in the design review table.
+mismatch. The lever run puts the threshold's place first: a line at x = 0.98 brings the study
+model's sum to 1.0496 with one instance a side, while more instances at the same current make the
+sum worse. The attempts above leave the steered bias, the lower clamp's npn sense pair and the
+cascode under X open, each with the fault that it showed. They are listed in the design review
+table.
