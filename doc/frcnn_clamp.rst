@@ -554,7 +554,7 @@ Three forms of the rebuilt clamp were tried in the state node with kit devices. 
 patch on ``hasmir/cell/state_node.py`` (and ``frcnn.py``) in ``studies/clamp/rebuilt``, so that it can
 be applied to a copy and run again. None was kept in the product.
 
-**Steered bias, first form** (the first version of ``steered_bias.patch``). An hv PMOS pair (4 um by
+**Steered bias, first form** (an earlier state of ``steered_bias.patch``, not kept). An hv PMOS pair (4 um by
 1 um) with X and VMID on its gates steers 5 uA from a PMOS mirror to one of two diode-connected
 lines, VBU for the upper clamp and VBD for the lower one, and every tail of each clamp mirrors its
 line. An hv NMOS cascode (4 um by 0.45 um, gate on VPU) sits between X and the upper steering
@@ -576,8 +576,8 @@ bias. The return mismatch fell to 16 nA at tt and 27 C (1.1 % of Iunit) and 7 nA
 125 C. QU5 still took 10.5 nA at x = -0.5 at slow and 125 C (0.78 % of Iunit, over the 0.5 % that
 clamp_leak_050 allows), because a MOS pair at a few uA is in moderate inversion and needs more
 than the 0.175 V that x = 0.5 gives it. It still sent a fifth of the bias to the upper clamp
-there, 3.0 uA of the steering tail's 14.7 uA. The cascode with its gate on VPU sat in triode below
-x = -0.6, where its source would have to sit above X. This form was not run on the clamp bench.
+there, 3.0 uA of the steering tail's 14.7 uA. The cascode with its gate on VPU sat in triode below about
+x = -0.3, where its source would have to sit above X. This form was not run on the clamp bench.
 
 **npn sense pair in the lower clamp** (``npn_lower_sense.patch``). The hv NMOS input pair was
 replaced by an npn13G2 pair on X and VCLL under the same 30 uA tail, with no steering and no
