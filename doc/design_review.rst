@@ -1,13 +1,14 @@
 Design review
 =============
 
-Three reviews of the plan read only the requirements and the plan. The first found the eight
-faults in the first table. Each was fixed in the plan, and each needs a bench or a test on the built
+The reviews of the plan read only the requirements and the plan. The first found the eight faults
+in the first table. Each was fixed in the plan, and each needs a bench or a test on the built
 design before it counts as closed. The second review found the five cases in the second table, all
 in parts that are not built yet, so each is written here as a rule that the part must meet when it
 is built. The third review ran short decks on the kit's models and found the four faults in the
-third table. Until a finding has its covering test or run, it stays on the pending list as
-``hasmir:design_review:first_N``, ``second_N`` or ``third_N``.
+third table, and the fourth ran decks on the clamp's study model and found the ten in the fourth
+table. Until a finding has its covering test or run, it stays on the pending list as
+``hasmir:design_review:first_N``, ``second_N``, ``third_N`` or ``fourth_N``.
 
 First review
 ------------
@@ -30,8 +31,8 @@ First review
        from a replica predistorter, weight pair and Rx.
      - The weight bench (``benches/weight.sp``) at the three corners, which are -40 C, 27 C and
        125 C, every weight at 1/8, 1 and its largest, both signs. It runs in the cell's
-       configuration on the schematic and reads every weight about 5 % low at 125 C, so the finding
-       stays open.
+       configuration on the schematic and reads every weight 2 % to 3 % low at 125 C, from base
+       current, so the finding stays open.
    * - 2
      - The voltage stack did not close. The predistorter wanted its output level at 2.24 V or more,
        and the SP cascode stacked into X left no swing at 3.0 V.
@@ -204,8 +205,8 @@ The third review ran short ngspice decks on the kit's models for its numbers. Fo
        with a temperature shape that takes out the VT term. A start-up calibration that holds its
        result is the fallback. The second review's case 1 is replaced by this rule.
      - The bias block is not built. The benches make I0 with the VT term and Iw across replicas of
-       Rx at the corner, and the weight bench at the slow corner (125 C) reads every weight about
-       5 % low, so the rule is not met yet.
+       Rx at the corner, and the weight bench at the slow corner (125 C) reads every weight 2 % to
+       3 % low, so the rule is not met yet.
    * - 3
      - Every weight on a sender's lines draws base current from them and compresses m by about
        2 T / (beta I0). At wcs and 125 C this is 2.1 % for the CCD row, 3.5 % for two-dimensional
@@ -291,3 +292,119 @@ the upper clamp's leak at x = 0.9 and 125 C is large but the plan sets no limit 
 leak cancels in the weight bench; the clamp devices add about 10 fF to 15 fF to X, inside Cx; the
 clamp's area of about 2100 um2 against 700 um2 planned brings the cell to about the limit, which
 the placed clamp must measure.
+
+Fourth review
+-------------
+
+A first revision of the rebuilt clamp (a state buffer on X, npn sensing on both sides, four sense
+instances a side, one steered bias, an npn cascode under X, 60 uA for both clamps) was read by one
+reviewer with the requirements and the plan, who ran short decks on the clamp's study model with
+the kit's npn13G2. Five faults held on the clamp, and a check of the plan's full-scale paragraph
+that followed found five more on the levels at VFS = 0.5 V. The plan's clamp section was rewritten
+around them. Each stays open on the pending list as ``hasmir:design_review:fourth_N`` until its run
+passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test or run
+   * - 1
+     - A follower on X puts a pair that senses its output two Vbe under X. At x = -1 and -40 C the
+       lower sense pair's emitters would sit near -0.6 V, and the sign pair's near -0.26 V at
+       x = 0. At a few uA the buffer lags a 0.1 V/ns ramp by 0.055 to 0.28 of x, and at 30 uA the
+       buffer and its replicas draw 90 uA.
+     - serious
+     - No buffer. Every clamp pair is one junction from X, the lower clamp's X-side npn13G2 sits on
+       X with an unsteered tail and a cascode, and an hv NMOS pair on X and VMID decides the sign.
+     - The clamp bench at -40 C at every corner, and the stack bench. The committed clamp has no
+       buffer. An npn sense pair on X in the lower clamp (``studies/clamp/rebuilt``) brought the
+       peak at the fast corner and -40 C from 1.077 to 1.055 but an offset of 8 % of Iunit from
+       its base current, and was not kept.
+   * - 2
+     - Four Nx=1 instances a side under the same 30 uA raise the study model's peak from 1.056 to
+       1.084 (1 % leak) and from 1.035 to 1.061 (5 % leak). The dynamic part doubles, which costs
+       more than the offset saves, and 120 uA of sense current is needed to win it back.
+     - serious
+     - Instances per side are chosen against speed, more only where their current is paid, and the
+       offset of the chosen size is in the budget.
+     - The clamp bench and clamp_mc at the chosen size. The lever run on the study model
+       (``studies/clamp/levers.txt``) read 1.0697, 1.0706 and 1.0815 for one, two and four
+       instances a side at 54 uA. No size is chosen yet.
+   * - 3
+     - An npn cascode under X with a keep-alive of 15 nA raises the peak from 1.056 to 1.076 to
+       1.089 over temperature, since its emitter must first fall by VT ln(10.5 uA / Ika). A
+       keep-alive drawn from X also shifts every state below the threshold by Ika / Iunit.
+     - serious
+     - The cascode idles near Iunit, and its idle current is returned to X from a matched source
+       whose spread is counted in the offset.
+     - The clamp bench and the offset bench. An hv NMOS cascode with a 1 uA idle unit and a PMOS
+       return was tried in the state node (``studies/clamp/rebuilt/steered_bias.patch``). The return
+       missed the idle current by 16 nA at tt, 1.1 % of Iunit, and the cascode sat in triode below
+       about x = -0.3. Not kept.
+   * - 4
+     - The bound budget did not add up. The follower clamp at 54 uA reads 0.027 static, 0.029
+       dynamic and 0.035 of 3 sigma offset, 1.091 before the cascode, and a dynamic part of 0.01
+       took 90 uA of sense current. The supply target summed to 138.6 uA from the measured parts,
+       and 7 uA at the fast corner were not traced.
+     - serious
+     - The budget is rebuilt from measured parts, the active clamp's current comes from the rest of
+       the cell and the steered bias, and the clamp study finds the largest range S of 8, 6 and 4
+       that holds over mismatch within 150 uA.
+     - The lever run on the study model splits the overshoot into its parts per lever
+       (``doc/frcnn_clamp.rst``, levers), and the supply bench. The range is not decided yet.
+   * - 5
+     - The weight mismatch budget treated every source as independent. The first schematic's
+       largest-of-19 deviation needs a part common to the cell of about 1.95 % with 1.15 % a
+       weight, and a common 1.95 % alone reaches 5.08 %.
+     - serious
+     - The budget keeps a common and a per-weight part (0.8 % and 0.7 %), and the mismatch runs
+       report each group's common part apart from its per-weight part.
+     - weight_mismatch with one group at a time, then on the whole cell. The weight bench's
+       mismatch run still holds A10 and B11 in receivers of their own, so the common part is not
+       measured yet.
+   * - 6
+     - At VFS = 0.5 V no VPD works at 3.0 V and 125 C. The X-side npn needs VPD of 2.50 V or more
+       (2.65 V with an hv NMOS cascode, 2.80 V with an npn one), and the SP and SN cascodes stay in
+       saturation only up to 2.31 V.
+     - serious
+     - The predistorter's X-side base comes from a tap on Rx at 0.7 of the way from VMID, so its
+       input swings 0.35 V a unit and VPD stays VMID + 0.72 V.
+     - The stack bench at 3.0 V and 125 C. The cell is built at VFS = 0.35 V, so the tap is not
+       built.
+   * - 7
+     - X swings 1.05 V at VFS = 0.5 V, and an npn13G2 window is 0.8 V wide. An npn cascode holding
+       the X-side Vce fixed still runs to 1.355 V, and the lower clamp's follower sees 1.245 V to
+       1.68 V.
+     - serious
+     - The clamp devices on X split the swing with an hv MOS cascode or two HBTs in series, and
+       the cost is measured.
+     - The stack and clamp benches at VFS = 0.5 V, which is not built.
+   * - 8
+     - A follower of X that drives the predistorter's cascode sits 0.04 V to 0.18 V under VDD at
+       3.0 V and 125 C, and above VDD at 3.0 V and -40 C.
+     - serious
+     - No follower. The tap on Rx feeds the predistorter.
+     - The stack bench. The cell has no such follower, and the tap comes with VFS = 0.5 V.
+   * - 9
+     - VCN follows VFS, so the weight pairs' Vce is VFS + Vbe, 1.29 V to 1.38 V when cold at
+       VFS = 0.5 V.
+     - serious
+     - VCN gets a fixed offset of its own, a Vcb of about 0.2 V.
+     - The stack bench at 3.6 V and -40 C, at VFS = 0.5 V, which is not built.
+   * - 10
+     - The window sum left out the cascode under X (0.008 to 0.03), so S = 8 at VFS = 0.5 V comes
+       to 0.100 to 0.124 against the window of 0.10.
+     - moderate
+     - The table carries the cascode's cost, and S = 6 at VFS = 0.5 V is the first candidate.
+     - The clamp study on the study model. The lever run has no cascode under X yet.
+
+A study by device group after this review found that finding 5 reached the right conclusion by the
+wrong route. The short weight bench holds A10 and B11 in receivers of their own, and the two were
+uncorrelated, so its spread is that of two independent weights of about 2.5 % sigma. In a whole cell
+the summing mirrors, which carry about 1.9 % of that, are shared by all 19 weights, which is why the
+weight bench's mismatch run is to hold several weights in one receiver.
