@@ -146,12 +146,12 @@ reference with the weight pair's alpha would buy, not a circuit. What remains ne
 cancellation in the predistorters and a reference that tracks beta, which the clamp and bias block
 issues take on, so the row stays pending.
 
-``weight_full.sp`` was run outside CI at the three corners, each run taking about 10 minutes. Its worst
-errors were 2.56 % FS at tt, 8.85 % at slow and 1.53 % at fast, the neighbours at their largest
-value worst at every corner. With nine receivers on each of the sender's lines, m is compressed
-further by their base currents, which shows most at 125 C. The loaded case (A10 at 2 with B11 at 4
-and A11 at 2, S = 8) read 2.50 % at tt, 8.85 % at slow and 1.18 % at fast. A run of the same deck
-with the earlier schedule, whose sign changed at the largest magnitude, read the same worst figures.
+``weight_full.sp`` was run outside CI at the three corners with ``signoff sim`` on a copy of the
+configuration that names it as a bench, each run taking about 10 minutes. Its worst errors were
+2.31 % FS at tt, 6.13 % at slow and 1.55 % at fast, the neighbours at their largest value worst at
+tt and slow. With nine receivers on each of the sender's lines, m is compressed further by their
+base currents, which shows most at 125 C. The loaded case (A10 at 2 with B11 at 4 and A11 at 2,
+S = 8) read 2.26 % at tt, 6.13 % at slow and 1.17 % at fast.
 
 Comparison with a hand calculation
 ----------------------------------
