@@ -139,3 +139,287 @@ bench reads 17.9 uA, with the same sign.
 The clamps take about 110 uA of the 150 uA, so the summing stage and the predistorters alone leave
 no room for the excess at -1. The plan's budget counted 88 uA for both clamps and 5 uA for the
 predistorters at I0 = 2.5 uA. The cell now has I0 = 10 uA and clamps of about 110 uA.
+
+Where the current goes
+----------------------
+
+We split the bench's current by part in a copy of its deck in which every device of both cells has a
+0 V source in each of its connections to VDD, VPD and VBL, and also to VSS, X, SP and SN to see
+where the current leaves. At each corner C we ran ``signoff sim signoff/frcnn_cell.toml supply
+--schematic --corner C`` and then ``python3 studies/supply/probe.py
+build/signoff/frcnn_cell.sim.supply/spec/supply/C build/supply_probe/C``, which writes the copy,
+runs it once in ngspice with the kit's .spiceinit and averages every probe over the bench's window.
+The tables are from that one probed run at each corner. The probes move the bench's own figures by
+0.002 uA at most, and because every connection to the three rails has one, the parts add up to idd
+within 0.001 uA.
+
+The summing stage takes its current from VDD through its four PMOS mirror devices. Each side's input
+carries what the sign switches pass into SP or SN and what the keep-alive unit on that node sinks,
+and its output carries the same again, so the weight tails and the keep-alive units appear twice and
+what the outputs carry beyond their inputs has a row of its own. The NMOS mirror and the cascodes
+draw nothing of their own, because they carry the PMOS mirrors' current (the NMOS mirror sinks the
+output of the SP side). The lower clamp is split into its loads on VPD, its follower QL7, which
+sources from VPD into X, and the loads of its gain pair on VBL. Each predistorter draws from VPD
+through its two diodes. The last row is what reaches the three rails through no other row.
+
+.. list-table:: tt, 3.3 V, 27 C
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - part
+     - state +1, uA
+     - state -1, uA
+   * - weight tails, through both PMOS mirrors twice
+     - 39.95
+     - 39.95
+   * - keep-alive units MKP and MKN, the same way
+     - 10.20
+     - 10.20
+   * - PMOS mirror outputs less their inputs
+     - 0.00
+     - 0.01
+   * - upper clamp, from VPD
+     - 45.51
+     - 56.54
+   * - lower clamp loads RL1 and RL2, from VPD
+     - 31.11
+     - 28.34
+   * - lower clamp follower QL7, from VPD into X
+     - 0.00
+     - 10.45
+   * - lower clamp gain pair loads, from VBL
+     - 22.15
+     - 21.47
+   * - predistorter on X (PY), from VPD
+     - 10.06
+     - 9.97
+   * - predistorter on U (PU), from VPD
+     - 10.01
+     - 10.01
+   * - sign and LOAD inverters, LOAD switch, PMOS cascode wells
+     - 0.00
+     - 0.00
+   * - anything else
+     - 0.00
+     - 0.00
+   * - sum of the parts
+     - 168.99
+     - 186.93
+   * - bench, idd_plus_ua and idd_minus_ua
+     - 169.00
+     - 186.93
+
+.. list-table:: slow, ss wcs, 3.0 V, 125 C
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - part
+     - state +1, uA
+     - state -1, uA
+   * - weight tails, through both PMOS mirrors twice
+     - 35.58
+     - 35.58
+   * - keep-alive units MKP and MKN, the same way
+     - 8.75
+     - 8.75
+   * - PMOS mirror outputs less their inputs
+     - 0.00
+     - 0.00
+   * - upper clamp, from VPD
+     - 47.11
+     - 56.62
+   * - lower clamp loads RL1 and RL2, from VPD
+     - 30.95
+     - 28.71
+   * - lower clamp follower QL7, from VPD into X
+     - 0.00
+     - 9.13
+   * - lower clamp gain pair loads, from VBL
+     - 21.65
+     - 21.23
+   * - predistorter on X (PY), from VPD
+     - 8.66
+     - 8.60
+   * - predistorter on U (PU), from VPD
+     - 8.60
+     - 8.60
+   * - sign and LOAD inverters, LOAD switch, PMOS cascode wells
+     - 0.00
+     - 0.00
+   * - anything else
+     - 0.00
+     - 0.00
+   * - sum of the parts
+     - 161.28
+     - 177.22
+   * - bench, idd_plus_ua and idd_minus_ua
+     - 161.28
+     - 177.22
+
+.. list-table:: fast, ff bcs, 3.6 V, -40 C
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - part
+     - state +1, uA
+     - state -1, uA
+   * - weight tails, through both PMOS mirrors twice
+     - 44.81
+     - 44.81
+   * - keep-alive units MKP and MKN, the same way
+     - 11.74
+     - 11.74
+   * - PMOS mirror outputs less their inputs
+     - 0.01
+     - 0.01
+   * - upper clamp, from VPD
+     - 44.19
+     - 56.78
+   * - lower clamp loads RL1 and RL2, from VPD
+     - 31.83
+     - 28.30
+   * - lower clamp follower QL7, from VPD into X
+     - 0.00
+     - 11.85
+   * - lower clamp gain pair loads, from VBL
+     - 22.73
+     - 21.93
+   * - predistorter on X (PY), from VPD
+     - 11.54
+     - 11.42
+   * - predistorter on U (PU), from VPD
+     - 11.49
+     - 11.49
+   * - sign and LOAD inverters, LOAD switch, PMOS cascode wells
+     - 0.00
+     - 0.00
+   * - anything else
+     - 0.00
+     - 0.00
+   * - sum of the parts
+     - 178.33
+     - 198.31
+   * - bench, idd_plus_ua and idd_minus_ua
+     - 178.33
+     - 198.31
+
+At +1 the excess drive comes from VDD through the SN mirror's output, and the upper clamp's steering
+device QU5 sinks it from X into its tail (10.41 uA at tt), which then draws 11.12 uA less from VPD
+through MU6 than at -1. At -1 the NMOS mirror sinks the excess from X and QL7 sources it from VPD
+(10.46 uA at tt), on top of the clamps' current at rest, so the state at -1 is the worse one at
+every corner. At tt Rx carries 1.52 uA from X to VMID at +1 and 1.49 uA back at -1, which leaves or
+enters the cell through VMID.
+
+No tail, mirror or cascode is out of saturation. The smallest margin (abs(vds) less the kit's vdss,
+the least over the window) is that of the PMOS or NMOS mirror device on the side that carries the
+larger current, 0.061 V at tt and 0.039 V at fast, and at slow that of the NMOS mirror's cascode
+MNM3, 0.027 V at +1. The weight tail units keep 0.13 V or more at every corner and sink 2.802 uA
+each at fast against the 2.808 uA of their reference. The mirror outputs exceed their inputs by
+0.012 uA at most. The sign and LOAD inverters and the LOAD switch draw 0.002 uA or less, and no sign
+switch that is off passes more than 0.001 uA.
+
+At tt and at fast the state at -1 swings over the window (swing_minus is 0.111 and 0.217 in the
+signoff sim runs), and the figures at -1 are averages over that swing. Copies of the two decks with
+their tran line set to a 50 ps step and largest step, to 1.4 us, showed a period of about 1.1 ns at
+tt and 1.0 ns at fast, with x between -1.054 and -0.901 at tt and between -1.065 and -0.861 at fast.
+Over 1.2 us to 1.4 us they read idd_minus_ua = 186.92 and 198.42, within 0.11 uA of the bench. The
+swing's cause has not been traced.
+
+Hand check of the summing stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The weight tails' row should be 2 x 8 Iunit / m with m = 0.6, because the bench makes Iunit = VFS /
+Rx across a replica of Rx at the corner. The kit's rppd has a sheet resistance of 260 ohm at
+res_typ, 286 ohm at res_wcs and 234 ohm at res_bcs, with tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2 about
+27 C. Rx is 233 kOhm at tt, so it is 233 x 1.1 x 1.0205 = 261.5 kOhm at slow (125 C) and 233 x 0.9
+x 0.9904 = 207.7 kOhm at fast (-40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - Iunit by hand, uA
+     - Iunit of the bench's replica, uA
+     - 2 x 8 Iunit / 0.6 by hand, uA
+     - weight tails row, uA
+   * - tt
+     - 1.502
+     - 1.503
+     - 40.06
+     - 39.95
+   * - slow
+     - 1.338
+     - 1.340
+     - 35.68
+     - 35.58
+   * - fast
+     - 1.685
+     - 1.685
+     - 44.94
+     - 44.81
+
+The row is 0.3 % under the hand figure at every corner. The tail units sink 0.2 % less than their
+diode reference (20.00 uA against 8 x 2.505 uA at tt), and the pairs' base currents (0.025 uA at tt)
+flow in from the Y and Z lines and not through the mirrors.
+
+The fast corner
+~~~~~~~~~~~~~~~
+
+From tt to fast the state at -1 draws 11.38 uA more. All but 0.66 uA of it is in the parts whose
+currents the bench makes across replicas of Rx and RD, as the bias block will, so that the weights
+keep their gain over the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - part, state -1
+     - tt, uA
+     - fast, uA
+     - difference, uA
+   * - weight tails, through both PMOS mirrors twice
+     - 39.95
+     - 44.81
+     - 4.86
+   * - keep-alive units
+     - 10.20
+     - 11.74
+     - 1.54
+   * - both predistorters
+     - 19.98
+     - 22.90
+     - 2.92
+   * - excess drive through QL7
+     - 10.45
+     - 11.85
+     - 1.40
+   * - clamps at rest (upper clamp, RL1 and RL2, VBL)
+     - 106.34
+     - 107.00
+     - 0.66
+   * - mirror outputs less inputs, inverters and switches
+     - 0.01
+     - 0.01
+     - 0.01
+   * - total
+     - 186.93
+     - 198.31
+     - 11.38
+
+At res_bcs the rppd sheet is 10 % low and at -40 C its tc1 takes 1.0 % more off, so Iunit rises
+12.2 % to 1.685 uA. The tails and the excess drive of 7 Iunit, which QL7 carries, follow it. The
+predistorter tail unit is set by VFS - 2 VT ln 2 across a replica of RD, and that voltage is 2.5 %
+larger at -40 C, so the unit rises 14.9 % to 2.873 uA, and the predistorters and the keep-alive
+units, which are units of the same kind, follow it. The clamps run from their fixed 10 uA tail
+reference and the VBL line and move by 0.66 uA. The 3.6 V supply adds nothing that we could measure.
+
+The plan's budget (Hasmir architecture, Budgets) adds 40 uA of tails, 10 uA of keep-alive units, 20
+uA of predistorters, 106 uA to 111 uA of clamps and about 10 uA of cascode, replica and LOAD bias,
+186 uA to 191 uA, and leaves 7 uA at fast untraced. The bench's figure holds no cascode, replica or
+LOAD bias current, because those references hang on the bench's own rails, so the row of about 10 uA
+is filled in the bench by QL7's excess drive at -1. The budget's figures are those at tt, where the
+state at -1 draws 186.93 uA, 4.1 uA under the top of the range, mostly because its clamps at rest
+draw 106.34 uA and not 111 uA. The 11.38 uA that the fast corner adds, less those 4.1 uA, is the 7
+uA (198.31 uA against 191 uA). The budget should therefore carry the tails, keep-alive units,
+predistorters and excess drive at their fast-corner values, which are 12 % to 15 % over those at tt.
