@@ -47,8 +47,8 @@ either state the larger one, and a missing current gives no figure.
 Results
 -------
 
-The figures are from ``signoff run signoff/frcnn_cell.toml`` on the schematic, one run at each
-corner, on the cell as committed.
+The figures are from ``signoff sim signoff/frcnn_cell.toml supply --schematic --corner C``, one
+run at each corner, on the cell as committed.
 
 .. list-table::
    :header-rows: 1
@@ -69,27 +69,28 @@ corner, on the cell as committed.
      - 96.69
      - 186.9
      - 50.16
-     - 115.2
+     - 115.3
    * - slow, ss wcs, 3.0 V, 125 C
-     - 177.1
+     - 177.2
      - 161.3
      - 44.33
-     - 95.21
-     - 177.1
+     - 95.30
+     - 177.2
      - 44.33
-     - 111.5
+     - 111.7
    * - fast, ff bcs, 3.6 V, -40 C
-     - 198.2
+     - 198.3
      - 178.3
      - 56.56
      - 99.05
-     - 198.2
+     - 198.3
      - 56.56
      - 119.8
 
-The VBL line carries 21.3 uA to 22.7 uA in every case. The row is missed at every corner, by
-27 uA to 48 uA. The state at +1 sits at x = 1.007 to 1.010, and the one at -1 at x = -0.942 (slow) to -0.980
-(fast), so the lower clamp holds the state a little inside its bound.
+The VBL line carries 21.2 uA to 22.7 uA in every case. The row is missed at every corner, by
+27 uA to 48 uA. The state at +1 sits at x = 1.007 to 1.010, and the one at -1 at a mean x of -0.983
+(fast) to -0.991 (slow). At tt and at fast the state at -1 swings over the window, by 0.111 and
+0.217, while at slow it settles.
 
 The plan's worst case for supply (res_bcs, 3.6 V and 125 C) was tried once with
 ``--at temp=125`` at the fast corner. ngspice stopped at 0.32 ns with "timestep too small" at the
