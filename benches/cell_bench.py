@@ -108,9 +108,12 @@ def cascode_reference(stem, line, polarity, ramp=False):
 
 def bias(weights, stem="", ramp=False):
     """Every bias line of one cell; weights maps a weight name to its signed value (others are off)."""
-    lines = []
+    return weight_lines(weights, stem, ramp) + shared_lines(stem, ramp)
 
-    # tail lines of the weights: each unit carries abs(w) Iunit / m / units
+
+def weight_lines(weights, stem="", ramp=False):
+    """Tail and sign lines of every weight; each unit carries abs(w) Iunit / m / units."""
+    lines = []
     for name in WEIGHTS:
         value = weights.get(name, 0.0)
         gate = f"bw_{name.lower()}{stem}"
@@ -119,6 +122,20 @@ def bias(weights, stem="", ramp=False):
         else:
             lines.append(f"VW{name}{stem} {gate} 0 0")
         lines.append(f"VSG{name}{stem} sg_{name.lower()}{stem} 0 {level('{vdd}' if value >= 0 else 0, ramp)}")
+    return lines
+
+
+def quiet_line(net, stem="", ramp=False):
+    """A quiet sender's line, a diode from VPD on half of I0, for off neighbour ports and the VCN replica."""
+    return [
+        f"XQC{stem} vpd vpd {net} 0 npn13G2 Nx=1 le=0.9u we=0.07u",
+        f"ICE{stem} {net} 0 {level(f'{CELL.i0_ua / 2:g}u', ramp)}",
+    ]
+
+
+def shared_lines(stem="", ramp=False):
+    """The lines that do not depend on the template: predistorter tails, clamps, VCN, VCP and VCM."""
+    lines = []
 
     # predistorter tails: one unit carries (VFS - 2 VT atanh m) / (m RD units), across a replica of RD
     scale = f"({VFS} - 2 * {VT} * 0.693147) / ({MODULATION} * {CELL.predistorter_tail_units})"
@@ -145,10 +162,7 @@ def bias(weights, stem="", ramp=False):
 
     # VCN: a diode from VPD stands for a sender's line, VFS over a replica of Rx above its emitter, then
     # one diode-connected cascode on top, so that the weight pairs see Vce = VFS + Vbe
-    lines += [
-        f"XQC{stem} vpd vpd cn_e{stem} 0 npn13G2 Nx=1 le=0.9u we=0.07u",
-        f"ICE{stem} cn_e{stem} 0 {level(f'{CELL.i0_ua / 2:g}u', ramp)}",
-    ]
+    lines += quiet_line(f"cn_e{stem}", stem, ramp)
     lines += unit_current(f"cnu{stem}", f"cn_t{stem}", 1.0, ramp)
     lines += rppd_string(f"RCN{stem}", f"cn_t{stem}", f"cn_e{stem}", STATE.rx_kohm, STATE.rx_segments)
     lines += [
