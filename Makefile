@@ -30,11 +30,13 @@ build/cells/frcnn_state.spice: $(SOURCES)
 build/cells/frcnn_cell.spice: $(SOURCES)
 	$(HASMIR) cell frcnn --weights 3x3 -o build/cells/frcnn_cell
 
-decks: benches/clamp_decks.py benches/stack_decks.py benches/weight_decks.py benches/tau_supply_decks.py
+decks: benches/clamp_decks.py benches/stack_decks.py benches/weight_decks.py benches/tau_supply_decks.py \
+	benches/bound_decks.py
 	$(PYTHON) benches/clamp_decks.py
 	$(PYTHON) benches/stack_decks.py
 	$(PYTHON) benches/weight_decks.py
 	$(PYTHON) benches/tau_supply_decks.py
+	$(PYTHON) benches/bound_decks.py
 
 build/prims/hbt_pair_e4_abba_ptap.gds: $(SOURCES)
 	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring ptap -o $@

@@ -79,7 +79,8 @@ yet, so its rows are judged on the schematic and stay on the pending list. The p
 sub-blocks are described in `doc/frcnn_cell.rst`.
 
 The decks of the cell benches in `benches/` are written by their generators (`clamp_decks.py`,
-`stack_decks.py`, `weight_decks.py`, `tau_supply_decks.py`), and `make decks` rewrites them.
+`stack_decks.py`, `weight_decks.py`, `tau_supply_decks.py`, `bound_decks.py`), and `make decks`
+rewrites them. The bound deck holds every case of `tests/cases`, so a new case needs `make decks`.
 
 ## Reference model
 
@@ -93,7 +94,8 @@ command prints every pattern's settled states and settling time in units of tau.
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design reviews and what covers each
-- `doc/benches/`: the benches (pair, mirror, cmim, clamp), with the hand calculations they are compared with
+- `doc/benches/`: the benches (pair, mirror, cmim, clamp, stack, weight, tau, supply, bound), with the hand
+  calculations they are compared with
 - `doc/frcnn_cell.rst`: the cell as built, its levels, sub-blocks, ports and figures
 - `doc/frcnn_clamp.rst`: the clamp study, its attempts and the chosen clamp
 - `doc/model.rst`: the reference model of the state equation and the template cases in `tests/cases`
