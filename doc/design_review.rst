@@ -59,11 +59,13 @@ First review
      - The clamp is sized for an excess of 7 units at tau = 24 ns, responds within 60 ps and has
        15 uA of bias.
      - The bound bench with the drive-limit template at every corner, at the crossings and over 40
-       mismatch samples, which needs the whole cell. Until then the clamp bench on the state node
-       (``benches/clamp.sp`` and ``clamp_mc.sp``, rows clamp_bound and clamp_bound_mismatch) holds
-       the clamps to the bound at excess 7 at the three corners and three temperatures and over 40
-       samples. Its figures and the attempts are in the clamp study document, and the finding stays
-       open while those rows miss.
+       mismatch samples. The bound bench (``benches/bound.sp``, row state_bound) runs every case
+       of tests/cases on the whole cell at the three corners and misses at tt and fast, where the
+       lower clamp oscillates at its bound. The crossings and the mismatch samples are not run.
+       The clamp bench on the state node (``benches/clamp.sp`` and ``clamp_mc.sp``, rows
+       clamp_bound and clamp_bound_mismatch) holds the clamps to the bound at excess 7 at the three
+       corners and three temperatures and over 40 samples. Its figures and the attempts are in the
+       clamp study document, and the finding stays open while those rows miss.
    * - 5
      - The bound was measured on a single cell only, but in a CCD row the excess adds up over
        neighbours. The pattern -1 +1 +1 -1 drives 3 units past the bound.

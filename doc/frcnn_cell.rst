@@ -162,7 +162,8 @@ Figures
 -------
 
 The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, run
-on a clean clone. The benches and their hand comparisons are in their own documents.
+on a clean clone, and the state_bound row from ``signoff sim`` of the bound bench at each corner.
+The benches and their hand comparisons are in their own documents.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +216,12 @@ on a clean clone. The benches and their hand comparisons are in their own docume
      - 1.14
      - 1.09
      - met
+   * - state_bound (abs(x))
+     - 1.05
+     - 1.054
+     - 1.029
+     - 1.066
+     - missed at tt and fast, the lower clamp oscillates at its bound
 
 The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, and counts the cell's
 VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA. The
@@ -241,3 +248,10 @@ Open points of the cell, each on the pending list or in the design review table:
 - The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.
 - The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the
   shared clamp bias is built.
+- The lower clamp oscillates near 1 GHz once it holds x at -1 against an excess of 5 or more at tt
+  (3 or more at fast), and the swing takes x to -1.054 (tt) and -1.066 (fast) with the drive-limit
+  template. The clamp bench shows the same on the state node alone.
+
+The bound bench also found that the self-feedback A11 reaches X several nanoseconds late, so that
+x ramps towards the bound 24 % to 37 % slower than (drive - x) / tau (Bound bench, Comparison with
+a hand calculation). Its path has not been traced.

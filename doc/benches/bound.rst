@@ -1,0 +1,244 @@
+Bound bench
+===========
+
+The bound bench holds the whole cell ``frcnn_cell`` to the row state_bound: for every template in
+``tests/cases``, abs(x) must stay under 1.05. Each case gets two cell instances in one transient,
+one driven towards the upper bound and one towards the lower bound, and the bench prints the
+largest abs(x) of each instance after LOAD's release and the largest over all of them.
+``benches/bound_decks.py`` writes the deck ``bound.sp`` from the case files (``make decks``), so
+a new case needs the deck rewritten, and ``--check`` fails while the committed deck is out of date.
+
+Operation
+---------
+
+Each instance is programmed with its case's template from power-up, as the bias block's DACs will
+set it before a run. A weight's tail line comes from the cell bench's diode-connected tail unit
+whose current is abs(w) Iunit / m per unit of the weight's tail, made across a replica of Rx at
+the corner. Every line reaches the cells through an ideal buffer, so the instances share one
+reference for each current per unit, and the other bias lines likewise. The sign line of a
+positive weight is tied to VDD and that of a negative one to ground. A weight that the case leaves
+at zero has its tail line at 0 V.
+
+The neighbours of the cell are replaced by senders, each a predistorter of the cell's own kind
+(``sender`` in the deck) whose input sits at VCLH (x = +1) or VCLL (x = -1). For the instance
+driven up, a neighbour with a positive weight is held at +1 and one with a negative weight at -1,
+so that every neighbour term pushes x up, and the instance driven down has every one of them
+reversed. The cell's own input U is set the same way from the sign of B11, and sits at VMID when
+B11 is zero. z is read from a sender at VCLH, as the z lines of the other benches are, and keeps
+the sign that the case gives it, so a case with only A11 and z (drive_limit, drive_limit_low) has
+two equal instances. The self-feedback A11 reads the cell's own state. The off neighbour ports of
+an instance sit on a quiet line of its own, one Vbe under VPD.
+
+The case's boundary value and patterns are not used. With every neighbour at the state that
+drives the cell hardest, the instance sees the largest excess that any pattern of the template can
+give it, for example 7 units for drive_limit (4 x 1 + 4 at x = 1) and 3 units for ccd_row8 and
+row_excess (2 + 1 + 1). ccd_row8 and row_excess have the same template, so their instances are
+equal as well.
+
+X is held at VMID through LOAD from the start, and the supplies and lines ramp up over 20 ns.
+LOAD falls at 300 ns, when the slowest tail line (z = 1 on four units, a quarter of a weight per
+unit) has settled to within 1 mV, and the run ends 50 ns later. The held X is not exactly at x = 0, because the
+drive flows through the LOAD switch. It sits between 0.008 and 0.09 by corner and case, for
+example 0.047 for drive_limit at tt.
+
+The generator stops with one message naming the case when a template is outside the cell's range
+(a neighbour weight above 2 in magnitude, a centre weight or z above 4), when a case file is
+missing, unreadable or has no template, and when a case's name can't be used in a net name or is
+taken by another case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - meaning
+   * - peak_abs_x_CASE_up, peak_abs_x_CASE_down
+     - the largest abs(x) of one instance after the release, whichever bound it reaches
+   * - peak_abs_x
+     - the largest of them, the figure of the row state_bound
+
+The peak of each instance is the larger of its highest x and its lowest x in magnitude, so an
+instance driven down that ends at the upper bound (drive_limit) is read there.
+
+Time step
+---------
+
+The lower clamp oscillates at its bound at tt and fast, near 0.9 GHz to 1 GHz, and the peak of
+that oscillation is the bench's largest figure. ngspice's own step control does not resolve it.
+With the step bounded at 1 ns every step is 1 ns long, and with reltol at 1e-4 or trtol at 1 the
+steps stay near 300 ps, and either way the amplitude reads low. The deck therefore places a
+breakpoint every 100 ps from the release (the source VSTEP), which gives steps of about 25 ps
+there, and lets the power-up run at steps of up to 1 ns. On the drive_limit_low instance alone at
+tt, the peak read 1.0545 with uniform steps of 20 ps (1.0539 with gear integration), 1.0544 with a
+breakpoint every 50 ps and 1.0538 with one every 100 ps. Uniform steps of 100 ps to 1 ns, in
+earlier forms of the deck, read 1.051 down to 1.036.
+
+The slowest case to reach its bound is two_cell driven down, at its peak 38 ns after the release at
+the slow corner. With the run extended to 80 ns after the release, no instance at any corner read a
+peak after 50 ns that was higher than the one before it by more than 0.00003.
+
+One run takes 2 min to 2.5 min (below), almost all of it in the 50 ns after the release.
+
+Results
+-------
+
+The figures are from ``signoff sim signoff/frcnn_cell.toml bound --schematic --corner C`` at each
+corner, on the committed schematic. The row is missed at tt and at fast, by the lower clamp's
+oscillation with the drive-limit template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - case
+     - tt, up
+     - tt, down
+     - slow, up
+     - slow, down
+     - fast, up
+     - fast, down
+   * - ccd_row8, row_excess
+     - 0.9994
+     - 1.0103
+     - 0.9898
+     - 0.9945
+     - 1.0044
+     - 1.0208
+   * - drive_limit
+     - 1.0193
+     - 1.0193
+     - 1.0126
+     - 1.0126
+     - 1.0223
+     - 1.0223
+   * - drive_limit_low
+     - 1.0538
+     - 1.0538
+     - 1.0285
+     - 1.0285
+     - 1.0662
+     - 1.0662
+   * - noise_removal
+     - 1.0127
+     - 1.0308
+     - 1.0054
+     - 1.0171
+     - 1.0162
+     - 1.0466
+   * - two_cell
+     - 1.0041
+     - 0.9956
+     - 0.9951
+     - 0.9781
+     - 1.0084
+     - 1.0046
+   * - peak_abs_x
+     - 1.0538
+     -
+     - 1.0285
+     -
+     - 1.0662
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - corner
+     - tt
+     - slow
+     - fast
+   * - row state_bound (max 1.05)
+     - missed
+     - met
+     - missed
+   * - time of ``time signoff sim``, one ngspice thread
+     - 2 min 15 s
+     - 2 min 2 s
+     - 2 min 30 s
+
+The upper clamp holds every case under 1.023. At the lower bound, the cases with an excess of 5 or
+more (drive_limit_low, noise_removal) keep oscillating, at tt and fast, for as long as the drive
+lasts. At tt drive_limit_low swings from x = -0.90 to -1.054 at 906 MHz, and at fast from -0.86 to
+-1.066 at 981 MHz. At fast the excess of 3 of ccd_row8 is enough as well (-0.96 to -1.021 at
+1014 MHz). At slow (125 C) the oscillation dies down to a ripple of under 0.003 within 30 ns, and
+two_cell driven down settles at -0.976, where the lower clamp's leak meets its excess of 1.5. The clamp bench's instance at excess 7 from
+x = 0, run with its waveform written out at tt and 27 C, oscillates in the same way on the state
+node alone (-0.89 to -1.065), so the oscillation belongs to the lower clamp and not to the cell
+around it. The clamp bench's lower peak is that of the oscillation, and its settled_lower_x, read
+at one instant, is a point on it.
+
+Comparison with a hand calculation
+----------------------------------
+
+Just below the bound, x ramps at (drive - x) / tau, with the case's drive in units of Iunit and
+the tau bench's tau at the corner (Tau bench, Results: 31.19 ns at tt, 36.66 ns at slow, 26.38 ns
+at fast). For drive_limit driven up, the drive at x = 0.9 is 4 x 0.9 + 4 = 7.6, so x should ramp at
+6.7 / 31.19 ns = 0.215 per ns at tt. For two_cell driven down it is 1.5 x (-0.9) - 2 + 1 = -2.35,
+and the ramp -1.45 / 31.19 ns = -0.0465 per ns. The bench's rates are from runs of the committed
+deck with its waveforms written out, at each corner, taken from the times at which x crosses 0.85
+and 0.95 (or -0.85 and -0.95).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 19 19 14
+
+   * - case
+     - corner
+     - (drive - x) / tau, per ns
+     - bench, per ns
+     - bench / hand
+   * - drive_limit, up
+     - tt
+     - 0.215
+     - 0.143
+     - 0.67
+   * - drive_limit, up
+     - slow
+     - 0.183
+     - 0.115
+     - 0.63
+   * - drive_limit, up
+     - fast
+     - 0.254
+     - 0.174
+     - 0.69
+   * - two_cell, down
+     - tt
+     - -0.0465
+     - -0.0343
+     - 0.74
+   * - two_cell, down
+     - slow
+     - -0.0396
+     - -0.0265
+     - 0.67
+   * - two_cell, down
+     - fast
+     - -0.0550
+     - -0.0418
+     - 0.76
+
+The signs agree and the rates are 24 % to 37 % lower than the hand figure. The missing part is the
+self-feedback term. At x = 0.1, where A11 adds little, the bench's rate is 0.90 to 1.02 of the hand
+figure for drive_limit and ccd_row8 driven up and two_cell both ways, at every corner. The one
+exception is drive_limit at slow (1.19), whose x starts at 0.087, so that x = 0.1 falls within the
+release's own transient. A run at tt with copies of the drive_limit and
+two_cell instances whose A11 line is at 0 V ramped at 0.99 to 1.04 of (drive - x) / tau over the
+whole ramp, with the drive less its A11 term (for drive_limit, 0.0982 per ns at x = 0.9 against
+3.1 / 31.19 ns = 0.0994). The A11 term reaches X late, through the cell's own predistorter, the A11
+pair and both summing mirrors, so it falls short of a11 x while x ramps. How late it is has not
+been traced. A single lag does not describe it, because the first-order lag that fits a trajectory
+best runs from under 2 ns to 15 ns over the cases and corners.
+
+Tests
+-----
+
+``tests/test_bound_bench.py`` checks that every case in ``tests/cases`` has both instances in the
+deck and in its control loop, that the tail and sign lines and the senders follow the template and
+the direction, and that a template past the cell's range, a garbled or missing case file and an
+unusable case name stop the generator with one message, with templates exactly at the range
+passing. It runs the deck's peak arithmetic in ngspice on chosen readings, with the larger peak in
+the up and in the down instance, in either of two cases, and at the upper bound of an instance
+driven down, and with one reading missing, which leaves the row without its figure. The committed
+deck must equal the generated one.
