@@ -1,10 +1,10 @@
 Bound bench
 ===========
 
-The bound bench holds the whole cell ``frcnn_cell`` to the row state_bound: for every template in
-``tests/cases``, abs(x) must stay under 1.05. Each case gets two cell instances in one transient,
-one driven towards the upper bound and one towards the lower bound, and the bench prints the
-largest abs(x) of each instance after LOAD's release and the largest over all of them.
+The bound bench holds the whole cell ``frcnn_cell`` to the row state_bound, under which abs(x)
+must stay below 1.05 for every template in ``tests/cases``. Each case gets two cell instances in
+one transient, one driven towards the upper bound and one towards the lower bound, and the bench
+prints the largest abs(x) of each instance after LOAD's release and the largest over all of them.
 ``benches/bound_decks.py`` writes the deck ``bound.sp`` from the case files (``make decks``), so
 a new case needs the deck rewritten, and ``--check`` fails while the committed deck is out of date.
 
@@ -37,9 +37,9 @@ equal as well.
 
 X is held at VMID through LOAD from the start, and the supplies and lines ramp up over 20 ns.
 LOAD falls at 300 ns, when the slowest tail line (z = 1 on four units, a quarter of a weight per
-unit) has settled to within 1 mV, and the run ends 50 ns later. The held X is not exactly at x = 0, because the
-drive flows through the LOAD switch. It sits between 0.008 and 0.09 by corner and case, for
-example 0.047 for drive_limit at tt.
+unit) has settled to within 1 mV, and the run ends 50 ns later. The held X is not exactly at
+x = 0, because the drive flows through the LOAD switch. Its x is between 0.008 and 0.09 in
+magnitude by corner and case, for example 0.047 for drive_limit at tt.
 
 The generator stops with one message naming the case when a template is outside the cell's range
 (a neighbour weight above 2 in magnitude, a centre weight or z above 4), when a case file is
@@ -162,11 +162,12 @@ more (drive_limit_low, noise_removal) keep oscillating, at tt and fast, for as l
 lasts. At tt drive_limit_low swings from x = -0.90 to -1.054 at 906 MHz, and at fast from -0.86 to
 -1.066 at 981 MHz. At fast the excess of 3 of ccd_row8 is enough as well (-0.96 to -1.021 at
 1014 MHz). At slow (125 C) the oscillation dies down to a ripple of under 0.003 within 30 ns, and
-two_cell driven down settles at -0.976, where the lower clamp's leak meets its excess of 1.5. The clamp bench's instance at excess 7 from
-x = 0, run with its waveform written out at tt and 27 C, oscillates in the same way on the state
-node alone (-0.89 to -1.065), so the oscillation belongs to the lower clamp and not to the cell
-around it. The clamp bench's lower peak is that of the oscillation, and its settled_lower_x, read
-at one instant, is a point on it.
+two_cell driven down settles at -0.976, where the lower clamp's leak meets its excess of 1.5.
+
+The clamp bench's instance at excess 7 from x = 0, run with its waveform written out at tt and
+27 C, oscillates in the same way on the state node alone (-0.89 to -1.065), so the oscillation
+belongs to the lower clamp and not to the cell around it. There the clamp bench's lower peak is
+that of the oscillation, and its settled_lower_x, read at one instant, is a point on it.
 
 Comparison with a hand calculation
 ----------------------------------
@@ -223,13 +224,13 @@ The signs agree and the rates are 24 % to 37 % lower than the hand figure. The m
 self-feedback term. At x = 0.1, where A11 adds little, the bench's rate is 0.90 to 1.02 of the hand
 figure for drive_limit and ccd_row8 driven up and two_cell both ways, at every corner. The one
 exception is drive_limit at slow (1.19), whose x starts at 0.087, so that x = 0.1 falls within the
-release's own transient. A run at tt with copies of the drive_limit and
-two_cell instances whose A11 line is at 0 V ramped at 0.99 to 1.04 of (drive - x) / tau over the
-whole ramp, with the drive less its A11 term (for drive_limit, 0.0982 per ns at x = 0.9 against
-3.1 / 31.19 ns = 0.0994). The A11 term reaches X late, through the cell's own predistorter, the A11
-pair and both summing mirrors, so it falls short of a11 x while x ramps. How late it is has not
-been traced. A single lag does not describe it, because the first-order lag that fits a trajectory
-best runs from under 2 ns to 15 ns over the cases and corners.
+release's own transient. A run at tt with copies of the drive_limit and two_cell instances whose A11
+line is at 0 V ramped at 0.99 to 1.04 of (drive - x) / tau over the whole ramp, with the drive less
+its A11 term (for drive_limit, 0.0982 per ns at x = 0.9 against 3.1 / 31.19 ns = 0.0994). The A11
+term reaches X late, through the cell's own predistorter, the A11 pair and both summing mirrors, so
+it falls short of a11 x while x ramps. How late it is has not been traced. A single lag does not
+describe it, because the first-order lag that fits a trajectory best runs from under 2 ns to 15 ns
+over the cases and corners.
 
 Tests
 -----
