@@ -20,9 +20,14 @@ VFS = 0.35
 VPD = round(VMID + 0.72, 3)
 RISE = 1e-9
 RELEASE = 40e-9
-SPAN = 25e-9
 STEP = 10e-12
 SETTLED = 20e-9   # power-up of the bench is over, Vce is read from here on
+
+# Run length after the release. At excess 1 and the slow corner, x reaches the bound about 25 ns after the
+# release and the lower clamp rings for about 5 ns more. Settled x is read over the last WINDOW of the run.
+# The mismatch form reads peaks only.
+SPANS = {"short": 35e-9, "full": 35e-9, "mc": 25e-9}
+WINDOW = 5e-9
 
 # Bias references of the bench, as the bias block will make them
 TAIL_REFERENCE_UA = 10
@@ -30,19 +35,37 @@ TAIL_REFERENCE_UNITS = 10
 VBL_CURRENT_UA = 50
 VBL_OFFSET_KOHM = 5.0
 
-# HBTs of frcnn_state by collector and emitter net, for the Vce figures
+# HBTs of frcnn_state by collector, base and emitter net. Every probe of a clamp device goes through this table.
 HBTS = {
-    "upper": [("QU1", "cu1", "eu"), ("QU2", "cu2", "eu"), ("QU3", "ku1", "fu1"), ("QU4", "ku2", "fu2"),
-              ("QU5", "X", "su"), ("QU6", "du", "su")],
-    "lower": [("QL1", "dl1", "sl"), ("QL2", "dl2", "sl"), ("QL7", "VPL", "X")],
+    "upper": [("QU1", "cu1", "X", "eu"), ("QU2", "cu2", "VCLH", "eu"), ("QU3", "ku1", "cu1", "fu1"),
+              ("QU4", "ku2", "cu2", "fu2"), ("QU5", "X", "fu2", "su"), ("QU6", "du", "fu1", "su")],
+    "lower": [("QL1", "dl1", "cl1", "sl"), ("QL2", "dl2", "cl2", "sl"), ("QL7", "VPL", "dl2", "X")],
 }
-LEAK_LEVELS = (0.5, 0.9, 0.97, 1.0, 1.02, -0.9, -0.97, -1.0, -1.02)
+LEAK_LEVELS = (0.5, 0.9, 0.97, 1.0, 1.02, -0.5, -0.9, -0.97, -1.0, -1.02)
 
 
 def bound_cases(form):
-    excesses = (1, 3, 5, 7) if form == "full" else (7,)
-    starts = (0.0, 0.9) if form in ("full", "short") else (0.0,)
-    return [(excess, start, sign) for excess in excesses for start in starts for sign in (1, -1)]
+    """(excess, start, sign) of each bound instance. The short form runs every excess from x = 0 only."""
+    cases = [(excess, start, sign) for excess in (1, 3, 5, 7) for start in (0.0, 0.9) for sign in (1, -1)]
+    if form == "short":
+        return [case for case in cases if case[1] == 0.0 or case[0] == 7]
+    if form == "mc":
+        return [case for case in cases if case[1] == 0.0 and case[0] == 7]
+    return cases
+
+
+def lower_follower():
+    """The lower clamp's HBT that sources into X."""
+    (device,) = [device for device in HBTS["lower"] if device[3] == "X"]
+    return device
+
+
+def fold(function, names):
+    """One expression over every name, so that a missing vector leaves the result undefined."""
+    expression = names[0]
+    for name in names[1:]:
+        expression = f"{function}({expression}, {name})"
+    return expression
 
 
 def name_of(value):
@@ -67,15 +90,21 @@ def instance(stem, x_net, load, xin, vcll="vcll"):
     ]
 
 
-def drive_lines(stem, x_net, units):
-    """Drive of units times Iunit into X from t = RELEASE, with Iunit read off a replica of Rx at the same corner."""
+def replica_lines(stem, bottom):
+    """A replica of Rx from rr{stem} to bottom, its current read in VS{stem}."""
     segments = SIZES.rx_segments
     segment_um = SIZES.rx_kohm / segments * 1000 / RPPD_OHM_PER_UM
     nodes = [f"rr{stem}"] + [f"rr{stem}_{i}" for i in range(1, segments)] + [f"rs{stem}"]
+    lines = [f"XRR{stem}_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=0.5e-6 l={segment_um:.3f}e-6 b=0"
+             for i in range(segments)]
+    lines.append(f"VS{stem} rs{stem} {bottom} 0")
+    return lines
+
+
+def drive_lines(stem, x_net, units):
+    """Drive of units times Iunit into X from t = RELEASE, with Iunit read off a replica of Rx at the same corner."""
     lines = [f"VR{stem} rr{stem} 0 pwl(0 0 {RELEASE} 0 {RELEASE + 10e-12} {abs(units) * VFS:.4g})"]
-    for i in range(segments):
-        lines.append(f"XRR{stem}_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w=0.5e-6 l={segment_um:.3f}e-6 b=0")
-    lines.append(f"VS{stem} rs{stem} 0 0")
+    lines += replica_lines(stem, "0")
     if units > 0:
         lines.append(f"F{stem} 0 {x_net} VS{stem} 1")
     else:
@@ -83,25 +112,36 @@ def drive_lines(stem, x_net, units):
     return lines
 
 
+def probe(net, stem, x_net):
+    """Voltage of a state node net in instance stem."""
+    if net == "X":
+        return f"v({x_net})"
+    if net in ("VPU", "VPL"):
+        return f"v({net.lower()}{stem})"
+    if net == "VCLH":
+        return "v(vclh)"
+    return f"v(x{stem}.{net})"
+
+
 def vce_lines(stem, x_net):
     lines = []
-    for clamp, devices in HBTS.items():
-        for device, collector, emitter in devices:
-            def net(name):
-                if name == "X":
-                    return f"v({x_net})"
-                if name in ("VPU", "VPL"):
-                    return f"v({name.lower()}{stem})"
-                return f"v(x{stem}.{name})"
-            lines.append(f"let vq_{stem}_{device} = {net(collector)}-{net(emitter)}")
+    for devices in HBTS.values():
+        for device, collector, _, emitter in devices:
+            lines.append(f"let vq_{stem}_{device} = {probe(collector, stem, x_net)}-{probe(emitter, stem, x_net)}")
             lines.append(f"meas tran vce_{stem}_{device} max vq_{stem}_{device} from={SETTLED}")
     return lines
 
 
+def echo(name):
+    return f'echo "{name} = $&{name}"'
+
+
 def deck(form):
-    title = {"short": "* clamp: frcnn_state clamps at the largest excess drive, leak, supply and Vce",
+    title = {"short": "* clamp: frcnn_state clamps at excess 1 to 7 from x = 0 and 7 from 0.9, leak, supply and Vce",
              "full": "* clamp_full: frcnn_state clamps at excess 1, 3, 5 and 7 from x = 0 and 0.9, leak, supply and Vce",
              "mc": "* clamp_mc: frcnn_state clamps at the largest excess drive from x = 0"}[form]
+    span = SPANS[form]
+    window = f"from={RELEASE + span - WINDOW:.4g} to={RELEASE + span:.4g}"
     lines = [title, "* written by benches/clamp_decks.py; do not edit", ""]
     lines += [
         "* supplies and lines ramp up from zero, which starts every device in a known state",
@@ -115,6 +155,7 @@ def deck(form):
     ]
     measures = []
     bounds = []
+    settled = []
 
     for excess, start, sign in bound_cases(form):
         stem = f"b{excess}{name_of(start)}{'p' if sign > 0 else 'm'}"
@@ -125,31 +166,61 @@ def deck(form):
         lines.append("")
         kind = "max" if sign > 0 else "min"
         measures.append(f"meas tran {stem} {kind} v(x{stem}n) from={RELEASE}")
-        if start == 0.0 and excess == max(e for e, _, _ in bound_cases(form)):
-            clamp = "upper" if sign > 0 else "lower"
-            measures.append(f"meas tran end{stem} find v(x{stem}n) at={RELEASE + SPAN}")
-            measures.append(f"let settled_{clamp}_x = (end{stem}-{VMID})/{VFS}")
-            measures.append(f'echo "settled_{clamp}_x = $&settled_{clamp}_x"')
+        if start == 0.0 and form != "mc":
+            # The lower clamp can ring for good, so the least and largest abs(x) come from the whole window.
+            case = f"e{excess}_{'up' if sign > 0 else 'down'}"
+            sense = "" if sign > 0 else "-"
+            measures += [
+                f"meas tran end{stem} find v(x{stem}n) at={RELEASE + span:.4g}",
+                f"meas tran low{stem} min v(x{stem}n) {window}",
+                f"meas tran high{stem} max v(x{stem}n) {window}",
+                f"let settled_abs_x_{case} = {sense}(end{stem}-{VMID})/{VFS}",
+                echo(f"settled_abs_x_{case}"),
+                f"let settled_swing_x_{case} = (high{stem}-low{stem})/{VFS}",
+                echo(f"settled_swing_x_{case}"),
+            ]
             if sign > 0:
-                # x from 0.25 to 0.5, well before either clamp acts
-                measures.append(f"meas tran ramp_ns trig v(x{stem}n) val={VMID + 0.25 * VFS:.5g} rise=1 "
-                                f"targ v(x{stem}n) val={VMID + 0.5 * VFS:.5g} rise=1")
-                measures.append("let ramp_x_per_ns = 0.25/(ramp_ns*1e9)")
-                measures.append('echo "ramp_x_per_ns = $&ramp_x_per_ns"')
+                settled.append((f"(low{stem}-{VMID})/{VFS}", f"(high{stem}-{VMID})/{VFS}", f"settled_swing_x_{case}"))
+            else:
+                settled.append((f"({VMID}-high{stem})/{VFS}", f"({VMID}-low{stem})/{VFS}", f"settled_swing_x_{case}"))
+        if start == 0.0 and excess == 7 and sign > 0:
+            # x from 0.25 to 0.5, well before either clamp acts
+            measures.append(f"meas tran ramp_ns trig v(x{stem}n) val={VMID + 0.25 * VFS:.5g} rise=1 "
+                            f"targ v(x{stem}n) val={VMID + 0.5 * VFS:.5g} rise=1")
+            measures.append("let ramp_x_per_ns = 0.25/(ramp_ns*1e9)")
+            measures.append(echo("ramp_x_per_ns"))
         bounds.append((stem, sign))
         measures += vce_lines(stem, f"x{stem}n")
 
+    # Held instances are read as an average over the window at the end, because trap integration makes
+    # their source currents alternate by a few nA from step to step and jump at the release's breakpoint.
     leaks = []
     if form != "mc":
+        lines.append("* replica of Rx at x = 1, whose current is Iunit")
+        lines.append(f"VRu rru 0 pwl(0 0 {RISE} {VMID + VFS:.4g})")
+        lines += replica_lines("u", "vmid")
+        lines.append("")
+        measures.append(f"meas tran iu avg i(VSu) {window}")
+
         for level in LEAK_LEVELS:
             stem = f"l{name_of(level)}"
             lines.append(f"* X held at x = {level}")
             lines.append(f"VX{stem} x{stem}n 0 pwl(0 0 {RISE} {VMID + VFS * level:.4g})")
             lines += instance(stem, f"x{stem}n", "off", "vmid")
             lines.append("")
-            measures.append(f"meas tran i{stem} find i(VX{stem}) at={RELEASE}")
+            measures.append(f"meas tran i{stem} avg i(VX{stem}) {window}")
             measures += vce_lines(stem, f"x{stem}n")
             leaks.append((stem, level))
+
+        # Vbe of the lower follower and of the VBL diode at x = -0.5, for the leak's hand check
+        stem = f"l{name_of(-0.5)}"
+        device, _, base, emitter = lower_follower()
+        measures += [
+            f"let vbe_{stem}_{device} = {probe(base, stem, f'x{stem}n')}-{probe(emitter, stem, f'x{stem}n')}",
+            f"meas tran follower_vbe_m050_v avg vbe_{stem}_{device} {window}",
+            f"let vbe_{stem}_diode = v(vbm{stem})-v(vcll)",
+            f"meas tran vbl_diode_vbe_m050_v avg vbe_{stem}_diode {window}",
+        ]
 
         # the supply instance has its own VCLL, whose current is what its VBL reference does not pass on
         lines.append("* supply instance at x = 0, with VCLL of its own")
@@ -158,18 +229,18 @@ def deck(form):
         lines += instance("s", "xsn", "off", "vmid", vcll="vclls")
         lines.append("")
         measures += [
-            f"meas tran ipu find i(VPUs) at={RELEASE}",
-            f"meas tran ipl find i(VPLs) at={RELEASE}",
-            f"meas tran icll find i(VCLLs) at={RELEASE}",
+            f"meas tran ipu avg i(VPUs) {window}",
+            f"meas tran ipl avg i(VPLs) {window}",
+            f"meas tran icll avg i(VCLLs) {window}",
         ]
 
-    lines += [".control", f"tran {STEP} {RELEASE + SPAN} uic"]
+    lines += [".control", f"tran {STEP} {RELEASE + span:.4g} uic"]
     lines += measures
     lines.append(f"let peaks = vector({len(bounds)})")
     for index, (stem, sign) in enumerate(bounds):
         lines.append(f"let peaks[{index}] = {'' if sign > 0 else '-'}({stem}-{VMID})/{VFS}")
     lines.append("let peak_abs_x = vecmax(peaks)")
-    lines.append('echo "peak_abs_x = $&peak_abs_x"')
+    lines.append(echo("peak_abs_x"))
     excesses = sorted({excess for excess, _, _ in bound_cases(form)})
     if len(excesses) > 1:
         for excess in excesses:
@@ -178,46 +249,48 @@ def deck(form):
             for slot, index in enumerate(picks):
                 lines.append(f"let peaks_e{excess}[{slot}] = peaks[{index}]")
             lines.append(f"let peak_abs_x_e{excess} = vecmax(peaks_e{excess})")
-            lines.append(f'echo "peak_abs_x_e{excess} = $&peak_abs_x_e{excess}"')
+            lines.append(echo(f"peak_abs_x_e{excess}"))
+    if settled:
+        lines.append(f"let settled_abs_x_min = {fold('min', [least for least, _, _ in settled])}")
+        lines.append(f"let settled_abs_x_max = {fold('max', [largest for _, largest, _ in settled])}")
+        lines.append(f"let settled_swing_x = {fold('max', [swing for _, _, swing in settled])}")
+        lines += [echo("settled_abs_x_min"), echo("settled_abs_x_max"), echo("settled_swing_x")]
     vces = [line.split()[2] for line in measures if line.startswith("meas tran vce_")]
 
     for clamp, devices in HBTS.items():
-        names = [name for name in vces if any(name.endswith(f"_{device}") for device, _, _ in devices)]
+        names = [name for name in vces if any(name.endswith(f"_{device}") for device, _, _, _ in devices)]
         lines.append(f"let vce_{clamp} = vector({len(names)})")
         for index, name in enumerate(names):
             lines.append(f"let vce_{clamp}[{index}] = {name}")
         lines.append(f"let vce_{clamp}_max_v = vecmax(vce_{clamp})")
-        lines.append(f'echo "vce_{clamp}_max_v = $&vce_{clamp}_max_v"')
+        lines.append(echo(f"vce_{clamp}_max_v"))
     lines.append("let vce_max_v = max(vce_upper_max_v, vce_lower_max_v)")
-    lines.append('echo "vce_max_v = $&vce_max_v"')
+    lines.append(echo("vce_max_v"))
 
     if leaks:
-        # Rx carries x Iunit, and Iunit is read at x = 0.5, where both clamps are off.
-        lines.append("let iunit = -il" + name_of(0.5) + "/0.5")
+        # Iunit is VFS over the replica of Rx. Rx's current at x = 0.5 over 0.5 also holds the upper leak there.
+        lines.append("let iunit = iu")
         lines.append("let iunit_ua = iunit*1e6")
-        lines.append('echo "iunit_ua = $&iunit_ua"')
+        lines.append(f"let iunit_x050_ua = -il{name_of(0.5)}/0.5*1e6")
+        lines += [echo("iunit_ua"), echo("iunit_x050_ua")]
         for stem, level in leaks:
-            if level == 0.5:
-                continue
             clamp = "upper" if level > 0 else "lower"
             tag = f"{abs(level):.2f}".replace(".", "")
             sink = f"-i{stem}" if level > 0 else f"i{stem}"
             if abs(level) < 1:
                 lines.append(f"let leak_{clamp}_{tag}_pct = 100*abs(({sink}-{abs(level)}*iunit)/iunit)")
-                lines.append(f'echo "leak_{clamp}_{tag}_pct = $&leak_{clamp}_{tag}_pct"')
+                lines.append(echo(f"leak_{clamp}_{tag}_pct"))
             else:
                 lines.append(f"let clamp_{clamp}_{tag}_ua = ({sink}-{abs(level)}*iunit)*1e6")
-                lines.append(f'echo "clamp_{clamp}_{tag}_ua = $&clamp_{clamp}_{tag}_ua"')
-        lines.append("let leak_090_pct = max(leak_upper_090_pct, leak_lower_090_pct)")
-        lines.append('echo "leak_090_pct = $&leak_090_pct"')
-        lines.append("let leak_097_pct = max(leak_upper_097_pct, leak_lower_097_pct)")
-        lines.append('echo "leak_097_pct = $&leak_097_pct"')
+                lines.append(echo(f"clamp_{clamp}_{tag}_ua"))
+        for tag in ("050", "090", "097"):
+            lines.append(f"let leak_{tag}_pct = max(leak_upper_{tag}_pct, leak_lower_{tag}_pct)")
+            lines.append(echo(f"leak_{tag}_pct"))
         lines.append("let idd_upper_ua = -ipu*1e6")
         lines.append(f"let idd_lower_ua = (-ipl + {VBL_CURRENT_UA}e-6 - icll)*1e6")
-        lines.append('echo "idd_upper_ua = $&idd_upper_ua"')
-        lines.append('echo "idd_lower_ua = $&idd_lower_ua"')
+        lines += [echo("idd_upper_ua"), echo("idd_lower_ua")]
         lines.append("let idd_ua = idd_upper_ua + idd_lower_ua")
-        lines.append('echo "idd_ua = $&idd_ua"')
+        lines.append(echo("idd_ua"))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

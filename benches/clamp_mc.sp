@@ -56,9 +56,6 @@ Xb7p000m xb7p000mn vmid vclh vcll xinb7p000m load vbclb7p000m vblb7p000m vpub7p0
 .control
 tran 1e-11 6.5e-08 uic
 meas tran b7p000p max v(xb7p000pn) from=4e-08
-meas tran endb7p000p find v(xb7p000pn) at=6.5e-08
-let settled_upper_x = (endb7p000p-1.5)/0.35
-echo "settled_upper_x = $&settled_upper_x"
 meas tran ramp_ns trig v(xb7p000pn) val=1.5875 rise=1 targ v(xb7p000pn) val=1.675 rise=1
 let ramp_x_per_ns = 0.25/(ramp_ns*1e9)
 echo "ramp_x_per_ns = $&ramp_x_per_ns"
@@ -81,9 +78,6 @@ meas tran vce_b7p000p_QL2 max vq_b7p000p_QL2 from=2e-08
 let vq_b7p000p_QL7 = v(vplb7p000p)-v(xb7p000pn)
 meas tran vce_b7p000p_QL7 max vq_b7p000p_QL7 from=2e-08
 meas tran b7p000m min v(xb7p000mn) from=4e-08
-meas tran endb7p000m find v(xb7p000mn) at=6.5e-08
-let settled_lower_x = (endb7p000m-1.5)/0.35
-echo "settled_lower_x = $&settled_lower_x"
 let vq_b7p000m_QU1 = v(xb7p000m.cu1)-v(xb7p000m.eu)
 meas tran vce_b7p000m_QU1 max vq_b7p000m_QU1 from=2e-08
 let vq_b7p000m_QU2 = v(xb7p000m.cu2)-v(xb7p000m.eu)
