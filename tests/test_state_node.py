@@ -160,14 +160,12 @@ def stem_of(case):
     return f"b{excess[1:]}p000{'p' if sign == 'up' else 'm'}"
 
 
-def settled_at(x, **changes):
-    """Flat ends for the x = 0 instances, with abs(x) given by case name, e.g. e3_down=0.97."""
+def settled_at(levels):
+    """Flat ends for the x = 0 instances, with abs(x) by case name, e.g. {"e3_down": 0.97}."""
     values = {}
-    for case, level in x.items():
-        stem = stem_of(case)
+    for case, level in levels.items():
         for when in ("end", "low", "high"):
-            values[f"{when}{stem}"] = 1.5 + (level if case.endswith("_up") else -level) * 0.35
-    values.update(changes)
+            values[f"{when}{stem_of(case)}"] = 1.5 + (level if case.endswith("_up") else -level) * 0.35
     return quiet_values(**values)
 
 
