@@ -280,8 +280,11 @@ and a sigma of 0.0104, so the 3 sigma figure that the row clamp_bound_mismatch j
 A single npn13G2 pair with 10 % area sigma per device gives 3.7 mV of offset (one sigma), 0.011 of
 x, which is the spread that the run shows. The largest Vce is that of the upper steering device,
 whose collector is X, when cold, and it passes BVCEO at four of the nine runs. The two clamps draw
-106 uA to 111 uA together against the 88 uA of the plan's budget. The leak of both clamps grows
-steeply at 125 C, and the lower clamp's gain pair, whose Vce shrinks when hot, adds to it there.
+106 uA to 111 uA together against the 88 uA of the plan's budget (66 uA in its newer budget). The
+leak of both clamps grows steeply at 125 C, and the lower clamp's gain pair, whose Vce shrinks when
+hot, adds to it there. The leak columns were read at the release, where trap integration disturbs
+the current of the holding source by up to about 35 nA. The clamp bench document gives the figures
+of its later read, which puts the upper clamp at 0.12 % to 2.7 % of Iunit at x = 0.9.
 
 The full form of the bench (``clamp_full``, tt and 27 C, in the same signoff configuration) gave
 the peak at each excess:
