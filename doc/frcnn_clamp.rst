@@ -553,7 +553,7 @@ The lever run that wrote ``levers.txt`` took 33 s with at most three ngspice pro
 First attempts at the rebuilt clamp
 -----------------------------------
 
-Three forms of the rebuilt clamp were tried in the state node with kit devices. Each is kept as a
+Four forms of the clamp were tried in the state node with kit devices. Each is kept as a
 patch on ``hasmir/cell/state_node.py`` (and ``frcnn.py``) in ``studies/clamp/rebuilt``, so that it can
 be applied to a copy and run again. None was kept in the product.
 
@@ -617,7 +617,29 @@ state. The leak at x = -0.9 rose to 11 % to 16 %. Its Vce was not read, since th
 HBTs does not name the new devices. The plan's rule that this device has an unsteered tail needs a
 tail small enough, or a matched return of its base current, for that offset to fit the offset row.
 
-What the three attempts show is that the steering pair has to be sharper than one MOS pair at a
+**A stable lower clamp** (``lower_stable.patch``). The clamp bench's lower instances below 125 C
+do not settle: the loop from X through the hv NMOS pair, the npn gain pair and the follower back
+to X holds a limit cycle near 1 GHz, with x between -0.85 and -1.077, so the committed lower
+clamp's peak is the amplitude of that cycle. Copies of the clamp bench's decks, with the state
+node edited and the lower instance's X written out, were run for the last 10 ns of the run. Sense
+loads of 10 kOhm in place of 20 kOhm (first-stage gain halved) alone still rang at the fast corner
+and -40 C (-1.055 to -0.920). With 3 kOhm of rppd in each emitter of the gain pair as well, the
+loop settled at every corner and temperature tried, and ``signoff sim signoff/frcnn_cell.toml
+clamp --schematic`` on that copy met clamp_bound at all nine runs (1.043 to 1.047, the upper clamp
+now the larger). The lower gain made the lower threshold softer when hot: the leak at x = -0.9
+rose to 41 % to 51 % of Iunit at 125 C (from 6 % to 9 %), and at -0.97 to 383 % to 423 %. With
+1.5 kOhm of degeneration the cold peak was 1.045 and the leak at -0.9 at tt and 125 C was 25 %.
+Running the VBL reference's diode at 3 uA (70 kOhm of offset, the same VBL at 27 C) instead of
+30 uA took that hot leak to 18 % and at -0.97 to 206 %, since the follower's reference then sits
+nearer the follower's own current density, with a cold peak of 1.039 and a hot one of 1.033. At
+slow and 125 C the 1.5 kOhm form leaked 0.053 % of Iunit at x = -0.5, within clamp_leak_050.
+Every leak figure in this paragraph is the bench's earlier read at the release, which the clamp
+bench's document shows to carry a solver spike. These runs were not repeated on the bench's new
+settled-level rows, so clamp_level at excess 1
+when hot, where the softer threshold costs most, is not known. The form is not in the product
+yet for that reason.
+
+What the attempts show is that the steering pair has to be sharper than one MOS pair at a
 few uA can be at VFS = 0.35 V, that every idle current returned to X must come from chains of long
 devices at equal drain voltages, and that an npn on X with a standing tail brings an offset that
 has to be returned as well.
