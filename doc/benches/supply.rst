@@ -340,9 +340,9 @@ x 0.9904 = 207.7 kOhm at fast (-40 C).
    :widths: 20 20 20 20 20
 
    * - corner
-     - Iunit by hand, uA
+     - Iunit calculated, uA
      - Iunit of the bench's replica, uA
-     - 2 x 8 Iunit / 0.6 by hand, uA
+     - 2 x 8 Iunit / 0.6 calculated, uA
      - weight tails row, uA
    * - tt
      - 1.502
