@@ -10,6 +10,7 @@ The state node X of the CNN cell holds the state x as V(X) = VMID + x·VFS, with
 | --- | --- | --- |
 | `attempts.py` | The attempts A0 to A6 listed below, with the peak x after a step, the static x and the leak | `attempts.txt` |
 | `levers.py` | The follower clamp with one lever changed at a time (clamp current, sense instances per side, VFS, the threshold line's place, the excess), split into static, dynamic and offset parts | `levers.txt` |
+| `rebuilt.py` | Three forms (R1 to R3) of the rebuilt clamp, both clamps with one bias steered by the sign of x, the cascode under X and the returned currents | `rebuilt.txt` |
 
 Both build each clamp from the kit's npn13G2 models at tt, with ideal tail currents, load resistors, rails and drive, and `levers.py` takes its netlist and measurements from `attempts.py`. X is modelled by an ideal Cx and Rx. VDD is 3.3 V and the load rail is 2.0 V for A0 and 2.4 V for all other clamps. For every variant the threshold line is first set at 27 C so that the clamp leaks the target current at x = 0.97, and it is then kept at that voltage for -40 C and 125 C.
 
@@ -19,12 +20,13 @@ Each row of `levers.txt` gives the threshold line's x, the static x (the DC oper
 
 ## Running
 
-The scripts need Python 3.11 and ngspice on the path, and the kit under `PDK_ROOT` (default `/opt/pdk`). Each copies the kit's `.spiceinit` into a temporary folder and runs at most three ngspice processes at once. `attempts.py` takes about half a minute and `levers.py` about 35 s.
+The scripts need Python 3.11 and ngspice on the path, and the kit under `PDK_ROOT` (default `/opt/pdk`). Each copies the kit's `.spiceinit` into a temporary folder and runs at most three ngspice processes at once. `attempts.py` takes about half a minute, `levers.py` about 35 s and `rebuilt.py` between 2.5 and 5 minutes, depending on the load of the machine.
 
 ```
 cd studies/clamp
 python3 attempts.py attempts.txt
 python3 levers.py levers.txt
+python3 rebuilt.py rebuilt.txt
 ```
 
 The table is printed and also written to the file named on the command line.
@@ -42,3 +44,15 @@ The follower clamp has a 30 µA sense pair with 25 kΩ loads, 5 µA emitter foll
 | A4 | Iunit of 1.5 µA with 14 µA steering and 1.0 µA with 10 µA steering in the follower clamp | 1 % |
 | A5 | Excess of 7, 5 and 3 in the follower clamp | 5 % |
 | A6 | Two gain stages, 20 µA with 15 kΩ twice and 30 µA with 10 kΩ twice with followers, and 15 µA with 17 kΩ twice without followers and with 12 µA steering | 5 % |
+
+## Rebuilt clamp
+
+`rebuilt.py` builds both clamps on the same X model, with kit npn13G2, sg13_hv_nmos and sg13_hv_pmos at tt (`hbt_typ`, `mos_tt`) in the signal path and ideal references, unsteered tails, rails and loads. The npn13G2 runs with `selft=0`, because some operating points of a starved clamp did not converge with self-heating on. An hv NMOS pair on X and VMID with resistive loads drives an hv PMOS pair that steers one reference current into one of two diode-connected hv NMOS lines, VBU and VBD, and every steered tail is an hv NMOS mirror of its clamp's line. The lower clamp's X-side npn13G2 has an ideal tail that is never steered, a replica at a quarter of its current whose base current four hv PMOS units copy into X, and hv NMOS cascodes whose gates ride one Vbe and one Vgs over the emitters. The upper clamp's steering collector reaches X through an hv NMOS cascode that idles at 1.5 uA, returned to X by an hv PMOS mirror of the same reference.
+
+| Name | What changes |
+| --- | --- |
+| R1 | First form: 2 uA sign pair with 250 kOhm loads, 1 um by 1 um tail units, lower sense pair with loads on both sides into an hv NMOS gain pair |
+| R2 | 4 uA sign pair with 125 kOhm loads and a smaller PMOS steering pair, 0.5 um units, lower sense output from the reference side only on a rail two Vbe over VCLL into an npn gain pair, upper clamp rail at 2.05 V |
+| R3 | R2 with VBL 0.22 V instead of 0.05 V over VCLL plus one Vbe, and 3 kOhm between the lower follower and X |
+
+Each attempt gives, at -40 C, 27 C and 125 C, the peak after steps of excess 7 and 5 from x = 0 and x = 0.9 of both signs, the x reached after 250 ns at excess 1, 3, 5 and 7, the clamps' current into X at six points, the supply of the steering, the upper clamp and the lower clamp at x = -1, 0 and +1, the largest Vce of every npn13G2 over the peaks and the range of X, the net current of each returned source at x = 0 with its 3 sigma over seeds 1 to 40 of the kit's mismatch libraries, and the steered share while the LOAD switch forces X from x = -1 to +1 and back.
