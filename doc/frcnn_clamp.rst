@@ -644,6 +644,169 @@ few uA can be at VFS = 0.35 V, that every idle current returned to X must come f
 devices at equal drain voltages, and that an npn on X with a standing tail brings an offset that
 has to be returned as well.
 
+Rebuilt clamp on the study model
+--------------------------------
+
+The rebuilt clamp was then built to the plan's rules on the study model, both clamps on one X
+model with Rx, Cx = 103 fF and the drive as before (``studies/clamp/rebuilt.py``, whose output is
+``studies/clamp/rebuilt.txt``). The signal path uses the kit's npn13G2, sg13_hv_nmos and
+sg13_hv_pmos at tt, and references, unsteered tails, rails and loads are ideal. The npn13G2 runs
+with self-heating off, because operating points of a starved clamp failed with it on, and a run
+whose operating point still fails is repeated with a smaller gmin, then with gear integration and
+1e11 Ohm from every node, then with gmin at 1e-10.
+
+The sign of x comes from an hv NMOS pair on X and VMID with resistive loads. Its outputs drive an
+hv PMOS pair that steers one reference current into one of two diode-connected hv NMOS lines,
+VBU and VBD, and every steered tail mirrors its clamp's line in units of 1 uA. The upper clamp is
+the follower clamp: an npn13G2 sense pair on X and VCLH, emitter followers, and a steering pair
+whose X-side collector reaches X through an hv NMOS cascode with its gate on VPD. The cascode idles
+at 1.5 uA from a long hv NMOS sink, and a long hv PMOS mirror of the same reference returns that
+current to X. The follower that drives the X-side steering device keeps 1 uA that is never steered,
+so that the residual of a starved steering pair goes to the dump side. The lower clamp's X-side
+npn13G2 has 24 uA that is never steered (16 uA in R1). Its base current is returned by a replica
+at a quarter of that current, whose base current four hv PMOS units copy into X. Both lower sense
+devices have hv NMOS cascodes whose gates ride one Vbe and one Vgs above the common emitter, so
+that their Vce stays near one Vbe while X swings. The sense output drives a gain pair on the
+steered bias, loaded from VBL (VCLL plus one Vbe plus a drop), and the gain pair drives an npn13G2
+follower whose emitter is X. Both threshold lines sit at abs(x) = 0.97.
+
+Every attempt was run at -40 C, 27 C and 125 C. The table gives the worst figure over the three
+temperatures, and ``rebuilt.txt`` gives every figure at every temperature with the Vce of each
+npn13G2. The peak is the largest abs(x) after a step of excess 7 or 5 from x = 0 and from x = 0.9,
+upper and lower. The settled x is read at 250 ns after a step from x = 0 at excess 1, 3, 5 and 7.
+The clamp current is the clamps' current into X with X held at x = -0.5 and +0.5 and without Rx.
+The supply is the sum over the steering and both clamps at x = 0, where each clamp has half of the
+bias, and at x = +1. The returned currents are the net current into X at x = 0, systematic at tt
+and as 3 sigma over seeds 1 to 40 of ``hbt_typ_mismatch`` and ``mos_tt_mismatch`` at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 10 12 12 10 10 8 12 12 10
+
+   * - attempt
+     - peak, excess 7, upper / lower
+     - peak, excess 5, upper / lower
+     - settled x, upper
+     - settled abs(x), lower
+     - current into X at -0.5 / +0.5, % Iunit
+     - supply at x = 0 / +1, uA
+     - largest Vce, V
+     - idle return, % Iunit, tt / 3 sigma
+     - base return, % Iunit, tt / 3 sigma
+     - LOAD, 90 % of the bias after x crosses 0
+   * - R1
+     - 1.134 / 1.175
+     - 1.027 / 1.134
+     - 0.948 to 0.986, moving at -40 C and 27 C
+     - 0.987 to 1.090, moving at every temperature
+     - -273.9 / -16.5 at -40 C, +1.58 / -0.46 at 125 C
+     - 73.4 / 68.5
+     - 1.27
+     - -0.45 / 4.40
+     - +0.08 / 0.10
+     - 28 ns to 37 ns
+   * - R2
+     - 1.023 / 1.104
+     - 1.001 / 1.081
+     - 0.945 to 0.996, moving at excess 3 at -40 C
+     - 0.994 to 1.080
+     - -0.31 / -0.48
+     - 90.0 / 85.8
+     - 1.22
+     - -0.45 / see below
+     - +0.16 / see below
+     - 5.3 ns to 6.7 ns
+   * - R3
+     - 1.023 / 1.0375
+     - 1.001 / 1.018
+     - 0.945 to 0.996, moving at excess 3 at -40 C
+     - 0.962 to 1.007, moving at excess 5 and 7 at -40 C
+     - -0.31 / -0.45
+     - 91.5 / 85.8
+     - 1.22
+     - -0.45 / 4.40
+     - +0.11 / 0.20
+     - 5.3 ns to 6.7 ns
+
+**R1** is the first form: a 2 uA sign pair with 250 kOhm loads into a 10 um by 1 um PMOS steering
+pair and a 2 uA reference, tail units of 1 um by 1 um, and a lower clamp whose 16 uA sense pair has
+loads on both collectors and drives an hv NMOS gain pair. The sign path was too slow for a step
+from x = 0. Its loads and the lines' gate area gave several nanoseconds, while X reaches the bound
+3.2 ns after the step, so the upper clamp met the step with half of its bias and peaked at 1.079
+at 27 C against 1.020 from x = 0.9. The hv NMOS gain pair's gate capacitance on the sense loads
+made the lower clamp slow from either start (1.14 to 1.18). At -40 C the operating points of R1
+drew 4.1 uA out of X at x = -0.5 and read a steered share above 1 at x = +1. That state was not
+traced further, and R1 was left.
+
+**R2** made the steering faster and moved the lower clamp's signal. The sign pair runs at 4 uA with
+125 kOhm loads, the steering pair is 4 um by 0.5 um with a 4 uA reference, and the tail units are
+0.5 um by 0.5 um, which together brought the upper peak from x = 0 down to that from x = 0.9. The
+lower sense pair now takes its output from the VCLL side only, on a rail two Vbe over VCLL (VSL),
+so that the npn13G2 gain pair behind it keeps its largest Vce at 1.07 V at every temperature
+while the X-side collector goes through its cascode straight to VPL. The gain pair is npn13G2,
+which was 0.07 of x faster than the hv NMOS pair at 27 C in a first run. The upper clamp's rail
+went from 2.22 V to 2.05 V and its sense loads to 19 kOhm. At 2.22 V the starved follower held
+the X-side steering device's base 0.4 V over its collector, which the triode cascode ties to X,
+and that base-collector junction put 1.4 % of Iunit into X at x = -0.5 and 125 C. At 2.05 V this
+fell to the -0.29 % that the idle return leaves. The lower clamp still peaked at 1.10 at 125 C
+and settled at 1.08, because with VBL only 0.05 V over VCLL plus one Vbe the gain pair is fully
+switched before the follower carries the excess. R2's 3 sigma of the returned currents is not
+used: one seed ended on a wrong operating point (39 of 40 converged), and R2's return circuits are
+the same as R3's.
+
+**R3** raised VBL to 0.22 V over VCLL plus one Vbe, with VSL moved with it, so that the follower
+carries the excess while the gain pair is still in its linear range, and put 3 kOhm between the
+follower's emitter and X. The lower peak fell to 1.0375 and the lower settled abs(x) at 27 C and
+125 C to 0.973 to 1.003. The loop is not stable at -40 C, though. At excess 5 and 7 the lower state still
+swings by about 0.06 at 250 ns. By the stage equations the follower's transconductance at 10 uA
+puts the pole on X at about 0.27 ns without the resistor (2.6 kOhm and 103 fF), close to the poles
+of the sense and gain stages, while the loop gain is about 16. Degeneration of 1 kOhm or 3 kOhm, 9 kOhm sense loads and 8 kOhm gain loads
+each left the oscillation at -40 C, and 40 fF or 100 fF on the sense output stopped it only with
+3 kOhm added and a peak of 1.17 at 125 C. Those runs were made with the same functions and are not
+in ``rebuilt.txt``.
+
+R3 is the best candidate. Its nominal peak holds the bound at every temperature, with 1.023 above
+and 1.0375 below, and the current into X at abs(x) = 0.5 stays within 0.5 % of Iunit at every
+temperature. Five things stop it:
+
+- The lower clamp oscillates at -40 C at excess 5 and 7. It needs compensation that costs less
+  speed than a dominant pole, or a gain that falls with the follower's current, as the upper clamp
+  has through its tail-limited steering pair.
+- The idle current of the cascode under X, returned from a 2 um by 8 um PMOS mirror, leaves
+  -0.45 % of Iunit systematic and 4.4 % of Iunit at 3 sigma, an offset of 0.044 of x. The
+  systematic part comes from the unequal drain voltages of the two chains (the NMOS diode at about
+  0.7 V against the sink at about 1.5 V). At 1.5 uA of idle the spread must come down by an order
+  of magnitude, which needs either much larger devices or an idle current well below Iunit.
+- The clamps draw 91.5 uA at x = 0 and 86 uA at x = +1 against 66 uA. The lower clamp's unsteered
+  part is 33.5 uA (sense pair 24, stack 2, replica 5.5, VBL reference 2), and the steering takes 8 uA.
+- The upper settled x at excess 1 is 0.945 at 125 C, under 0.95. The line placed at 0.97 gives
+  0.957 to 0.986 at 27 C, so the upper line can move up by about 0.01 against the 0.027 of room
+  that its peak leaves.
+- The lower clamp's current at x = -0.97 is 17 % to 80 % of Iunit, because the raised VBL turns
+  the follower on before the line. This is the trade of level for peak that the plan names.
+
+The largest Vce is 1.22 V (the follower that drives the X-side steering device, at -40 C), under
+BVCEO but over the plan's window of 1.1 V. The lower X-side device's Vce is 0.41 V at 125 C and
+0.66 V at -40 C, inside the window. When LOAD forces X from x = -1 to +1 and back, the upper clamp's
+share of the bias goes from 0.0000 to 0.9989 and back to 0.0017 at 27 C, and it passes 90 % and
+10 % within 4.9 ns to 7.7 ns after x crosses zero at the three temperatures. Every npn13G2 stays under 1.4 V in every run.
+
+The base current that the replica returns checks against the kit device alone. A separate
+operating-point sweep of one npn13G2 at 10 uA of emitter current (not part of the script) gave,
+with its Vce between 0.3 V and 1.1 V, a base current of 7.25 nA at -40 C, 13.3 nA at 27 C and 21.5 nA at
+125 C, so beta is 1380, 750 and 465. The X-side device of R3 carries 24 uA less the 2 uA of the
+cascodes' gate stack, and at that beta it draws
+
+    22 uA / 750 = 29.3 nA at 27 C (15.9 nA at -40 C, 47.3 nA at 125 C)
+
+against 28.3 nA, 15.3 nA and 47.1 nA in the run, which is 2 % of Iunit at 27 C. The same device
+at 30 uA would draw 22 nA when cold, not the 130 nA that the earlier attempt inferred from the
+bench, and its beta falls as the temperature rises. Above a Vce of about 1.2 V the avalanche current
+cancels part of the base current, so a beta read at a Vce of 1.5 V is about twice too high.
+
+The run that wrote ``rebuilt.txt`` took 154 s with at most three ngspice processes at once, and
+the same script took about 5 minutes on a busier machine.
+
 What the next issue uses
 ------------------------
 
