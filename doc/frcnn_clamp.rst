@@ -812,9 +812,12 @@ What the next issue uses
 
 VFS = 0.35 V and Iunit = 1.5 uA stay as planned. The clamp bias is VBCL at 1 uA per tail unit, 54
 units for the upper clamp and 50 for the lower one, plus the VBL line. The range that the clamp
-holds is not stated yet, because it misses the bound at S = 8, and at S = 6 it meets it only before
-mismatch. The lever run puts the threshold's place first: a line at x = 0.98 brings the study
-model's sum to 1.0496 with one instance a side, while more instances at the same current make the
-sum worse. The attempts above leave the steered bias, the lower clamp's npn sense pair and the
-cascode under X open, each with the fault that it showed. They are listed in the design review
-table.
+holds is not stated yet. The committed lower clamp holds a limit cycle near 1 GHz below 125 C, so
+its bound figures are that cycle's amplitude, and a stable lower clamp comes first
+(``lower_stable.patch`` above, with its hotter leak still to be measured on the settled-level
+rows). The lever run puts the threshold's place next: a line at x = 0.98 brings the study model's
+sum to 1.0496 with one instance a side, while more instances at the same current make the sum
+worse. The rebuilt clamp on the study model (R3 above) keeps its peaks under 1.05 but still
+oscillates at -40 C, spreads its returned idle current by 4.4 % of Iunit at 3 sigma and draws
+91.5 uA. The steered bias, the lower clamp's npn sense pair and the cascode under X stay open,
+each with the fault that it showed, and they are listed in the design review table.

@@ -224,15 +224,15 @@ quotes, at tt and 27 C.
 
 Ramp rate before the clamp acts. With the drive at (1 + 7) Iunit and x between 0.25 and 0.5, the
 state moves at (8 - x) Iunit / (C VFS) in x per second, where C is all the capacitance on X. The
-drawn Cx is 96 fF (97 fF with its edge). The eight rppd segments of Rx carry about 44 fF to the
-substrate by the kit's model, of which about a third loads X while the ramp is slower than Rx's own
-RC of about 1 ns. The devices on X add about 35 fF, mostly the lower clamp's hv NMOS gate (about
-15 fF), the emitter of its follower and the base of the upper sense device. That gives about
-147 fF, and at x = 0.375 a rate of 7.625 x 1.5 uA / (147 fF x 0.35 V) = 0.222 per ns. The bench
-read ramp_x_per_ns = 0.2135, 4 % lower, with the sign of the drive. An earlier form of the bench
-that stepped an ideal 12 uA into X read 0.2395 at the same corner, which puts 137 fF on X; the
-replica of Rx that now makes the drive rounds the step by about a nanosecond and lowers the early
-rate. The tau bench of the cell must settle what tau is.
+drawn Cx is 70 fF (about 71 fF with its edge). The eight rppd segments of Rx carry about 44 fF to
+the substrate by the kit's model, of which about a third loads X while the ramp is slower than Rx's
+own RC of about 1 ns. The devices on X add about 35 fF, mostly the lower clamp's hv NMOS gate
+(about 15 fF), the emitter of its follower and the base of the upper sense device. That gives about
+121 fF, and with Iunit = 1.503 uA at x = 0.375 a rate of 7.625 x 1.503 uA / (121 fF x 0.35 V) =
+0.271 per ns. The tt and 27 C run of the clamp bench in the ``.ci/run`` of the commit that added
+this paragraph's figures read ramp_x_per_ns = 0.2534, 6 % lower, with the sign of the drive. The
+replica of Rx that makes the drive rounds the step by about a nanosecond and lowers the early rate.
+The tau bench of the cell must settle what tau is.
 
 The checks below use the tt run of the table above, at 27 C unless they say otherwise.
 
