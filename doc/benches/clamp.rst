@@ -229,8 +229,8 @@ the substrate by the kit's model, of which about a third loads X while the ramp 
 own RC of about 1 ns. The devices on X add about 35 fF, mostly the lower clamp's hv NMOS gate
 (about 15 fF), the emitter of its follower and the base of the upper sense device. That gives about
 121 fF, and with Iunit = 1.503 uA at x = 0.375 a rate of 7.625 x 1.503 uA / (121 fF x 0.35 V) =
-0.271 per ns. The tt and 27 C run of the clamp bench in the ``.ci/run`` of the commit that added
-this paragraph's figures read ramp_x_per_ns = 0.2534, 6 % lower, with the sign of the drive. The
+0.271 per ns. The tt and 27 C run of the clamp bench in a ``.ci/run`` on a clean clone of commit
+26c2e0d read ramp_x_per_ns = 0.2534, 6 % lower, with the sign of the drive. The
 replica of Rx that makes the drive rounds the step by about a nanosecond and lowers the early rate.
 The tau bench of the cell must settle what tau is.
 
