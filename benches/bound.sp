@@ -77,6 +77,10 @@ XRRu0p256 RRu0p25_6 RRu0p25_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRu0p257 RRu0p25_7 su0p25 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSu0p25 su0p25 0 0
 Fu0p25 vdd bw_u0p25_ref VSu0p25 1
+VBu0p25 vmid qbu0p25 0
+XQRu0p25 vclh qbu0p25 qeu0p25 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEu0p25 qeu0p25 0 VSu0p25 2.997
+FBu0p25 vdd bw_u0p25_ref VBu0p25 1
 XMRu0p25 bw_u0p25_ref bw_u0p25_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBu0p25 bw_u0p25 0 bw_u0p25_ref 0 1
 BVu0p375 vu0p375 0 V = 0.21875 * min(time / 2e-08, 1)
@@ -90,6 +94,10 @@ XRRu0p3756 RRu0p375_6 RRu0p375_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRu0p3757 RRu0p375_7 su0p375 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSu0p375 su0p375 0 0
 Fu0p375 vdd bw_u0p375_ref VSu0p375 1
+VBu0p375 vmid qbu0p375 0
+XQRu0p375 vclh qbu0p375 qeu0p375 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEu0p375 qeu0p375 0 VSu0p375 2.997
+FBu0p375 vdd bw_u0p375_ref VBu0p375 1
 XMRu0p375 bw_u0p375_ref bw_u0p375_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBu0p375 bw_u0p375 0 bw_u0p375_ref 0 1
 BVu0p5 vu0p5 0 V = 0.291667 * min(time / 2e-08, 1)
@@ -103,6 +111,10 @@ XRRu0p56 RRu0p5_6 RRu0p5_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRu0p57 RRu0p5_7 su0p5 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSu0p5 su0p5 0 0
 Fu0p5 vdd bw_u0p5_ref VSu0p5 1
+VBu0p5 vmid qbu0p5 0
+XQRu0p5 vclh qbu0p5 qeu0p5 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEu0p5 qeu0p5 0 VSu0p5 2.997
+FBu0p5 vdd bw_u0p5_ref VBu0p5 1
 XMRu0p5 bw_u0p5_ref bw_u0p5_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBu0p5 bw_u0p5 0 bw_u0p5_ref 0 1
 BVu1 vu1 0 V = 0.583333 * min(time / 2e-08, 1)
@@ -116,6 +128,10 @@ XRRu16 RRu1_6 RRu1_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRu17 RRu1_7 su1 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSu1 su1 0 0
 Fu1 vdd bw_u1_ref VSu1 1
+VBu1 vmid qbu1 0
+XQRu1 vclh qbu1 qeu1 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEu1 qeu1 0 VSu1 2.997
+FBu1 vdd bw_u1_ref VBu1 1
 XMRu1 bw_u1_ref bw_u1_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBu1 bw_u1 0 bw_u1_ref 0 1
 

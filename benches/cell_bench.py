@@ -35,6 +35,9 @@ MIRROR_REFERENCE_UA = 5.0
 # temperature and corner better than a narrow diode, which the 2.5 uA to 22 uA range of a side needs.
 PMOS_REFERENCE = ((2.0, 1.0), (1.75, 1.0))
 NMOS_REFERENCE = ((4.0, 2.0), (2.0, 4.0))
+IUNIT_UA = VFS / STATE.rx_kohm * 1e3
+# one for the pair's own alpha, and the state predistorter's base-current slope on X over Iunit
+BASE_REPLICA_RATIO = 1 + MODULATION * CELL.i0_ua / (2 * IUNIT_UA)
 VT = "(1.380649e-23*(temper+273.15)/1.602176634e-19)"
 
 
@@ -82,9 +85,19 @@ def buffered(stem, reference, line):
 
 
 def tail_line(stem, gate, per_unit_scale, ramp=False):
-    """A gate line from one diode-connected tail unit whose current is per_unit_scale * VFS / Rx at the corner."""
+    """A gate line from one diode-connected tail unit fed per_unit_scale * VFS / Rx at the corner, plus base current.
+
+    The weight pair passes alpha of its tail, and the state predistorter's input pair draws I0 m / (2 beta) a unit
+    of x from X, which adds to the leak that a weight is measured against. An npn13G2 replica at Vcb = VFS, whose
+    emitter carries BASE_REPLICA_RATIO times the unit's current, adds its base current to the unit, so that the
+    tail tracks beta at every corner as the bias block's reference must.
+    """
     reference = f"{gate}_ref"
     return unit_current(stem, reference, per_unit_scale, ramp) + [
+        f"VB{stem} vmid qb{stem} 0",
+        f"XQR{stem} vclh qb{stem} qe{stem} 0 npn13G2 Nx=1 le=0.9u we=0.07u",
+        f"FE{stem} qe{stem} 0 VS{stem} {BASE_REPLICA_RATIO:.4g}",
+        f"FB{stem} vdd {reference} VB{stem} 1",
         f"XMR{stem} {reference} {reference} 0 0 sg13_hv_nmos w={CELL.unit_width:g}u l={CELL.unit_length:g}u ng=1",
     ] + buffered(stem, reference, gate)
 

@@ -29,6 +29,10 @@ XRRwa11p6 RRwa11p_6 RRwa11p_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwa11p7 RRwa11p_7 swa11p 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwa11p swa11p 0 0
 Fwa11p vdd bw_a11p_ref VSwa11p 1
+VBwa11p vmid qbwa11p 0
+XQRwa11p vclh qbwa11p qewa11p 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwa11p qewa11p 0 VSwa11p 2.997
+FBwa11p vdd bw_a11p_ref VBwa11p 1
 XMRwa11p bw_a11p_ref bw_a11p_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwa11p bw_a11p 0 bw_a11p_ref 0 1
 VSGA11p sg_a11p 0 pwl(0 0 2e-08 {vdd})
@@ -69,6 +73,10 @@ XRRwzp6 RRwzp_6 RRwzp_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwzp7 RRwzp_7 swzp 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwzp swzp 0 0
 Fwzp vdd bw_zp_ref VSwzp 1
+VBwzp vmid qbwzp 0
+XQRwzp vclh qbwzp qewzp 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwzp qewzp 0 VSwzp 2.997
+FBwzp vdd bw_zp_ref VBwzp 1
 XMRwzp bw_zp_ref bw_zp_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwzp bw_zp 0 bw_zp_ref 0 1
 VSGZp sg_zp 0 pwl(0 0 2e-08 {vdd})
@@ -161,6 +169,10 @@ XRRwa11m6 RRwa11m_6 RRwa11m_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwa11m7 RRwa11m_7 swa11m 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwa11m swa11m 0 0
 Fwa11m vdd bw_a11m_ref VSwa11m 1
+VBwa11m vmid qbwa11m 0
+XQRwa11m vclh qbwa11m qewa11m 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwa11m qewa11m 0 VSwa11m 2.997
+FBwa11m vdd bw_a11m_ref VBwa11m 1
 XMRwa11m bw_a11m_ref bw_a11m_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwa11m bw_a11m 0 bw_a11m_ref 0 1
 VSGA11m sg_a11m 0 pwl(0 0 2e-08 {vdd})
@@ -201,6 +213,10 @@ XRRwzm6 RRwzm_6 RRwzm_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwzm7 RRwzm_7 swzm 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwzm swzm 0 0
 Fwzm vdd bw_zm_ref VSwzm 1
+VBwzm vmid qbwzm 0
+XQRwzm vclh qbwzm qewzm 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwzm qewzm 0 VSwzm 2.997
+FBwzm vdd bw_zm_ref VBwzm 1
 XMRwzm bw_zm_ref bw_zm_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwzm bw_zm 0 bw_zm_ref 0 1
 VSGZm sg_zm 0 pwl(0 0 2e-08 0)

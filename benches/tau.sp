@@ -57,6 +57,10 @@ XRRwz6 RRwz_6 RRwz_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwz7 RRwz_7 swz 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwz swz 0 0
 Fwz vdd bw_z_ref VSwz 1
+VBwz vmid qbwz 0
+XQRwz vclh qbwz qewz 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwz qewz 0 VSwz 2.997
+FBwz vdd bw_z_ref VBwz 1
 XMRwz bw_z_ref bw_z_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwz bw_z 0 bw_z_ref 0 1
 VSGZ sg_z 0 pwl(0 0 2e-08 {vdd})
@@ -173,6 +177,10 @@ XRRwzc6 RRwzc_6 RRwzc_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwzc7 RRwzc_7 swzc 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwzc swzc 0 0
 Fwzc vdd bw_zc_ref VSwzc 1
+VBwzc vmid qbwzc 0
+XQRwzc vclh qbwzc qewzc 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwzc qewzc 0 VSwzc 2.997
+FBwzc vdd bw_zc_ref VBwzc 1
 XMRwzc bw_zc_ref bw_zc_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwzc bw_zc 0 bw_zc_ref 0 1
 VSGZc sg_zc 0 pwl(0 0 2e-08 {vdd})

@@ -32,6 +32,10 @@ XRRwa11s6 RRwa11s_6 RRwa11s_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwa11s7 RRwa11s_7 swa11s 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwa11s swa11s 0 0
 Fwa11s vdd bw_a11s_ref VSwa11s 1
+VBwa11s vmid qbwa11s 0
+XQRwa11s vclh qbwa11s qewa11s 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwa11s qewa11s 0 VSwa11s 2.997
+FBwa11s vdd bw_a11s_ref VBwa11s 1
 XMRwa11s bw_a11s_ref bw_a11s_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwa11s bw_a11s 0 bw_a11s_ref 0 1
 VWA12s bw_a12s 0 0
@@ -52,6 +56,10 @@ XRRwb11s6 RRwb11s_6 RRwb11s_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwb11s7 RRwb11s_7 swb11s 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwb11s swb11s 0 0
 Fwb11s vdd bw_b11s_ref VSwb11s 1
+VBwb11s vmid qbwb11s 0
+XQRwb11s vclh qbwb11s qewb11s 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwb11s qewb11s 0 VSwb11s 2.997
+FBwb11s vdd bw_b11s_ref VBwb11s 1
 XMRwb11s bw_b11s_ref bw_b11s_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwb11s bw_b11s 0 bw_b11s_ref 0 1
 VWB12s bw_b12s 0 0
@@ -144,6 +152,10 @@ XRRwa10a106 RRwa10a10_6 RRwa10a10_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwa10a107 RRwa10a10_7 swa10a10 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwa10a10 swa10a10 0 0
 Fwa10a10 vdd bw_a10a10_ref VSwa10a10 1
+VBwa10a10 vmid qbwa10a10 0
+XQRwa10a10 vclh qbwa10a10 qewa10a10 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwa10a10 qewa10a10 0 VSwa10a10 2.997
+FBwa10a10 vdd bw_a10a10_ref VBwa10a10 1
 XMRwa10a10 bw_a10a10_ref bw_a10a10_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwa10a10 bw_a10a10 0 bw_a10a10_ref 0 1
 VWA11a10 bw_a11a10 0 0
@@ -239,6 +251,10 @@ XRRwb11b116 RRwb11b11_6 RRwb11b11_7 0 rppd w=0.5e-6 l=57.041e-6 b=0
 XRRwb11b117 RRwb11b11_7 swb11b11 0 rppd w=0.5e-6 l=57.041e-6 b=0
 VSwb11b11 swb11b11 0 0
 Fwb11b11 vdd bw_b11b11_ref VSwb11b11 1
+VBwb11b11 vmid qbwb11b11 0
+XQRwb11b11 vclh qbwb11b11 qewb11b11 0 npn13G2 Nx=1 le=0.9u we=0.07u
+FEwb11b11 qewb11b11 0 VSwb11b11 2.997
+FBwb11b11 vdd bw_b11b11_ref VBwb11b11 1
 XMRwb11b11 bw_b11b11_ref bw_b11b11_ref 0 0 sg13_hv_nmos w=2u l=20u ng=1
 EBwb11b11 bw_b11b11 0 bw_b11b11_ref 0 1
 VWB12b11 bw_b12b11 0 0

@@ -100,7 +100,8 @@ Bias lines in the benches
 
 The bias block is not built. The benches make every line it will make from a kit reference device
 fed by a bench current (``benches/cell_bench.py``): each tail line from a diode-connected tail unit
-whose current is made across a replica of Rx at the corner, VBI0 from a unit whose current is made
+whose current is made across a replica of Rx at the corner, with the base current of an npn13G2
+replica added so that the tail tracks beta (Weight bench, Tail references), VBI0 from a unit whose current is made
 across a replica of RD with the VT term of the predistorter equation, VCN from an npn diode on VPD,
 VFS across a replica of Rx and a diode-connected cascode, VCP and VCM each from a diode of the
 cascode's length stacked on a device in triode that shares its gate, and ZP and ZN from a predistorter of the cell's own kind with its
@@ -161,8 +162,8 @@ and A10 the one to the west, and so on.
 Figures
 -------
 
-The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, run
-on a clean clone, and the state_bound row from ``signoff sim`` of the bound bench at each corner.
+The figures below are from one ``signoff run signoff/frcnn_cell.toml`` on the cell as committed,
+which runs every bench below at each corner.
 The benches and their hand comparisons are in their own documents.
 
 .. list-table::
@@ -176,13 +177,13 @@ The benches and their hand comparisons are in their own documents.
      - state
    * - weight_error (% FS)
      - 3
-     - 1.35
-     - 3.48
-     - 1.58
-     - missed at slow, every weight 2 % to 3 % low at 125 C
+     - 1.90
+     - 2.35
+     - 2.20
+     - met on the schematic
    * - weight_mismatch (%)
      - 5
-     - 8.17
+     - 8.65
      -
      -
      - missed, mean + 3 sigma over 40 samples at tt
@@ -194,9 +195,9 @@ The benches and their hand comparisons are in their own documents.
      - met on the schematic
    * - supply (uA)
      - 150
-     - 186.9
-     - 177.2
-     - 198.3
+     - 187.1
+     - 177.8
+     - 198.4
      - missed, the clamps take about 110 uA
    * - vce (V)
      - 1.4
@@ -242,8 +243,9 @@ Several sizes moved from the plan while these benches were brought up:
 
 Open points of the cell, each on the pending list or in the design review table:
 
-- Every weight reads 2 % to 3 % low at 125 C, from base current: the state predistorter's input
-  pair on X, the weight pairs' alpha and the compression of the senders' lines by their fan-out.
+- The tail references add base current so that the weights hold 3 % FS at 125 C. The compression
+  of the senders' lines by their fan-out is left, and the bias block's reference must add the same
+  share as the bench's replica.
 - The upper clamp's steering device QU5 passes BVCEO when cold, as the clamp study found.
 - The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.
 - The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the

@@ -79,91 +79,112 @@ most 5 ns after that, and edges of 1 ns on the input and the sign lines. Slower 
 stopped with too small a time step at one corner or another in each of the 20 or so tries with
 other settings. Sign changes on off weights stalled it as well, which is why those lines are held.
 
+Tail references
+---------------
+
+Each tail line comes from a diode-connected tail unit fed the unit's share of a weight's current,
+made across a replica of Rx at the corner (``benches/cell_bench.py``). Two base currents would
+otherwise make every weight read low when hot. The weight pair passes alpha of its tail, and the
+state predistorter's input pair draws base current from X that rises by I0 m / (2 beta) a unit of
+x, which adds to the leak that the state equation and the Iunit reading see. With I0 = 10 uA,
+m = 0.6 and Iunit = 1.50 uA that slope is 2.0 / beta of Iunit. The tail reference therefore adds
+the base current of an npn13G2 replica at Vcb = VFS whose emitter carries 1 + m I0 / (2 Iunit) =
+3.0 times the unit's current, so that each tail is Iw (1 + 3 / beta) to first order and tracks beta
+at every corner. The bias block's reference must do the same.
+
+The replica's share was computed in a short ngspice operating point of one npn13G2 at
+Vcb = 0.35 V and an emitter current of 3.75 uA (a weight of 1 on a neighbour). Its base current
+was 0.389 % of the emitter current at wcs and 125 C, 0.136 % at typ and 27 C and 0.039 % at bcs
+and -40 C, so the tails rise by 1.17 %, 0.41 % and 0.12 % at the slow, tt and fast corners.
+
 Results
 -------
 
 The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, run
-on a clean clone with every core of an 8-core machine (5 min 46 s for the whole configuration). It
-runs ``weight.sp`` once at each corner and 40 mismatch samples at tt. Each corner run takes about
-25 s of one core.
+on every core of an 8-core machine that another job shared (10 min 21 s for the whole
+configuration). It runs ``weight.sp`` once at each corner and 40 mismatch samples at tt. The
+column before the change is the same run with tail references that carry no base current.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - iunit_ua
+     - error_pct_fs, tails without base current
      - error_pct_fs
      - worst case
    * - tt (27 C)
      - 1.508
      - 1.35
-     - A10 and B11 at the largest magnitude
+     - 1.90
+     - B11 in the loaded phase, 1.4 % high
    * - slow (125 C)
      - 1.353
      - 3.48
-     - B11 at +1, every weight 2 % to 3 % low
+     - 2.35
+     - A10 at +2, 2.0 % low
    * - fast (-40 C)
      - 1.688
      - 1.58
-     - A10 at +1/8
+     - 2.20
+     - B11 in the loaded phase, 1.6 % high
 
-Over the 40 samples the largest gain deviation of a run came to 8.17 % at the upper end of mean
-+- 3 sigma (mean 3.63 %, sigma 1.51 %), against the row's 5 %.
+At the slow corner every weight read 2 % to 3 % low before the change, and the error fell by
+1.13 points against the 1.17 % that the replica adds. At tt and fast the phases at +-1 and at the
+largest magnitude moved by 0.4 to 0.5 points and by 0.13 to 0.19 points of gain, near the 0.41 %
+and 0.12 % calculated. The +1/8 phase and the loaded phase moved by more, 0.74 and 1.05 points at tt
+and 0.39 to 0.66 at fast, which has not been traced. Over the 40 samples the largest gain deviation
+of a run came to 8.65 % at the upper end of mean +- 3 sigma (mean 3.97 %, sigma 1.56 %), against the
+row's 5 %. Every replica is a kit device with its own mismatch draw, and the run before the change
+read 8.17 %.
 
-At 125 C every weight reads low by about the same share, whatever its magnitude, so it is a scale
-error and not a settling or headroom one. Until the cell bench's VBL reference was corrected, the
-slow corner read 6.27 %. That reference was fed the clamp bench's 50 uA into an unloaded diode,
-while the clamp bench's own VBL diode carries 30 uA once the lower clamp's gain pair takes its
-20 uA, so the cell's lower follower sat about 0.12 V higher than the clamp study placed it. At
-125 C it then sourced 41 nA into X at x = -0.5, 3 % of Iunit, and the Iunit reading counted that.
-
-The rest of the slow-corner error is base current, which scales with 1 / beta (beta near 250 at
-wcs and 125 C). ``studies/weight/reference_dc.py`` solves the reference cell at DC at the slow
-corner (``studies/weight/reference_dc.txt``). Besides Rx, the cell draws 19.2 nA from X at
-x = -0.5 and 32.3 nA at 0.5, a slope of 13.1 nA a unit or 0.98 % of Iunit, and 10.2 nA a unit of
-it is the base current of the state predistorter's input pair. The Iunit reading of 1.353 uA is
-1.0 % above the 1.340 uA that the replica of Rx passes. The weight pair's own collectors pass
-alpha times its tail, about 0.4 % low, and the sender's lines are compressed by the base current
-of the weights that read them. Three changes were tried at the slow corner with ``signoff sim``.
+Before the replica, three other changes were tried at the slow corner with ``signoff sim``. None
+was kept.
 
 .. list-table::
    :header-rows: 1
 
    * - change
      - error_pct_fs at slow
-   * - none
-     - 3.48
    * - VPD 0.1 V higher, so the predistorter's input pair has more Vce
      - 3.45
    * - I0 of 15 uA instead of 10 uA
      - 3.41
-   * - every tail reference 0.4 % higher, which a reference that tracks the weight pair's alpha
-       would give
+   * - every tail reference 0.4 % higher, a probe of a reference that tracks the weight pair's
+       alpha alone
      - 3.08
 
-None was kept. The first two barely move the figure, and the third is a probe of how much a
-reference with the weight pair's alpha would buy, not a circuit. What remains needs base-current
-cancellation in the predistorters and a reference that tracks beta, which the clamp and bias block
-issues take on, so the row stays pending.
+``studies/weight/reference_dc.py`` solves the reference cell at DC at the slow corner
+(``studies/weight/reference_dc.txt``) with the earlier references. Besides Rx, the cell draws
+19.2 nA from X at x = -0.5 and 32.3 nA at 0.5, a slope of 13.1 nA a unit or 0.98 % of Iunit, and
+10.2 nA a unit of it is the base current of the state predistorter's input pair. Until the cell
+bench's VBL reference was corrected the slow corner read 6.27 %. That reference was fed the clamp
+bench's 50 uA into an unloaded diode, while the clamp bench's own VBL diode carries 30 uA once the
+lower clamp's gain pair takes its 20 uA, so the cell's lower follower sat about 0.12 V higher than
+the clamp study placed it, and at 125 C it sourced 41 nA into X at x = -0.5.
 
-``weight_full.sp`` was run outside CI at the three corners with ``signoff sim`` on a copy of the
-configuration that names it as a bench, each run taking about 10 minutes. Its worst errors were
-2.31 % FS at tt, 6.13 % at slow and 1.55 % at fast, the neighbours at their largest value worst at
-tt and slow. With nine receivers on each of the sender's lines, m is compressed further by their
-base currents, which shows most at 125 C. The loaded case (A10 at 2 with B11 at 4 and A11 at 2,
-S = 8) read 2.26 % at tt, 6.13 % at slow and 1.17 % at fast.
+What is left at the slow corner is the compression of the sender's lines by the base current of
+the weights that read them, which the replica does not follow because it depends on the template.
+
+With the earlier tail references, ``weight_full.sp`` was run outside CI at the three corners with
+``signoff sim`` on a copy of the configuration that names it as a bench, each run taking about 10
+minutes. Its worst errors were 2.31 % FS at tt, 6.13 % at slow and 1.55 % at fast, the neighbours at
+their largest value worst at tt and slow. With nine receivers on each of the sender's lines, m is
+compressed further by their base currents, which shows most at 125 C. The loaded case (A10 at 2 with
+B11 at 4 and A11 at 2, S = 8) read 2.26 % at tt, 6.13 % at slow and 1.17 % at fast.
 
 Comparison with a hand calculation
 ----------------------------------
 
-A weight of 1 has a tail of Iw = Iunit / m = 2.5 uA, and its pair passes Iw m x = 1.5 uA x into
-X. In the tt run of ``weight.sp`` above, A10 at +1 read T = -0.963 at x = -0.963 (the sender's X),
-against -0.963 from the calculation. The sign follows the input, and a factor of 2 would show as half or twice
-that. The bench's own arithmetic is checked against chosen readings in
-``tests/test_weight_bench.py``, in both orders of the worst case and with one reading missing.
+A weight of 1 has a tail of Iw = Iunit / m = 2.5 uA, and its pair passes Iw m x = 1.5 uA x into X.
+In a tt run of ``weight.sp`` with the earlier tail references, A10 at +1 read T = -0.963 at x =
+-0.963 (the sender's X), against -0.963 from the calculation. The sign follows the input, and a
+factor of 2 would show as half or twice that. The bench's own arithmetic is checked against chosen
+readings in ``tests/test_weight_bench.py``, in both orders of the worst case and with one reading
+missing.
 
 Under the fault ``tail_mirror_wide`` (one A10 tail unit twice as wide as its reference) A10 comes
 out near 1.5 times its value, since that unit carries twice its share of the two-unit tail. A run
 of ``weight.sp`` at tt on the patched schematic read A10's error at 52 % to 54 % FS in every phase,
-against 1.6 % on the clean one. The fault's entry in the configuration can't catch it yet, because
-the row still misses at slow.
+against 1.6 % on the clean one. The fault's entry in the configuration is caught by the signoff run
+above, in which the row is met at every corner on the clean schematic.
