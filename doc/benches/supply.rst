@@ -424,3 +424,17 @@ state at -1 draws 186.93 uA, 4.1 uA under the top of the range, mostly because i
 draw 106.34 uA and not 111 uA. The 11.38 uA that the fast corner adds, less those 4.1 uA, is the 7
 uA (198.31 uA against 191 uA). The budget should therefore carry the tails, keep-alive units,
 predistorters and excess drive at their fast-corner values, which are 12 % to 15 % over those at tt.
+
+Keep-alive units at 1 uA
+------------------------
+
+The plan's budget takes the keep-alive units down from 2.5 uA to 1 uA a side, which would save
+6 uA. A device of 4 um by 5 um on VBI0 (1 uA) in place of the 10 um unit was run through the weight
+bench (``signoff sim signoff/frcnn_cell.toml weight --schematic --corner C --samples 0`` on a copy of
+the cell). At tt and fast the worst error stayed at 1.90 % and 2.24 % FS, but at slow it rose to
+13.9 %. Only the +1/8 phase and the loaded phase failed (12.9 % to 13.9 %), the two phases that
+follow a change of the tail lines in the bench's schedule, while the other phases read 1.9 % to
+2.6 %, so SP or SN settles too slowly at 125 C with so little standing current. With a 6 um device
+(1.5 uA a side, 4 uA less supply) the slow corner read 2.45 %, against 2.35 % with the full unit.
+That step is close enough to the cliff that the change was not kept, and the keep-alive units stay
+at 2.5 uA until the summing stage's settling at small currents is understood.
