@@ -438,3 +438,15 @@ follow a change of the tail lines in the bench's schedule, while the other phase
 (1.5 uA a side, 4 uA less supply) the slow corner read 2.45 %, against 2.35 % with the full unit.
 That step is close enough to the cliff that the change was not kept, and the keep-alive units stay
 at 2.5 uA until the summing stage's settling at small currents is understood.
+
+Predistorters at I0 = 5 uA
+--------------------------
+
+The plan's budget also halves I0, to 5 uA a predistorter, once base-current cancellation is built.
+Without it, I0 = 5 uA (RD resized by the predistorter equation, and the tail references' replica
+ratio following I0) was run through the same weight bench. It read 1.61 % FS at tt and 1.97 % at
+fast, and 5.94 % at slow. The keep-alive units are units on VBI0 and fell to 1.25 uA with I0, so
+the +1/8 and loaded phases failed as in the run above (5.1 % to 5.9 %). The other phases read 2.3 %
+to 3.9 %, with A10 at its largest 3.5 % low, which is the compression of the sender's lines by the
+weights' base current, 2 T / (beta I0), doubled. I0 stays at 10 uA until the predistorter cancels
+its load's base current.
