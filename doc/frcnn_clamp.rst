@@ -582,6 +582,58 @@ than the 0.175 V that x = 0.5 gives it. It still sent a fifth of the bias to the
 there, 3.0 uA of the steering tail's 14.7 uA. The cascode with its gate on VPU sat in triode below about
 x = -0.3, where its source would have to sit above X. This form was not run on the clamp bench.
 
+**Steered bias, third form** (``steered_third.patch``). Two changes were made against the second
+form's faults. A share of every steered tail stays on VBCL (``keep_share``, 0.15 of each), so that
+the idle clamp's lines never start from cut-off, and the upper clamp's X-side follower drives QU5
+through 40 kOhm of rppd with an unsteered 5 uA tail, a fixed 0.2 V that holds QU5 off while its
+clamp has little bias. The sense loads are skewed 2 to 1 so that at full bias the threshold
+returns to where it was. The steering pair is the second form's hv PMOS pair (8 um by 1 um) on a
+PMOS mirror of two tail units, Cx is 52 fF so that X keeps its capacitance with the pair's gate,
+and the copy of the clamp bench counts the bias's VDD current and adds excess 7 from x = -0.9
+upward, a state that jumps from one bound to the other. It was run at tt and 27 C only
+(``signoff sim signoff/frcnn_cell.toml clamp --schematic --corner tt --at temp=27`` on patched
+copies).
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - upper peak, excess 7 from 0 / from 0.9 / from -0.9
+     - lower peak, excess 7
+     - leak at 0.5, % Iunit
+     - supply at x = 0, uA
+   * - as committed
+     - 1.046 / 1.025 / not run
+     - 1.065
+     - 0.005
+     - 108.4
+   * - keep 0.15, 5 uA steered
+     - 1.078 / 1.031 / 1.143
+     - 1.086
+     - 0.006
+     - 82.5
+   * - keep 0.3, 5 uA steered
+     - 1.074 / 1.033 / 1.102
+     - 1.084
+     - 0.003
+     - 89.0
+   * - keep 0.15, 10 uA steered
+     - 1.069 / 1.031 / 1.075
+     - 1.086
+     - 0.011
+     - 88.5
+
+The fixed offset did what it was for. With the upper clamp starved, the clamps' current into X at
+x = -0.5 stayed at 0.011 % of Iunit or less, against the 0.78 % that QU5 alone passed in the second
+form at slow and 125 C. This form was not run at slow or at 125 C. The supply fell by 20 uA to 26 uA, still over 66 uA, because at x = 0 each
+clamp keeps its share plus half of the steered current. The peaks rose in every case that starts
+away from the bound. X reaches the bound about 3 ns after the step at excess 7, while the steered
+line carries a few uA into the gate area of about 40 tail units and needs several nanoseconds to
+rise, so each clamp meets the step with part of its bias. From x = 0.9, where the bias is already on
+the upper side, the upper peak is that of the committed clamp. The form was not kept. A steered
+bias at VFS = 0.35 V has to be armed before x leaves the middle of the range, which the soft MOS
+pair can only do by keeping most of the bias on both sides.
+
 **npn sense pair in the lower clamp** (``npn_lower_sense.patch``). The hv NMOS input pair was
 replaced by an npn13G2 pair on X and VCLL under the same 30 uA tail, with no steering and no
 cascode. The clamp bench at three points read:
