@@ -39,7 +39,7 @@ VBL_OFFSET_KOHM = 5.0
 HBTS = {
     "upper": [("QU1", "cu1", "X", "eu"), ("QU2", "cu2", "VCLH", "eu"), ("QU3", "ku1", "cu1", "fu1"),
               ("QU4", "ku2", "cu2", "fu2"), ("QU5", "X", "fu2", "su"), ("QU6", "du", "fu1", "su")],
-    "lower": [("QL1", "dl1", "cl1", "sl"), ("QL2", "dl2", "cl2", "sl"), ("QL7", "VPL", "dl2", "X")],
+    "lower": [("QL1", "dl1", "cl1", "sl1"), ("QL2", "dl2", "cl2", "sl2"), ("QL7", "VPL", "dl2", "X")],
 }
 LEAK_LEVELS = (0.5, 0.9, 0.97, 1.0, 1.02, -0.5, -0.9, -0.97, -1.0, -1.02)
 

@@ -71,9 +71,9 @@ let vq_b7p000p_QU5 = v(xb7p000pn)-v(xb7p000p.su)
 meas tran vce_b7p000p_QU5 max vq_b7p000p_QU5 from=2e-08
 let vq_b7p000p_QU6 = v(xb7p000p.du)-v(xb7p000p.su)
 meas tran vce_b7p000p_QU6 max vq_b7p000p_QU6 from=2e-08
-let vq_b7p000p_QL1 = v(xb7p000p.dl1)-v(xb7p000p.sl)
+let vq_b7p000p_QL1 = v(xb7p000p.dl1)-v(xb7p000p.sl1)
 meas tran vce_b7p000p_QL1 max vq_b7p000p_QL1 from=2e-08
-let vq_b7p000p_QL2 = v(xb7p000p.dl2)-v(xb7p000p.sl)
+let vq_b7p000p_QL2 = v(xb7p000p.dl2)-v(xb7p000p.sl2)
 meas tran vce_b7p000p_QL2 max vq_b7p000p_QL2 from=2e-08
 let vq_b7p000p_QL7 = v(vplb7p000p)-v(xb7p000pn)
 meas tran vce_b7p000p_QL7 max vq_b7p000p_QL7 from=2e-08
@@ -90,9 +90,9 @@ let vq_b7p000m_QU5 = v(xb7p000mn)-v(xb7p000m.su)
 meas tran vce_b7p000m_QU5 max vq_b7p000m_QU5 from=2e-08
 let vq_b7p000m_QU6 = v(xb7p000m.du)-v(xb7p000m.su)
 meas tran vce_b7p000m_QU6 max vq_b7p000m_QU6 from=2e-08
-let vq_b7p000m_QL1 = v(xb7p000m.dl1)-v(xb7p000m.sl)
+let vq_b7p000m_QL1 = v(xb7p000m.dl1)-v(xb7p000m.sl1)
 meas tran vce_b7p000m_QL1 max vq_b7p000m_QL1 from=2e-08
-let vq_b7p000m_QL2 = v(xb7p000m.dl2)-v(xb7p000m.sl)
+let vq_b7p000m_QL2 = v(xb7p000m.dl2)-v(xb7p000m.sl2)
 meas tran vce_b7p000m_QL2 max vq_b7p000m_QL2 from=2e-08
 let vq_b7p000m_QL7 = v(vplb7p000m)-v(xb7p000mn)
 meas tran vce_b7p000m_QL7 max vq_b7p000m_QL7 from=2e-08

@@ -31,9 +31,10 @@ class Sizes:
     upper_load_skew: float = 1.0     # X-side load over reference-side load, sets the threshold offset
     follower_collector_kohm: float = 30.0
     lower_sense_units: int = 30
-    lower_load_kohm: float = 20.0
+    lower_load_kohm: float = 10.0
     lower_gain_units: int = 20
     lower_gain_kohm: float = 15.0
+    lower_gain_degeneration_kohm: float = 3.0
     lower_load_skew: float = 1.0
     lower_input_width: float = 20.0
     lower_input_length: float = 0.5
@@ -131,8 +132,12 @@ def lower_clamp(sizes):
         tail("ML0", "el", sizes.lower_sense_units, sizes, "lower"),
         rppd("RL1", "VPL", "cl1", sizes.lower_load_kohm, "lower"),
         rppd("RL2", "VPL", "cl2", sizes.lower_load_kohm, "lower"),
-        npn("QL1", "dl1", "cl1", "sl", "lower"),
-        npn("QL2", "dl2", "cl2", "sl", "lower"),
+        # The 10 kOhm sense loads and the gain pair's degeneration hold the loop's DC gain near 4 when cold, where it
+        # settles. With 20 kOhm loads and no degeneration the loop held x in a limit cycle near 1 GHz.
+        npn("QL1", "dl1", "cl1", "sl1", "lower"),
+        npn("QL2", "dl2", "cl2", "sl2", "lower"),
+        rppd("RL5", "sl1", "sl", sizes.lower_gain_degeneration_kohm, "lower"),
+        rppd("RL6", "sl2", "sl", sizes.lower_gain_degeneration_kohm, "lower"),
         tail("ML3", "sl", sizes.lower_gain_units, sizes, "lower"),
         # VBL sits about one Vbe over VCLL, so the follower's turn-on tracks its Vbe over temperature.
         rppd("RL3", "VBL", "dl1", sizes.lower_gain_kohm * sizes.lower_load_skew, "lower"),

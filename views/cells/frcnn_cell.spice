@@ -31,10 +31,12 @@ XMU6 VPD VPD du VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XML1 cl1 X el VSS sg13_hv_nmos w=20u l=0.5u ng=4
 XML2 cl2 VCLL el VSS sg13_hv_nmos w=20u l=0.5u ng=4
 XML0 el VBCL VSS VSS sg13_hv_nmos w=30u l=1u ng=30
-XRL1 VPD cl1 VSS rppd w=0.5e-6 l=39.170e-6 b=0
-XRL2 VPD cl2 VSS rppd w=0.5e-6 l=39.170e-6 b=0
-XQL1 dl1 cl1 sl VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQL2 dl2 cl2 sl VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XRL1 VPD cl1 VSS rppd w=0.5e-6 l=19.585e-6 b=0
+XRL2 VPD cl2 VSS rppd w=0.5e-6 l=19.585e-6 b=0
+XQL1 dl1 cl1 sl1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQL2 dl2 cl2 sl2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XRL5 sl1 sl VSS rppd w=0.5e-6 l=5.875e-6 b=0
+XRL6 sl2 sl VSS rppd w=0.5e-6 l=5.875e-6 b=0
 XML3 sl VBCL VSS VSS sg13_hv_nmos w=20u l=1u ng=20
 XRL3 VBL dl1 VSS rppd w=0.5e-6 l=29.377e-6 b=0
 XRL4 VBL dl2 VSS rppd w=0.5e-6 l=29.377e-6 b=0
