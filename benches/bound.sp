@@ -28,8 +28,8 @@ XMRI0 vbi0_ref vbi0_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0 vbi0 0 vbi0_ref 0 1
 IBCL vdd vbcl_ref pwl(0 0 2e-08 10u)
 XMB vbcl_ref vbcl_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
-IBL vdd vbl_ref pwl(0 0 2e-08 30u)
-XRB vbl_ref vbm 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBL vdd vbl_ref pwl(0 0 2e-08 3u)
+XRB vbl_ref vbm 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQB vbm vbm vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
 EBBCL vbcl 0 vbcl_ref 0 1
 EBBL vbl 0 vbl_ref 0 1

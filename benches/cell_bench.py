@@ -22,12 +22,11 @@ VPD = round(VMID + 0.72, 3)
 RISE = 20e-9            # supplies and references ramp gently, which the solver needs at power-up
 TAIL_REFERENCE_UA = 10          # VBCL, as in the clamp decks
 TAIL_REFERENCE_UNITS = 10
-VBL_CURRENT_UA = 50
-VBL_OFFSET_KOHM = 5.0
-# The clamp bench feeds VBL unbuffered, and the lower clamp's gain pair takes its tail's share of that
-# current. The buffered reference here carries only the rest, so that the cell's lower clamp turns on
-# where the clamp bench places it.
-VBL_REFERENCE_UA = VBL_CURRENT_UA - STATE.lower_gain_units * TAIL_REFERENCE_UA / TAIL_REFERENCE_UNITS
+# VBL's diode runs near the lower follower's own current density, so that VBL follows the follower's Vbe over
+# temperature. 72 kOhm would match the old 30 uA through 5 kOhm at tt and 27 C; 65 kOhm sits 21 mV lower, which
+# moves the lower clamp's threshold out far enough to hold abs(x) at 0.95 at excess 1 when hot.
+VBL_REFERENCE_UA = 3            # the clamp decks use the same reference
+VBL_OFFSET_KOHM = 65.0
 CASCODE_UA = 2.5                # SP and SN replica current
 MIRROR_REFERENCE_UA = 5.0
 # VCP and VCM come from a stacked pair, (width, length) in um: a diode of the cascode's length under a

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from cell_bench import write_decks  # noqa: E402
+from cell_bench import VBL_OFFSET_KOHM, VBL_REFERENCE_UA, write_decks  # noqa: E402
 from hasmir.cell.state_node import RPPD_OHM_PER_UM, Sizes  # noqa: E402
 
 SIZES = Sizes()
@@ -32,8 +32,6 @@ WINDOW = 5e-9
 # Bias references of the bench, as the bias block will make them
 TAIL_REFERENCE_UA = 10
 TAIL_REFERENCE_UNITS = 10
-VBL_CURRENT_UA = 50
-VBL_OFFSET_KOHM = 5.0
 
 # HBTs of frcnn_state by collector, base and emitter net. Every probe of a clamp device goes through this table.
 HBTS = {
@@ -72,7 +70,7 @@ def name_of(value):
     return f"{value:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
 
 
-def instance(stem, x_net, load, xin, vcll="vcll"):
+def instance(stem, x_net, load, xin):
     """One frcnn_state with its own rails and VBL reference, so that its currents can be read apart."""
     offset_um = VBL_OFFSET_KOHM * 1000 / RPPD_OHM_PER_UM
     return [
@@ -83,10 +81,12 @@ def instance(stem, x_net, load, xin, vcll="vcll"):
         f"l={SIZES.tail_length:g}u ng={TAIL_REFERENCE_UNITS}",
         f"VPU{stem} vpu{stem} 0 pwl(0 0 {RISE} {VPD})",
         f"VPL{stem} vpl{stem} 0 pwl(0 0 {RISE} {VPD})",
-        f"IBL{stem} vdd vbl{stem} pwl(0 0 {RISE} {VBL_CURRENT_UA}u)",
-        f"XRB{stem} vbl{stem} vbm{stem} 0 rppd w=0.5e-6 l={offset_um:.3f}e-6 b=0",
-        f"XQB{stem} vbm{stem} vbm{stem} {vcll} 0 npn13G2 Nx=1 le=0.9u we=0.07u",
-        f"X{stem} {x_net} vmid vclh {vcll} {xin} {load} vbcl{stem} vbl{stem} vpu{stem} vpl{stem} vdd 0 frcnn_state",
+        f"IBL{stem} vdd vbl{stem}_ref pwl(0 0 {RISE} {VBL_REFERENCE_UA}u)",
+        f"XRB{stem} vbl{stem}_ref vbm{stem} 0 rppd w=0.5e-6 l={offset_um:.3f}e-6 b=0",
+        f"XQB{stem} vbm{stem} vbm{stem} vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u",
+        # VBL is buffered as in the cell bench, because the gain pair's 20 uA would starve a 3 uA diode
+        f"EBL{stem} vbl{stem} 0 vbl{stem}_ref 0 1",
+        f"X{stem} {x_net} vmid vclh vcll {xin} {load} vbcl{stem} vbl{stem} vpu{stem} vpl{stem} vdd 0 frcnn_state",
     ]
 
 
@@ -222,16 +222,15 @@ def deck(form):
             f"meas tran vbl_diode_vbe_m050_v avg vbe_{stem}_diode {window}",
         ]
 
-        # the supply instance has its own VCLL, whose current is what its VBL reference does not pass on
-        lines.append("* supply instance at x = 0, with VCLL of its own")
-        lines.append(f"VCLLs vclls 0 pwl(0 0 {RISE} {VMID - VFS:.4g})")
+        # supply instance; the lower clamp also draws its gain pair's current from the VBL buffer
+        lines.append("* supply instance at x = 0")
         lines.append(f"VXs xsn 0 pwl(0 0 {RISE} {VMID})")
-        lines += instance("s", "xsn", "off", "vmid", vcll="vclls")
+        lines += instance("s", "xsn", "off", "vmid")
         lines.append("")
         measures += [
             f"meas tran ipu avg i(VPUs) {window}",
             f"meas tran ipl avg i(VPLs) {window}",
-            f"meas tran icll avg i(VCLLs) {window}",
+            f"meas tran ibl avg i(EBLs) {window}",
         ]
 
     lines += [".control", f"tran {STEP} {RELEASE + span:.4g} uic"]
@@ -287,7 +286,7 @@ def deck(form):
             lines.append(f"let leak_{tag}_pct = max(leak_upper_{tag}_pct, leak_lower_{tag}_pct)")
             lines.append(echo(f"leak_{tag}_pct"))
         lines.append("let idd_upper_ua = -ipu*1e6")
-        lines.append(f"let idd_lower_ua = (-ipl + {VBL_CURRENT_UA}e-6 - icll)*1e6")
+        lines.append("let idd_lower_ua = -(ipl + ibl)*1e6")
         lines += [echo("idd_upper_ua"), echo("idd_lower_ua")]
         lines.append("let idd_ua = idd_upper_ua + idd_lower_ua")
         lines.append(echo("idd_ua"))

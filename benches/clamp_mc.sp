@@ -26,9 +26,10 @@ IBCLb7p000p vdd vbclb7p000p pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p000p vbclb7p000p vbclb7p000p 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p000p vpub7p000p 0 pwl(0 0 1e-09 2.22)
 VPLb7p000p vplb7p000p 0 pwl(0 0 1e-09 2.22)
-IBLb7p000p vdd vblb7p000p pwl(0 0 1e-09 50u)
-XRBb7p000p vblb7p000p vbmb7p000p 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLb7p000p vdd vblb7p000p_ref pwl(0 0 1e-09 3u)
+XRBb7p000p vblb7p000p_ref vbmb7p000p 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBb7p000p vbmb7p000p vbmb7p000p vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
+EBLb7p000p vblb7p000p 0 vblb7p000p_ref 0 1
 Xb7p000p xb7p000pn vmid vclh vcll xinb7p000p load vbclb7p000p vblb7p000p vpub7p000p vplb7p000p vdd 0 frcnn_state
 
 * excess 7 from x = 0.0, downward
@@ -48,9 +49,10 @@ IBCLb7p000m vdd vbclb7p000m pwl(0 0 1e-09 300u 6e-09 300u 7e-09 10u)
 XMBb7p000m vbclb7p000m vbclb7p000m 0 0 sg13_hv_nmos w=10u l=1u ng=10
 VPUb7p000m vpub7p000m 0 pwl(0 0 1e-09 2.22)
 VPLb7p000m vplb7p000m 0 pwl(0 0 1e-09 2.22)
-IBLb7p000m vdd vblb7p000m pwl(0 0 1e-09 50u)
-XRBb7p000m vblb7p000m vbmb7p000m 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLb7p000m vdd vblb7p000m_ref pwl(0 0 1e-09 3u)
+XRBb7p000m vblb7p000m_ref vbmb7p000m 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBb7p000m vbmb7p000m vbmb7p000m vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
+EBLb7p000m vblb7p000m 0 vblb7p000m_ref 0 1
 Xb7p000m xb7p000mn vmid vclh vcll xinb7p000m load vbclb7p000m vblb7p000m vpub7p000m vplb7p000m vdd 0 frcnn_state
 
 .control

@@ -91,8 +91,8 @@ XMRI0p vbi0p_ref vbi0p_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0p vbi0p 0 vbi0p_ref 0 1
 IBCLp vdd vbclp_ref pwl(0 0 2e-08 10u)
 XMBp vbclp_ref vbclp_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
-IBLp vdd vblp_ref pwl(0 0 2e-08 30u)
-XRBp vblp_ref vbmp 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLp vdd vblp_ref pwl(0 0 2e-08 3u)
+XRBp vblp_ref vbmp 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBp vbmp vbmp vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
 EBBCLp vbclp 0 vbclp_ref 0 1
 EBBLp vblp 0 vblp_ref 0 1
@@ -231,8 +231,8 @@ XMRI0m vbi0m_ref vbi0m_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0m vbi0m 0 vbi0m_ref 0 1
 IBCLm vdd vbclm_ref pwl(0 0 2e-08 10u)
 XMBm vbclm_ref vbclm_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
-IBLm vdd vblm_ref pwl(0 0 2e-08 30u)
-XRBm vblm_ref vbmm 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLm vdd vblm_ref pwl(0 0 2e-08 3u)
+XRBm vblm_ref vbmm 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBm vbmm vbmm vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
 EBBCLm vbclm 0 vbclm_ref 0 1
 EBBLm vblm 0 vblm_ref 0 1

@@ -78,8 +78,8 @@ XMRI0s vbi0s_ref vbi0s_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0s vbi0s 0 vbi0s_ref 0 1
 IBCLs vdd vbcls_ref pwl(0 0 2e-08 10u)
 XMBs vbcls_ref vbcls_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
-IBLs vdd vbls_ref pwl(0 0 2e-08 30u)
-XRBs vbls_ref vbms 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLs vdd vbls_ref pwl(0 0 2e-08 3u)
+XRBs vbls_ref vbms 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBs vbms vbms vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
 EBBCLs vbcls 0 vbcls_ref 0 1
 EBBLs vbls 0 vbls_ref 0 1
@@ -184,8 +184,8 @@ XMRI0a10 vbi0a10_ref vbi0a10_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0a10 vbi0a10 0 vbi0a10_ref 0 1
 IBCLa10 vdd vbcla10_ref pwl(0 0 2e-08 10u)
 XMBa10 vbcla10_ref vbcla10_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
-IBLa10 vdd vbla10_ref pwl(0 0 2e-08 30u)
-XRBa10 vbla10_ref vbma10 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLa10 vdd vbla10_ref pwl(0 0 2e-08 3u)
+XRBa10 vbla10_ref vbma10 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBa10 vbma10 vbma10 vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
 EBBCLa10 vbcla10 0 vbcla10_ref 0 1
 EBBLa10 vbla10 0 vbla10_ref 0 1
@@ -273,8 +273,8 @@ XMRI0b11 vbi0b11_ref vbi0b11_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0b11 vbi0b11 0 vbi0b11_ref 0 1
 IBCLb11 vdd vbclb11_ref pwl(0 0 2e-08 10u)
 XMBb11 vbclb11_ref vbclb11_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
-IBLb11 vdd vblb11_ref pwl(0 0 2e-08 30u)
-XRBb11 vblb11_ref vbmb11 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLb11 vdd vblb11_ref pwl(0 0 2e-08 3u)
+XRBb11 vblb11_ref vbmb11 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBb11 vbmb11 vbmb11 vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
 EBBCLb11 vbclb11 0 vbclb11_ref 0 1
 EBBLb11 vblb11 0 vblb11_ref 0 1
@@ -347,8 +347,8 @@ XMRI0off vbi0off_ref vbi0off_ref 0 0 sg13_hv_nmos w=10u l=5u ng=1
 EBI0off vbi0off 0 vbi0off_ref 0 1
 IBCLoff vdd vbcloff_ref pwl(0 0 2e-08 10u)
 XMBoff vbcloff_ref vbcloff_ref 0 0 sg13_hv_nmos w=10u l=1u ng=10
-IBLoff vdd vbloff_ref pwl(0 0 2e-08 30u)
-XRBoff vbloff_ref vbmoff 0 rppd w=0.5e-6 l=9.792e-6 b=0
+IBLoff vdd vbloff_ref pwl(0 0 2e-08 3u)
+XRBoff vbloff_ref vbmoff 0 rppd w=0.5e-6 l=127.301e-6 b=0
 XQBoff vbmoff vbmoff vcll 0 npn13G2 Nx=1 le=0.9u we=0.07u
 EBBCLoff vbcloff 0 vbcloff_ref 0 1
 EBBLoff vbloff 0 vbloff_ref 0 1

@@ -143,7 +143,7 @@ def quiet_values(**changes):
               "ilm100": 1.5e-6, "ilm102": 1.53e-6,
               "b7p000p": 1.5 + 1.01 * 0.35, "b7p090p": 1.5 + 1.0 * 0.35,
               "b7p000m": 1.5 - 1.0 * 0.35, "b7p090m": 1.5 - 1.0 * 0.35,
-              "ipu": -40e-6, "ipl": -10e-6, "icll": 20e-6, "ramp_ns": 1e-9}
+              "ipu": -40e-6, "ipl": -10e-6, "ibl": -20e-6, "ramp_ns": 1e-9}
     for excess in (1, 3, 5, 7):
         if excess < 7:
             values[f"b{excess}p000p"] = 1.5 + 0.35
@@ -205,7 +205,29 @@ def test_leak_is_the_clamp_current_over_iunit_in_either_order(tmp_path):
 def test_supply_counts_both_rails_and_the_vbl_line(tmp_path):
     _, figures = control_figures(quiet_values(), tmp_path)
     assert figures["idd_upper_ua"] == pytest.approx(40.0)
-    assert figures["idd_lower_ua"] == pytest.approx(10.0 + clamp_decks.VBL_CURRENT_UA - 20.0)
+    assert figures["idd_lower_ua"] == pytest.approx(30.0)
+
+
+def test_a_missing_vbl_read_gives_no_supply(tmp_path):
+    _, figures = control_figures(quiet_values(ibl="nosuchvector"), tmp_path)
+    assert figures["idd_upper_ua"] == pytest.approx(40.0)
+    assert "idd_lower_ua" not in figures and "idd_ua" not in figures
+
+
+def test_both_benches_place_vbl_alike():
+    import cell_bench
+
+    def reference(lines):
+        return sorted(line.split(" ", 1)[1] for line in lines if line.startswith(("XRBs ", "XQBs ")))
+
+    clamp = clamp_decks.deck("short").splitlines()
+    cell = cell_bench.shared_lines(stem="s")
+    assert reference(clamp) == reference(cell) != []
+    for lines in (clamp, cell):
+        (feed,) = [line for line in lines if line.startswith("IBLs ")]
+        assert feed.startswith("IBLs vdd vbls_ref ")
+        assert feed.rstrip(")").split()[-1] == f"{cell_bench.VBL_REFERENCE_UA:g}u"
+        assert [line for line in lines if re.fullmatch(r"E\w+ vbls 0 vbls_ref 0 1", line)]
 
 
 def test_largest_vce_over_devices_in_either_order(tmp_path):
@@ -349,8 +371,8 @@ def test_a_missing_replica_or_half_scale_read_gives_no_leak(tmp_path):
 
 
 def test_supply_just_past_the_budget(tmp_path):
-    # 40 uA upper and 26.1 uA lower: 10.1 uA from VPL and the 50 uA VBL current less 34 uA into VCLL
-    _, over = control_figures(quiet_values(ipu=-40e-6, ipl=-10.1e-6, icll=34e-6), tmp_path)
-    _, under = control_figures(quiet_values(ipu=-40e-6, ipl=-9.9e-6, icll=34e-6), tmp_path)
+    # 40 uA upper and 26.1 uA lower: 10.1 uA from VPL and 16 uA from the VBL buffer
+    _, over = control_figures(quiet_values(ipu=-40e-6, ipl=-10.1e-6, ibl=-16e-6), tmp_path)
+    _, under = control_figures(quiet_values(ipu=-40e-6, ipl=-9.9e-6, ibl=-16e-6), tmp_path)
     assert over["idd_ua"] == pytest.approx(66.1, rel=1e-6)
     assert misses("clamp_supply", over) and not misses("clamp_supply", under)
