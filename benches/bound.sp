@@ -9,9 +9,9 @@ VCLH vclh 0 pwl(0 0 2e-08 1.85)
 VCLL vcll 0 pwl(0 0 2e-08 1.15)
 VLOAD load 0 pwl(0 0 2e-08 {vdd} 3e-07 {vdd} 3.0005e-07 0)
 
-* The lower clamp oscillates near 1 GHz at its bound at tt and fast, which steps of about 25 ps
-* resolve and the solver's own step control does not. The corners of VSTEP, one every 100 ps
-* from the release, hold the step there, while the power-up runs at up to 1 ns.
+* Steps of about 25 ps resolved the first lower clamp's oscillation near 1 GHz at its bound,
+* which the solver's own step control did not. The corners of VSTEP, one every 100 ps from
+* the release, hold the step there, while the power-up runs at up to 1 ns.
 .options klu
 VSTEP step 0 pulse(0 1 3e-07 1e-10 1e-10 1e-10 4e-10)
 RSTEP step 0 1k

@@ -149,9 +149,9 @@ def deck(folder=None):
     lines += ["* rails and lines ramp up from zero"] + rails(ramp=True)
     lines += [f"VLOAD load 0 pwl(0 0 {RISE} {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + FALL:.6g} 0)", ""]
 
-    lines += ["* The lower clamp oscillates near 1 GHz at its bound at tt and fast, which steps of about 25 ps",
-              "* resolve and the solver's own step control does not. The corners of VSTEP, one every 100 ps",
-              "* from the release, hold the step there, while the power-up runs at up to 1 ns.",
+    lines += ["* Steps of about 25 ps resolved the first lower clamp's oscillation near 1 GHz at its bound,",
+              "* which the solver's own step control did not. The corners of VSTEP, one every 100 ps from",
+              "* the release, hold the step there, while the power-up runs at up to 1 ns.",
               ".options klu",
               f"VSTEP step 0 pulse(0 1 {RELEASE:.6g} {BREAK:.6g} {BREAK:.6g} {BREAK:.6g} {4 * BREAK:.6g})",
               "RSTEP step 0 1k", ""]

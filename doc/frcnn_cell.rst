@@ -189,9 +189,9 @@ The benches and their hand comparisons are in their own documents.
      - missed, mean + 3 sigma over 40 samples at tt
    * - tau (ns)
      - 20 to 40
-     - 31.2
-     - 36.7
-     - 26.4
+     - 31.1
+     - 36.5
+     - 26.3
      - met on the schematic
    * - supply (uA)
      - 150
@@ -219,10 +219,10 @@ The benches and their hand comparisons are in their own documents.
      - met
    * - state_bound (abs(x))
      - 1.05
-     - 1.054
-     - 1.029
-     - 1.066
-     - missed at tt and fast, the lower clamp oscillates at its bound
+     - 1.019
+     - 1.013
+     - 1.024
+     - met on the schematic
 
 The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, and counts the cell's
 VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA. The
@@ -250,9 +250,8 @@ Open points of the cell, each on the pending list or in the design review table:
 - The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.
 - The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the
   shared clamp bias is built.
-- The lower clamp oscillates near 1 GHz once it holds x at -1 against an excess of 5 or more at tt
-  (3 or more at fast), and the swing takes x to -1.054 (tt) and -1.066 (fast) with the drive-limit
-  template. The clamp bench shows the same on the state node alone.
+- The lower clamp sources 18 % to 19 % of Iunit at x = -0.9 at 125 C, and its gain pair QL2
+  saturates at 125 C (Full-range clamp study, First attempts at the rebuilt clamp).
 
 The bound bench also found that the self-feedback A11 reaches X several nanoseconds late, so that
 x ramps towards the bound 24 % to 37 % slower than (drive - x) / tau (Bound bench, Comparison with

@@ -8,8 +8,9 @@ arriving at the fastest corner, where tau is 24 ns. X then ramps at about 7 VFS 
 0.1 V/ns, and the clamp must stop it within 17.5 mV of the bound.
 
 This document records the attempts made to find such a clamp, the clamp that was chosen and put
-into the state node's schematic, and its figures. The chosen clamp does not hold the bound yet, so
-the state_bound finding of the first design review stays open.
+into the state node's schematic, and its figures. The chosen clamp, with the stable lower clamp
+described under the first attempts at the rebuilt clamp, holds the bound at every corner and
+temperature without mismatch, but not at 3 sigma of mismatch.
 
 Figures come from two sources. The attempts on the plan's list were run on a study model with
 the kit's npn13G2 at tt and ideal tails, loads, Cx and Rx (``studies/clamp/attempts.py``, whose
@@ -141,12 +142,13 @@ in normal operation.
 The lower clamp must source current into X, which an npn can do only from its emitter. Its input
 is an hv NMOS pair with X and VCLL on the gates, because an npn13G2 with its base on X would draw
 about 2 % of Iunit from X over the whole normal range, and its Vce would pass 1.4 V as X swings.
-The pair's rppd loads hang from VPL and drive an npn gain pair (20 units, 15 kOhm loads from
-VBL), which drives an npn follower with its collector on VPL and its emitter on X. VBL is a new
-bias line, one Vbe and a drop on 5 kOhm of rppd over VCLL, so the follower's turn-on tracks its Vbe
-over temperature. An earlier form pulled the follower's base up from a fixed rail and leaked up to
-several Iunit at 125 C. A form with an hv PMOS steering pair into X reached only -1.09 on the study
-model.
+The pair's 10 kOhm rppd loads hang from VPL and drive an npn gain pair (20 units, 3 kOhm of rppd
+in each emitter, 15 kOhm loads from VBL), which drives an npn follower with its collector on VPL
+and its emitter on X. VBL is a new bias line, one Vbe and a drop over VCLL, so the follower's
+turn-on tracks its Vbe over temperature. The benches make it from a diode-connected npn13G2 at
+3 uA with 65 kOhm of rppd above it, through a buffer. An earlier form pulled the follower's base up
+from a fixed rail and leaked up to several Iunit at 125 C. A form with an hv PMOS steering pair
+into X reached only -1.09 on the study model.
 
 VPU and VPL are separate pins so that the bench can read each clamp's current, and the cell ties
 both to VPD. The planned levels stay as they are: VFS = 0.35 V, VMID = 1.5 V, Iunit = 1.5 uA.
@@ -154,9 +156,11 @@ both to VPD. The planned levels stay as they are: VFS = 0.35 V, VMID = 1.5 V, Iu
 Figures of the chosen clamp
 ---------------------------
 
-The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the schematic of
-``frcnn_state`` with Cx drawn at 96 fF, with the clamp bench's short form (excess 7 from x = 0 and 0.9, both signs) at
-the three corners and three temperatures. The excess is in units of the corner's own Iunit.
+The figures below are of the first lower clamp, with 20 kOhm sense loads, no degeneration and VBL
+from 30 uA through 5 kOhm, before the stable lower clamp replaced it. They are from ``signoff run
+signoff/frcnn_cell.toml`` on the schematic of ``frcnn_state`` with Cx drawn at 96 fF, with the
+clamp bench's short form (excess 7 from x = 0 and 0.9, both signs) at the three corners and three
+temperatures. The excess is in units of the corner's own Iunit.
 
 .. list-table::
    :header-rows: 1
@@ -555,7 +559,8 @@ First attempts at the rebuilt clamp
 
 Four forms of the clamp were tried in the state node with kit devices. Each is kept as a
 patch on ``hasmir/cell/state_node.py`` (and ``frcnn.py``) in ``studies/clamp/rebuilt``, so that it can
-be applied to a copy and run again. None was kept in the product.
+be applied to a copy and run again. The stable lower clamp is now in the product, and the other
+three were not kept.
 
 **Steered bias, first form** (an earlier state of ``steered_bias.patch``, not kept). An hv PMOS pair (4 um by
 1 um) with X and VMID on its gates steers 5 uA from a PMOS mirror to one of two diode-connected
@@ -669,32 +674,226 @@ state. The leak at x = -0.9 rose to 11 % to 16 %. Its Vce was not read, since th
 HBTs does not name the new devices. The plan's rule that this device has an unsteered tail needs a
 tail small enough, or a matched return of its base current, for that offset to fit the offset row.
 
-**A stable lower clamp** (``lower_stable.patch``). The clamp bench's lower instances below 125 C
-do not settle: the loop from X through the hv NMOS pair, the npn gain pair and the follower back
-to X holds a limit cycle near 1 GHz, with x between -0.85 and -1.077, so the committed lower
-clamp's peak is the amplitude of that cycle. Copies of the clamp bench's decks, with the state
-node edited and the lower instance's X written out, were run for the last 10 ns of the run. Sense
-loads of 10 kOhm in place of 20 kOhm (first-stage gain halved) alone still rang at the fast corner
-and -40 C (-1.055 to -0.920). With 3 kOhm of rppd in each emitter of the gain pair as well, the
-loop settled at every corner and temperature tried, and ``signoff sim signoff/frcnn_cell.toml
-clamp --schematic`` on that copy met clamp_bound at all nine runs (1.043 to 1.047, the upper clamp
-now the larger). The lower gain made the lower threshold softer when hot: the leak at x = -0.9
-rose to 41 % to 51 % of Iunit at 125 C (from 6 % to 9 %), and at -0.97 to 383 % to 423 %. With
-1.5 kOhm of degeneration the cold peak was 1.045 and the leak at -0.9 at tt and 125 C was 25 %.
-Running the VBL reference's diode at 3 uA (70 kOhm of offset, the same VBL at 27 C) instead of
-30 uA took that hot leak to 18 % and at -0.97 to 206 %, since the follower's reference then sits
-nearer the follower's own current density, with a cold peak of 1.039 and a hot one of 1.033. At
-slow and 125 C the 1.5 kOhm form leaked 0.053 % of Iunit at x = -0.5, within clamp_leak_050.
-Every leak figure in this paragraph is the bench's earlier read at the release, which the clamp
-bench's document shows to carry a solver spike. These runs were not repeated on the bench's new
-settled-level rows, so clamp_level at excess 1
-when hot, where the softer threshold costs most, is not known. The form is not in the product
-yet for that reason.
+**A stable lower clamp** (``lower_stable.patch``, kept). The first lower clamp held a limit cycle
+near 1 GHz below 125 C. The loop from X through the hv NMOS pair, the npn gain pair and the
+follower back to X swung x between -0.85 and -1.077, so that clamp's peak and settled levels were
+points on the cycle. The kept form halves the sense loads to 10 kOhm and puts 3 kOhm of rppd in
+each emitter of the gain pair (RL5 and RL6), which cuts the loop's gain (section Loop gain of the
+lower clamp). VBL now comes from a diode at 3 uA with 65 kOhm of rppd above it, in place of 30 uA
+through 5 kOhm, because a diode near the follower's own current density follows the follower's Vbe
+more closely over temperature. Both benches buffer VBL. Fed unbuffered at 23 uA, the clamp bench's
+diode kept only about 1 uA once the gain pair had taken its tail's share, and VBL sat 0.17 V low.
+
+Three forms were run through the clamp bench at the three corners and at -40 C, 27 C and 125 C,
+and for each run a copy of its deck wrote out X of every instance for the last 10 ns:
+
+- 1.5 kOhm of degeneration and 72 kOhm of offset, which puts VBL 0.910 V over VCLL at tt and 27 C,
+  where 30 uA through 5 kOhm put it. At -40 C the excess 7 cases still rang at 1.3 GHz to 1.7 GHz
+  and died out only slowly, with 0.0018 to 0.014 of x left over the last 5 ns. At 125 C the lower
+  clamp held only 0.945 to 0.950 at excess 1, against 0.970 to 0.974 for the first lower clamp.
+- 3 kOhm of degeneration with the same VBL. Every case settled, to less than 0.0002 of x over the
+  last 5 ns, but the level at excess 1 and 125 C fell to 0.933 to 0.941.
+- 3 kOhm and 65 kOhm of offset, which puts VBL 21 mV under the old line at 27 C (0.889 V over
+  VCLL), 41 mV under it at 125 C and 7 mV under it at -40 C. Every case settled in the same way,
+  and the level at excess 1 and 125 C rose to 0.951 to 0.958. This form was kept.
+
+The table gives the kept form's figures from ``signoff sim signoff/frcnn_cell.toml clamp
+--schematic --corner C --at temp=T`` for C = tt, slow and fast and T = -40, 27 and 125. The peak
+is that of both clamps, with the lower clamp's own peak in parentheses, and the leaks are the lower
+clamp's in % of Iunit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 7 13 9 9 9 9 9 9 9
+
+   * - corner
+     - temp, C
+     - peak abs(x) (lower)
+     - least settled abs(x)
+     - largest settled abs(x)
+     - leak at -0.5
+     - leak at -0.9
+     - leak at -0.97
+     - largest Vce, V
+     - both clamps, uA
+   * - tt
+     - -40
+     - 1.0463 (1.0386)
+     - 0.9772
+     - 1.0065
+     - 0.0001
+     - 0.23
+     - 47
+     - 1.551
+     - 107.7
+   * - tt
+     - 27
+     - 1.0458 (1.0366)
+     - 0.9687
+     - 1.0084
+     - 0.0014
+     - 2.8
+     - 102
+     - 1.397
+     - 108.3
+   * - tt
+     - 125
+     - 1.0445 (1.0389)
+     - 0.9540
+     - 1.0114
+     - 0.035
+     - 18.7
+     - 170
+     - 1.173
+     - 109.2
+   * - slow
+     - -40
+     - 1.0456 (1.0360)
+     - 0.9750
+     - 1.0047
+     - 0.0002
+     - 0.19
+     - 55
+     - 1.588
+     - 106.1
+   * - slow
+     - 27
+     - 1.0448 (1.0334)
+     - 0.9661
+     - 1.0059
+     - 0.0010
+     - 2.5
+     - 119
+     - 1.438
+     - 106.9
+   * - slow
+     - 125
+     - 1.0430 (1.0337)
+     - 0.9506
+     - 1.0076
+     - 0.027
+     - 18.4
+     - 199
+     - 1.227
+     - 108.0
+   * - fast
+     - -40
+     - 1.0471 (1.0413)
+     - 0.9796
+     - 1.0099
+     - 0.00004
+     - 0.30
+     - 41
+     - 1.517
+     - 109.4
+   * - fast
+     - 27
+     - 1.0470 (1.0403)
+     - 0.9715
+     - 1.0126
+     - 0.0020
+     - 3.2
+     - 88
+     - 1.359
+     - 109.7
+   * - fast
+     - 125
+     - 1.0465 (1.0447)
+     - 0.9576
+     - 1.0186
+     - 0.044
+     - 19.2
+     - 146
+     - 1.124
+     - 110.3
+
+clamp_bound, clamp_level and clamp_level_top are met at all nine runs, and the upper clamp now
+sets the peak. The least settled abs(x) is the lower clamp's at excess 1, lowest at slow and
+125 C, and the largest is the lower clamp's at excess 7 at fast and 125 C. clamp_leak_050 reads
+0.082 % of Iunit at most, the upper clamp's at slow and 125 C. The lower clamp's HBTs stay under
+1.09 V, and the largest Vce is still that of the upper steering device. The clamps draw what they
+drew before within 0.3 uA. The VBL reference's own current is not part of that figure.
+
+The price is the lower clamp's leak inside the range when hot. At x = -0.9 and 125 C it sources
+18 % to 19 % of Iunit, against 6 % to 9 % for the first lower clamp in the release read, and at
+-0.97 it sources 146 % to 199 %. The stretch row clamp_leak misses at 27 C and 125 C, and
+clamp_leak_097 at every temperature.
+
+Over 40 mismatch samples at tt and 27 C (``signoff sim signoff/frcnn_cell.toml clamp_mc
+--schematic --corner tt --samples 40``) the peak had a mean of 1.047 and a sigma of 0.0099, so the
+3 sigma figure of clamp_bound_mismatch is 1.077, against 1.096 for the first lower clamp with Cx
+at 70 fF. On the whole cell, ``signoff sim signoff/frcnn_cell.toml bound --schematic`` reads a
+largest abs(x) of 1.019 at tt, 1.013 at slow and 1.024 at fast (1.054, 1.029 and 1.066 before), so
+state_bound is met at the three corners on the schematic. ``signoff sim signoff/frcnn_cell.toml
+weight --schematic`` reads weight_error at 1.34 % FS at tt, 3.44 % at slow and 1.58 % at fast
+(1.35, 3.48 and 1.58 before). The full form of the clamp bench (``signoff sim
+signoff/frcnn_cell.toml clamp_full --schematic --corner tt``) read a peak of 0.989, 1.011, 1.029
+and 1.046 at excess 1, 3, 5 and 7, so the stretch row clamp_bound_range is met at 1.029.
 
 What the attempts show is that the steering pair has to be sharper than one MOS pair at a
 few uA can be at VFS = 0.35 V, that every idle current returned to X must come from chains of long
 devices at equal drain voltages, and that an npn on X with a standing tail brings an offset that
 has to be returned as well.
+
+Loop gain of the lower clamp
+----------------------------
+
+Near its bound the lower clamp is a loop from X back to X. When X falls, the hv NMOS sense pair
+moves its outputs cl1 and cl2 apart, the npn gain pair turns that into a rise of dl2, and the
+follower QL7 carries the rise back to X. At DC the follower passes dl2 to X with a gain of
+Rx / (Rx + 1/gm), about 0.99, so the loop gain is the product of the two pairs' gains.
+
+We take the operating point at excess 7, tt and 27 C, where the follower carries about 10.5 uA and
+both pairs sit near balance:
+
+- Sense pair. Each device carries 15 uA. A separate DC sweep of the gate by 1 mV either way on one
+  sg13_hv_nmos of the pair's size (20 um by 0.5 um, four fingers, source held at its 0.404 V, drain
+  at 2.07 V) gives gm = 0.278 mS, or 18.5 per V, which is moderate inversion. With one gate moving,
+  cl1 - cl2 moves by gm RL = 0.278 mS x 10 kOhm = 2.78 times as much.
+- Gain pair. Each device carries 10 uA, so re = 1.018 VT / Ic = 1.018 x 25.9 mV / 10 uA =
+  2.63 kOhm, where 1.018 is the emission coefficient of the kit's npn13G2. The follower sees dl2
+  alone, which moves by RL4 / (2 (re + RE)) = 15 kOhm / (2 x 5.63 kOhm) = 1.33 times cl1 - cl2.
+- Loop gain at DC: T0 = 2.78 x 1.33 x 0.99 = 3.7.
+
+The clamp bench checks this through the clamp's conductance at X, which the loop raises from the
+follower's gm to gm (1 + T0). Between excess 5 and excess 7 the follower carries 7.5 uA and
+10.5 uA, 9.0 uA on average, so gm = 9.0 uA / (1.018 x 25.9 mV) = 0.34 mS and the clamp should
+take 0.34 mS x 4.7 = 1.6 mS. The lower clamp's settled levels in the bench at tt and 27 C, 0.9960
+at excess 5 and 1.0018 at excess 7, put the extra 2 Iunit (3.0 uA) on 2.03 mV of X, which is 1.48 mS. At -40 C
+(gm of the sense device 0.328 mS, re = 2.04 kOhm) the hand figures are T0 = 4.8 and 2.6 mS, and
+the bench's levels of 0.9946 and 0.9983 give 2.34 mS. Both hand figures are about 10 % high.
+
+Degeneration settles the loop because it lowers the gain pair's gain from RL4 / (2 re) to
+RL4 / (2 (re + RE)) and leaves the loop's poles where they are. The loop has three nodes with time
+constants of a fraction of a nanosecond: X, where about 121 fF sees the follower's 1/gm of 2.5 kOhm
+(0.30 ns), the sense outputs on 10 kOhm, and the gain pair's outputs on 15 kOhm. With three
+poles that close together, a loop rings once its DC gain passes a few units (8 for three equal
+poles), and the gain is highest when cold, where VT is smallest. The other two time constants were
+not worked out. At -40 C and tt the same calculation gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - sense loads, degeneration
+     - T0 at -40 C
+     - clamp bench, excess 7 at -40 C
+   * - 20 kOhm, none (the first lower clamp)
+     - 24
+     - limit cycle between -0.85 and -1.077
+   * - 10 kOhm, none
+     - 12
+     - rang at fast and -40 C in an earlier copy with the old VBL (-1.055 to -0.920)
+   * - 10 kOhm, 1.5 kOhm
+     - 6.9
+     - rang at 1.3 GHz to 1.7 GHz, 0.0018 to 0.014 of x left over the last 5 ns
+   * - 10 kOhm, 3 kOhm
+     - 4.8
+     - settled, under 0.0002 of x over the last 5 ns
+
+So the loop rang when cold at a DC gain of 6.9 and settled at 4.8, and at 125 C the kept form's
+gain falls to about 2.5, because gm falls and re rises with temperature. The same lower gain
+is what makes the lower threshold softer, and so the hot leak inside the range higher.
 
 Rebuilt clamp on the study model
 --------------------------------
@@ -864,11 +1063,10 @@ What the next issue uses
 
 VFS = 0.35 V and Iunit = 1.5 uA stay as planned. The clamp bias is VBCL at 1 uA per tail unit, 54
 units for the upper clamp and 50 for the lower one, plus the VBL line. The range that the clamp
-holds is not stated yet. The committed lower clamp holds a limit cycle near 1 GHz below 125 C, so
-its bound figures are that cycle's amplitude, and a stable lower clamp comes first
-(``lower_stable.patch`` above, with its hotter leak still to be measured on the settled-level
-rows). The lever run puts the threshold's place next: a line at x = 0.98 brings the study model's
-sum to 1.0496 with one instance a side, while more instances at the same current make the sum
+holds is not stated yet. The stable lower clamp meets clamp_bound and state_bound without
+mismatch, but its 3 sigma peak of 1.077 misses the bound, and it leaks 18 % to 19 % of Iunit at
+x = -0.9 when hot. The lever run puts the threshold's place next: a line at x = 0.98 brings the
+study model's sum to 1.0496 with one instance a side, while more instances at the same current make the sum
 worse. The rebuilt clamp on the study model (R3 above) keeps its peaks under 1.05 but still
 oscillates at -40 C, spreads its returned idle current by 4.4 % of Iunit at 3 sigma and draws
 91.5 uA. The steered bias, the lower clamp's npn sense pair and the cascode under X stay open,

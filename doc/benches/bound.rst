@@ -63,28 +63,29 @@ instance driven down that ends at the upper bound (drive_limit) is read there.
 Time step
 ---------
 
-The lower clamp oscillates at its bound at tt and fast, near 0.9 GHz to 1 GHz, and the peak of
-that oscillation is the bench's largest figure. ngspice's own step control does not resolve it.
+The first lower clamp oscillated at its bound at tt and fast, near 0.9 GHz to 1 GHz, and the peak
+of that oscillation was the bench's largest figure. ngspice's own step control does not resolve it.
 With the step bounded at 1 ns every step is 1 ns long, and with reltol at 1e-4 or trtol at 1 the
 steps stay near 300 ps, and either way the amplitude reads low. The deck therefore places a
 breakpoint every 100 ps from the release (the source VSTEP), which gives steps of about 25 ps
 there, and lets the power-up run at steps of up to 1 ns. On the drive_limit_low instance alone at
 tt, the peak read 1.0545 with uniform steps of 20 ps (1.0539 with gear integration), 1.0544 with a
 breakpoint every 50 ps and 1.0538 with one every 100 ps. Uniform steps of 100 ps to 1 ns, in
-earlier forms of the deck, read 1.051 down to 1.036.
+earlier forms of the deck, read 1.051 down to 1.036. The stable lower clamp settles in every case
+(below), and the deck keeps the same steps.
 
 The slowest case to reach its bound is two_cell driven down, at its peak 38 ns after the release at
 the slow corner. With the run extended to 80 ns after the release, no instance at any corner read a
 peak after 50 ns that was higher than the one before it by more than 0.00003.
 
-One run takes 2 min to 2.5 min (below), almost all of it in the 50 ns after the release.
+One run of the first lower clamp took 2 min to 2.5 min, almost all of it in the 50 ns after the
+release.
 
 Results
 -------
 
-The figures are from ``signoff sim signoff/frcnn_cell.toml bound --schematic --corner C`` at each
-corner, on the committed schematic. The row is missed at tt and at fast, by the lower clamp's
-oscillation with the drive-limit template.
+The figures are from ``signoff sim signoff/frcnn_cell.toml bound --schematic``, which runs the
+three corners, on the schematic with the stable lower clamp. The row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -99,45 +100,45 @@ oscillation with the drive-limit template.
      - fast, down
    * - ccd_row8, row_excess
      - 0.9994
-     - 1.0103
+     - 0.9876
      - 0.9898
-     - 0.9945
-     - 1.0044
-     - 1.0208
-   * - drive_limit
-     - 1.0193
-     - 1.0193
-     - 1.0126
-     - 1.0126
-     - 1.0223
-     - 1.0223
-   * - drive_limit_low
-     - 1.0538
-     - 1.0538
-     - 1.0285
-     - 1.0285
-     - 1.0662
-     - 1.0662
-   * - noise_removal
-     - 1.0127
-     - 1.0308
-     - 1.0054
-     - 1.0171
-     - 1.0162
-     - 1.0466
-   * - two_cell
-     - 1.0041
-     - 0.9956
-     - 0.9951
-     - 0.9781
-     - 1.0084
+     - 0.9794
      - 1.0046
+     - 0.9972
+   * - drive_limit
+     - 1.0194
+     - 1.0194
+     - 1.0126
+     - 1.0126
+     - 1.0222
+     - 1.0222
+   * - drive_limit_low
+     - 1.0172
+     - 1.0172
+     - 1.0080
+     - 1.0080
+     - 1.0242
+     - 1.0242
+   * - noise_removal
+     - 1.0128
+     - 1.0070
+     - 1.0054
+     - 0.9968
+     - 1.0163
+     - 1.0150
+   * - two_cell
+     - 1.0042
+     - 0.9755
+     - 0.9951
+     - 0.9603
+     - 1.0087
+     - 0.9845
    * - peak_abs_x
-     - 1.0538
+     - 1.0194
      -
-     - 1.0285
+     - 1.0126
      -
-     - 1.0662
+     - 1.0242
      -
 
 .. list-table::
@@ -149,25 +150,17 @@ oscillation with the drive-limit template.
      - slow
      - fast
    * - row state_bound (max 1.05)
-     - missed
      - met
-     - missed
-   * - time of ``time signoff sim``, one ngspice thread
-     - 2 min 15 s
-     - 2 min 2 s
-     - 2 min 30 s
+     - met
+     - met
 
-The upper clamp holds every case under 1.023. At the lower bound, the cases with an excess of 5 or
-more (drive_limit_low, noise_removal) keep oscillating, at tt and fast, for as long as the drive
-lasts. At tt drive_limit_low swings from x = -0.90 to -1.054 at 906 MHz, and at fast from -0.86 to
--1.066 at 981 MHz. At fast the excess of 3 of ccd_row8 is enough as well (-0.96 to -1.021 at
-1014 MHz). At slow (125 C) the oscillation dies down to a ripple of under 0.003 within 30 ns, and
-two_cell driven down settles at -0.976, where the lower clamp's leak meets its excess of 1.5.
-
-The clamp bench's instance at excess 7 from x = 0, run with its waveform written out at tt and
-27 C, oscillates in the same way on the state node alone (-0.89 to -1.065), so the oscillation
-belongs to the lower clamp and not to the cell around it. There the clamp bench's lower peak is
-that of the oscillation, and its settled_lower_x, read at one instant, is a point on it.
+Both clamps hold every case under 1.025. The largest is the lower clamp's with drive_limit_low at
+fast, and the upper clamp's largest is 1.022 with drive_limit at fast. A copy of each run's deck
+that wrote out x of every instance showed every case settled: over the last 10 ns no instance moved
+by more than 0.0024 of x, and that one (two_cell driven down at slow, which settles at -0.960)
+was still creeping toward its level. The first lower clamp read 1.054 at tt, 1.029 at slow and
+1.066 at fast, where drive_limit_low and noise_removal oscillated at its bound near 0.9 GHz to
+1 GHz (Full-range clamp study, First attempts at the rebuilt clamp).
 
 Comparison with a hand calculation
 ----------------------------------

@@ -37,7 +37,10 @@ Every supply and line ramps from zero in the first nanosecond, because the kit's
 often fail to find a DC operating point for the whole node. The tail line VBCL of each instance
 comes from a diode-connected reference of ten tail units fed 10 uA, and it gets 300 uA for its
 first 6 ns, because 100 units of hv NMOS gate would otherwise take over 100 ns to charge. VBL comes
-from a diode-connected npn13G2 and 5 kOhm of rppd on VCLL, fed 50 uA. LOAD holds X at its start
+from a diode-connected npn13G2 on VCLL with 65 kOhm of rppd above it, fed 3 uA, through an ideal
+buffer as in the cell bench. The buffer is needed because the gain pair's 20 uA tail flows from
+VBL. Fed unbuffered at 23 uA, the diode kept only about 1 uA at tt and 27 C and VBL sat 0.17 V low.
+LOAD holds X at its start
 value until t = 40 ns and is released in 50 ps. At the same time the drive of (1 + excess) Iunit
 steps into X. The bench makes Iunit from a replica of Rx at the same corner and temperature, with
 (1 + excess) VFS across it, so that the excess is in units of the corner's own Iunit as in the
@@ -47,19 +50,17 @@ the step by about a nanosecond.
 The short and full forms run 35 ns past the release, and the mismatch form 25 ns. At excess 1 the
 state takes about tau ln 2 to reach the bound, up to 26 ns for the 24 ns to 37 ns that tau spans
 over the corners, and in the runs below it got there about 24 ns after the release at the slow
-corner. The lower clamp then rings for about 5 ns before it settles. Settled x is read at the end
-of the run, and the least and largest abs(x) of each case are taken over the last 5 ns, so that a
-case that never settles counts with both ends of its swing. Below 125 C the lower clamp does not
-settle at excess 5 and 7 (and at excess 3 at -40 C). It rings at about 0.9 GHz with a swing of up
-to 0.22 in x. The same ring came out with gear integration and with a 2 ps step in a run of that
-case alone (tt, -40 C), so it is not an artefact of the solver.
+corner. Every case was within 0.002 of its end value from 25 ns after the release on. Settled x is
+read at the end of the run, and the least and largest abs(x) of each case are taken over the last
+5 ns, so that a case that never settles counts with both ends of its swing. The first lower clamp,
+without degeneration in its gain pair, did not settle below 125 C and rang at about 0.9 GHz with a
+swing of up to 0.22 in x (Full-range clamp study, First attempts at the rebuilt clamp).
 
 Iunit is the current of a replica of Rx, eight rppd segments as in the state node, from
 VMID + VFS to VMID at the same corner and temperature. The leak instances hold X with a voltage
 source at x = +-0.5, +-0.9, +-0.97, +-1.0 and +-1.02, and the clamp current at a level is the
-source current less x Iunit. The supply instance holds X at x = 0 and has a VCLL of its own, so
-that the current that its VBL line passes into the node is the VBL reference current less the
-current into VCLL.
+source current less x Iunit. The supply instance holds X at x = 0, and the current of its VBL
+buffer is what the VBL line passes into the node.
 
 The replica, the leak instances and the supply instance are read as an average over the last 5 ns
 of the run. Trap integration makes the current of a source that holds a node with capacitance
@@ -117,9 +118,10 @@ state node has no entry in ``HBTS`` or the Vbe probe does not sit on the lower f
 Figures
 -------
 
-The runs below are ``signoff sim signoff/frcnn_cell.toml clamp --schematic --corner C`` for C = tt,
-slow and fast, each at -40 C, 27 C and 125 C. The earlier read is the same bench before the replica
-and the averaged reads, Rx's current at x = 0.5 over 0.5 at the release.
+The runs below are ``signoff sim signoff/frcnn_cell.toml clamp --schematic --corner C --at
+temp=T`` for C = tt, slow and fast and T = -40, 27 and 125, on the schematic with the stable lower
+clamp. The earlier read is the same bench before the replica and the averaged reads, Rx's current
+at x = 0.5 over 0.5 at the release, from an earlier run.
 
 .. list-table::
    :header-rows: 1
@@ -135,83 +137,84 @@ and the averaged reads, Rx's current at x = 0.5 over 0.5 at the release.
      - earlier read, uA
    * - tt
      - -40
-     - 0.853
-     - 1.075
-     - 0.222
+     - 0.977
+     - 1.007
+     - 0.00009
      - 0.0009
      - 1.5171
      - 1.5126
    * - tt
      - 27
-     - 0.891
-     - 1.065
-     - 0.174
-     - 0.0054
+     - 0.969
+     - 1.008
+     - 0.00007
+     - 0.0053
      - 1.5031
      - 1.5002
    * - tt
      - 125
-     - 0.973
+     - 0.954
      - 1.011
-     - 0.0015
-     - 0.069
+     - 0.00007
+     - 0.044
      - 1.4737
      - 1.4494
    * - slow
      - -40
-     - 0.851
-     - 1.073
-     - 0.221
-     - 0.0014
+     - 0.975
+     - 1.005
+     - 0.00009
+     - 0.0013
      - 1.3799
      - 1.3647
    * - slow
      - 27
-     - 0.888
-     - 1.065
-     - 0.177
+     - 0.966
+     - 1.006
+     - 0.00007
      - 0.010
      - 1.3671
      - 1.3651
    * - slow
      - 125
-     - 0.974
+     - 0.951
      - 1.008
-     - 0.0064
+     - 0.00018
      - 0.082
      - 1.3402
      - 1.3151
    * - fast
      - -40
-     - 0.857
-     - 1.077
-     - 0.220
+     - 0.980
+     - 1.010
+     - 0.00008
      - 0.0006
      - 1.6847
      - 1.6889
    * - fast
      - 27
-     - 0.898
-     - 1.065
-     - 0.167
-     - 0.0028
+     - 0.971
+     - 1.013
+     - 0.00007
+     - 0.0027
      - 1.6692
      - 1.6715
    * - fast
      - 125
-     - 0.970
-     - 1.017
-     - 0.0001
-     - 0.096
+     - 0.958
+     - 1.019
+     - 0.00006
+     - 0.044
      - 1.6367
      - 1.6162
 
-Below 125 C the least and largest abs(x) are the two ends of the lower clamp's ring, so
-clamp_level and clamp_level_top miss at six of the nine runs. Where a case settles, the upper clamp
-holds 0.974 to 0.993 at excess 1 and 1.005 to 1.017 at excess 7, and the lower clamp holds 0.970
-to 0.995. The swing of a case that settles is at most 0.0064 of x (excess 7 downward, slow, 125 C,
-where the lower clamp's ring is still dying out), against 0.08 to 0.22 for a case that rings on.
-The leak at abs(x) = 0.5 stays under 0.1 % of Iunit, with the largest at 125 C. The earlier read of
+Every case settles, and clamp_level and clamp_level_top are met at all nine runs. The upper clamp
+holds 0.974 to 0.993 at excess 1 and 1.005 to 1.017 at excess 7, and the lower clamp holds 0.951
+to 0.980 at excess 1 and 0.995 to 1.019 at excess 7. The least abs(x) is always the lower clamp's
+at excess 1, which comes closest to 0.95 at 125 C. The swing is at most 0.00018 of x (excess 1
+downward, slow, 125 C, where x still creeps toward its level). The leak at abs(x) = 0.5 stays
+under 0.1 % of Iunit, with the largest at 125 C, where the upper clamp's is the larger except at
+fast. The earlier read of
 Iunit was 0.14 % to 0.25 % high at fast below 125 C and 0.14 % to 1.87 % low everywhere else,
 mostly from the breakpoint at the release. The x = 0.5 read at the end of the run
 (iunit_x050_ua) agrees with the replica within 0.17 %, which is twice the upper leak at 0.5.
@@ -247,13 +250,15 @@ Settled level at excess 1. The drive is 2 Iunit and Rx takes x Iunit, so the cla
 (2 - x) Iunit = 1.52 uA once x has settled. The upper clamp sank 8.43 % of Iunit (0.127 uA) at
 x = 0.97 and 6.74 uA at x = 1.00. Taking its current as exponential in x between the two, it
 reaches 1.52 uA at x = 0.97 + 0.03 ln(1.52 / 0.127) / ln(6.74 / 0.127) = 0.989. The bench read
-settled_abs_x_e1_up = 0.9866. The lower clamp sourced 0.104 uA at x = -0.97 and 15.96 uA at
-x = -1.00, which puts the same current at abs(x) = 0.986, and the bench read
-settled_abs_x_e1_down = 0.9879.
+settled_abs_x_e1_up = 0.9866. The lower clamp sourced 1.534 uA (102.0 % of Iunit) at x = -0.97
+and 9.47 uA at x = -1.00. It must source (2 - 0.97) Iunit = 1.548 uA, a little more than at -0.97,
+so the same law puts it at abs(x) = 0.97 + 0.03 ln(1.548 / 1.534) / ln(9.47 / 1.534) = 0.970. The
+bench read settled_abs_x_e1_down = 0.9687, 0.0014 lower, and that residual has not been traced.
 
-Swing. The swing has no hand figure, so it was compared with the waveform instead. A 100 ns form of
-the bench that wrote out x (tt, -40 C) showed the downward excess 7 case ringing between abs(x) =
-0.853 and 1.075 with a period of 1.06 ns, and the 5 ns window of the table reads a swing of 0.222.
+Swing. The swing has no hand figure, so it was compared with the waveform instead. For each of the
+nine runs a copy of the deck wrote out x of every instance, and over the last 10 ns no case moved
+by more than 0.0026, the excess 1 case driven down at slow and 125 C as it crept toward its level.
+Over the last 5 ns that case moved by 0.00018, the swing that the bench reads there.
 
 Iunit. Rx is 233 kOhm, so Iunit is 0.35 V / 233 kOhm = 1.502 uA at tt and 27 C. The replica read
 iunit_ua = 1.5031, 0.07 % higher. The segments are sized from a figure of 510.6 Ohm per um of
@@ -261,16 +266,14 @@ rppd, and the residual was not traced further.
 
 Leak at x = -0.5 from the lower follower's Vbe. The follower QL7 has its emitter on X and its base
 on the gain pair's output dl2. At x = -0.5 the sense pair has switched the gain pair's whole 20 uA
-tail into the 15 kOhm load on dl2, so the base sits 0.30 V under VBL. VBL comes from the bench's
-VBL diode, an npn13G2 of the same size, on VCLL with 5 kOhm in series, and the diode carries the
-50 uA of the VBL reference less the pair's 20 uA, so VBL is the diode's Vbe plus 0.15 V over VCLL.
-X sits 0.175 V over VCLL, so the follower's Vbe is the diode's less 0.30 V - 0.15 V + 0.175 V =
-0.325 V, or 0.328 V with both rppd 2.05 % up at 125 C. The bench read follower_vbe_m050_v =
-0.2789 V and vbl_diode_vbe_m050_v = 0.6421 V at tt and 125 C, 0.363 V apart. A run of that
-instance alone found the gain pair's tail at 21.9 uA and the diode's current at 28.7 uA, which
-accounts for the 35 mV. With the bench's Vbe the follower carries the diode's current times
-exp(-0.363 V / (1.018 x 34.3 mV)), where 1.018 is the emission coefficient of the kit's npn13G2
-model. That is 0.87 nA, or 0.059 % of Iunit (1.474 uA), and the bench read leak_lower_050_pct =
-0.069 %. The nominal bias (0.328 V and 30 uA) gives 2.5 nA, or 0.17 %. At 27 C the same law gives
-0.0018 % against the bench's 0.0017 %. That is about 26 pA, a few times the 6 pA by which trap and
-gear integration differed on this figure at 125 C.
+tail into the 15 kOhm load on dl2, so the base sits 0.30 V under VBL. VBL is the bench's VBL
+diode, an npn13G2 of the same size at 3 uA, plus 3 uA on 65 kOhm (0.195 V) over VCLL. X sits
+0.175 V over VCLL, so the follower's Vbe is the diode's less 0.30 V - 0.195 V + 0.175 V = 0.280 V,
+or 0.282 V with both rppd 2.05 % up at 125 C. The bench read follower_vbe_m050_v = 0.2564 V and
+vbl_diode_vbe_m050_v = 0.5614 V at tt and 125 C, 0.305 V apart. The extra 23 mV matches 1.5 uA
+above the nominal 20 uA in the 15 kOhm load, and an earlier run of the first lower clamp found the
+tail at 21.9 uA there. The tail's current was not read in this run. With the bench's Vbe the follower carries the
+diode's current times exp(-0.305 V / (1.018 x 34.3 mV)), where 1.018 is the emission coefficient
+of the kit's npn13G2 model. That is 3 uA x 1.6e-4 = 0.48 nA, or 0.033 % of Iunit (1.474 uA), and
+the bench read leak_lower_050_pct = 0.0345 %. The nominal bias (0.282 V) gives 0.93 nA, or 0.063 %.
+At 27 C the same law gives 0.0015 % against the bench's 0.0014 %, about 22 pA.

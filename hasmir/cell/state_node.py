@@ -132,7 +132,7 @@ def lower_clamp(sizes):
         tail("ML0", "el", sizes.lower_sense_units, sizes, "lower"),
         rppd("RL1", "VPL", "cl1", sizes.lower_load_kohm, "lower"),
         rppd("RL2", "VPL", "cl2", sizes.lower_load_kohm, "lower"),
-        # The 10 kOhm sense loads and the gain pair's degeneration hold the loop's DC gain near 4 when cold, where it
+        # The 10 kOhm sense loads and the gain pair's degeneration hold the loop's DC gain under 5 when cold, where it
         # settles. With 20 kOhm loads and no degeneration the loop held x in a limit cycle near 1 GHz.
         npn("QL1", "dl1", "cl1", "sl1", "lower"),
         npn("QL2", "dl2", "cl2", "sl2", "lower"),
