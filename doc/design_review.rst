@@ -61,12 +61,13 @@ First review
        15 uA of bias.
      - The bound bench with the drive-limit template at every corner, at the crossings and over 40
        mismatch samples. The bound bench (``benches/bound.sp``, row state_bound) runs every case
-       of tests/cases on the whole cell at the three corners and misses at tt and fast, where the
-       lower clamp oscillates at its bound. The crossings and the mismatch samples are not run.
-       The clamp bench on the state node (``benches/clamp.sp`` and ``clamp_mc.sp``, rows
-       clamp_bound and clamp_bound_mismatch) holds the clamps to the bound at excess 7 at the three
-       corners and three temperatures and over 40 samples. Its figures and the attempts are in the
-       clamp study document, and the finding stays open while those rows miss.
+       of tests/cases on the whole cell at the three corners and, with the stable lower clamp,
+       meets the bound at each of them on the schematic (1.024 at most, at fast). The crossings and
+       the mismatch samples are not run. The clamp bench on the state node (``benches/clamp.sp``
+       and ``clamp_mc.sp``, rows clamp_bound and clamp_bound_mismatch) holds the clamps to the
+       bound at excess 7 at the three corners and three temperatures and over 40 samples. Its
+       figures and the attempts are in the clamp study document, and the finding stays open while
+       clamp_bound_mismatch misses.
    * - 5
      - The bound was measured on a single cell only, but in a CCD row the excess adds up over
        neighbours. The pattern -1 +1 +1 -1 drives 3 units past the bound.
