@@ -178,12 +178,12 @@ The benches and their hand comparisons are in their own documents.
    * - weight_error (% FS)
      - 3
      - 1.90
-     - 2.35
+     - 2.30
      - 2.20
      - met on the schematic
    * - weight_mismatch (%)
      - 5
-     - 8.65
+     - 9.05
      -
      -
      - missed, mean + 3 sigma over 40 samples at tt
@@ -195,9 +195,9 @@ The benches and their hand comparisons are in their own documents.
      - met on the schematic
    * - supply (uA)
      - 150
-     - 187.1
-     - 177.8
-     - 198.4
+     - 187.5
+     - 178.0
+     - 198.7
      - missed, the clamps take about 110 uA
    * - vce (V)
      - 1.4
@@ -226,9 +226,7 @@ The benches and their hand comparisons are in their own documents.
 
 The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, and counts the cell's
 VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA. The
-supply rose by about 15 uA with the summing stage below. By calculation the keep-alive units
-account for 10 uA of it, since each side's 2.5 uA flows in a PMOS mirror's input and again in its
-output. The rest has not been traced.
+supply bench's document splits it by part (Supply bench, Where the current goes).
 
 Several sizes moved from the plan while these benches were brought up:
 

@@ -101,9 +101,10 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, run
-on every core of an 8-core machine that another job shared (10 min 21 s for the whole
+on every core of an 8-core machine that another job shared (8 min 51 s for the whole
 configuration). It runs ``weight.sp`` once at each corner and 40 mismatch samples at tt. The
-column before the change is the same run with tail references that carry no base current.
+column before the change is the same bench run with ``signoff sim`` on the same cell with tail
+references that carry no base current.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +116,13 @@ column before the change is the same run with tail references that carry no base
      - worst case
    * - tt (27 C)
      - 1.508
-     - 1.35
+     - 1.34
      - 1.90
      - B11 in the loaded phase, 1.4 % high
    * - slow (125 C)
-     - 1.353
-     - 3.48
-     - 2.35
+     - 1.352
+     - 3.44
+     - 2.30
      - A10 at +2, 2.0 % low
    * - fast (-40 C)
      - 1.688
@@ -130,13 +131,14 @@ column before the change is the same run with tail references that carry no base
      - B11 in the loaded phase, 1.6 % high
 
 At the slow corner every weight read 2 % to 3 % low before the change, and the error fell by
-1.13 points against the 1.17 % that the replica adds. At tt and fast the phases at +-1 and at the
+1.14 points against the 1.17 % that the replica adds. At tt and fast the phases at +-1 and at the
 largest magnitude moved by 0.4 to 0.5 points and by 0.13 to 0.19 points of gain, near the 0.41 %
-and 0.12 % calculated. The +1/8 phase and the loaded phase moved by more, 0.74 and 1.05 points at tt
+and 0.12 % calculated (``signoff sim`` runs of each corner before and after the change, on the
+earlier lower clamp). The +1/8 phase and the loaded phase moved by more, 0.74 and 1.05 points at tt
 and 0.39 to 0.66 at fast, which has not been traced. Over the 40 samples the largest gain deviation
-of a run came to 8.65 % at the upper end of mean +- 3 sigma (mean 3.97 %, sigma 1.56 %), against the
-row's 5 %. Every replica is a kit device with its own mismatch draw, and the run before the change
-read 8.17 %.
+of a run came to 9.05 % at the upper end of mean +- 3 sigma (mean 3.83 %, sigma 1.74 %), against
+the row's 5 %. Every replica is a kit device with its own mismatch draw, and the run before the
+change read 8.19 %.
 
 Before the replica, three other changes were tried at the slow corner with ``signoff sim``. None
 was kept.
