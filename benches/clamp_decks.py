@@ -48,7 +48,7 @@ def bound_cases(form):
     if form == "short":
         return [case for case in cases if case[1] == 0.0 or case[0] == 7]
     if form == "mc":
-        return [case for case in cases if case[1] == 0.0 and case[0] == 7]
+        return [case for case in cases if case[1] == 0.0 and case[0] in (3, 5, 7)]
     return cases
 
 
@@ -139,7 +139,7 @@ def echo(name):
 def deck(form):
     title = {"short": "* clamp: frcnn_state clamps at excess 1 to 7 from x = 0 and 7 from 0.9, leak, supply and Vce",
              "full": "* clamp_full: frcnn_state clamps at excess 1, 3, 5 and 7 from x = 0 and 0.9, leak, supply and Vce",
-             "mc": "* clamp_mc: frcnn_state clamps at the largest excess drive from x = 0"}[form]
+             "mc": "* clamp_mc: frcnn_state clamps at excess 3, 5 and 7 from x = 0, for ranges of 4, 6 and 8"}[form]
     span = SPANS[form]
     window = f"from={RELEASE + span - WINDOW:.4g} to={RELEASE + span:.4g}"
     lines = [title, "* written by benches/clamp_decks.py; do not edit", ""]

@@ -22,9 +22,10 @@ CHARGE_TOP = 0.6
 CHARGE_RAMP = 20e-9
 CHARGE_READ = 0.3
 
-# supply bench: S = 8, the self weight and z both at 4, z's sign picks the bound
+# supply bench: the self weight and z each at half of the range S, z's sign picks the bound. The row reads
+# S = 8; S = 6 and 4 are printed for the choice of range.
 SUPPLY_STATES = {"plus": 1, "minus": -1}
-SUPPLY_WEIGHT = 4.0
+SUPPLY_RANGES = (8, 6, 4)
 SUPPLY_START = 0.5
 SUPPLY_RELEASE = 500e-9
 SUPPLY_FROM = 1.2e-6        # the state at -1 swings with a period of about 300 ns, so currents are averaged
@@ -32,9 +33,19 @@ SUPPLY_STOP = 2e-6
 SUPPLY_STEP = 500e-12
 
 
-def programming(sign: int) -> dict:
-    """Weights of the supply bench that hold the state at the bound of the given sign."""
-    return {"A11": SUPPLY_WEIGHT, "Z": sign * SUPPLY_WEIGHT}
+def programming(sign: int, span: int = 8) -> dict:
+    """Weights of the supply bench that hold the state at the bound of the given sign, summing to span."""
+    return {"A11": span / 2, "Z": sign * span / 2}
+
+
+def supply_cases():
+    """(name, stem, sign, span) of each supply instance; S = 8 keeps the bare names that the row reads."""
+    cases = []
+    for span in SUPPLY_RANGES:
+        suffix = "" if span == 8 else f"_s{span}"
+        for state, sign in SUPPLY_STATES.items():
+            cases.append((f"{state}{suffix}", f"{state[0]}{'' if span == 8 else span}", sign, span))
+    return cases
 
 
 def own_rails(line: str, vdd_net: str, vpd_net: str, vbl_net: str) -> str:
@@ -110,19 +121,18 @@ def tau_deck() -> str:
 
 
 def supply_deck() -> str:
-    """The supply deck: S = 8 with the state at +1 and at -1."""
-    lines = ["* supply: frcnn_cell supply current at S = 8, states at +1 and at -1",
+    """The supply deck: S = 8, 6 and 4 with the state at +1 and at -1."""
+    lines = ["* supply: frcnn_cell supply current at S = 8, 6 and 4, states at +1 and at -1",
              "* written by benches/tau_supply_decks.py; do not edit", ""]
     lines += ["* rails and lines ramp up from zero"] + rails(ramp=True)
     release = f"{SUPPLY_RELEASE:.6g} {{vdd}} {SUPPLY_RELEASE + FALL:.6g} 0"
     lines += [f"VLOAD load 0 pwl(0 0 {RISE} {{vdd}} {release})", ""]
 
-    for state, sign in SUPPLY_STATES.items():
-        stem = state[0]
+    for case, stem, sign, span in supply_cases():
         start = VMID + sign * SUPPLY_START * VFS
-        weights = programming(sign)
+        weights = programming(sign, span)
         described = ", ".join(f"{name} = {value:+g}" for name, value in weights.items())
-        lines.append(f"* {described}, from x = {sign * SUPPLY_START:+g} to the bound, on rails of its own")
+        lines.append(f"* S = {span}, {described}, from x = {sign * SUPPLY_START:+g} to the bound, on rails of its own")
         lines += bias(weights, stem=stem, ramp=True)
         lines += z_lines(stem)
         lines += [
@@ -138,34 +148,36 @@ def supply_deck() -> str:
 
     lines += [".control", f"tran {SUPPLY_STEP:.6g} {SUPPLY_STOP:.6g} uic"]
     window = f"from={SUPPLY_FROM:.6g} to={SUPPLY_STOP:.6g}"
-    for state, sign in SUPPLY_STATES.items():
-        stem = state[0]
+    for case, stem, _, _ in supply_cases():
         lines += [
-            f"meas tran x_{state}_v avg v(x{stem}) {window}",
-            f"meas tran x_{state}_top max v(x{stem}) {window}",
-            f"meas tran x_{state}_bottom min v(x{stem}) {window}",
-            f"meas tran vdd_{state}_i avg i(VDD{stem}) {window}",
-            f"meas tran vpd_{state}_i avg i(VPD{stem}) {window}",
-            f"meas tran vbl_{state}_i avg i(VBL{stem}) {window}",
+            f"meas tran x_{case}_v avg v(x{stem}) {window}",
+            f"meas tran x_{case}_top max v(x{stem}) {window}",
+            f"meas tran x_{case}_bottom min v(x{stem}) {window}",
+            f"meas tran vdd_{case}_i avg i(VDD{stem}) {window}",
+            f"meas tran vpd_{case}_i avg i(VPD{stem}) {window}",
+            f"meas tran vbl_{case}_i avg i(VBL{stem}) {window}",
         ]
     lines.append("")
-    for state in SUPPLY_STATES:
+    for case, _, _, _ in supply_cases():
         # a source's current is negative while it supplies; the probes on VPD and VBL pass current into the cell
         lines += [
-            f"let x_{state} = (x_{state}_v - {VMID})/{VFS}",
-            f'echo "x_{state} = $&x_{state}"',
-            f"let swing_{state} = (x_{state}_top - x_{state}_bottom)/{VFS}",
-            f'echo "swing_{state} = $&swing_{state}"',
-            f"let vdd_{state}_ua = -vdd_{state}_i*1e6",
-            f'echo "vdd_{state}_ua = $&vdd_{state}_ua"',
-            f"let vpd_{state}_ua = vpd_{state}_i*1e6",
-            f'echo "vpd_{state}_ua = $&vpd_{state}_ua"',
-            f"let vbl_{state}_ua = vbl_{state}_i*1e6",
-            f'echo "vbl_{state}_ua = $&vbl_{state}_ua"',
-            f"let idd_{state}_ua = vdd_{state}_ua + vpd_{state}_ua + vbl_{state}_ua",
-            f'echo "idd_{state}_ua = $&idd_{state}_ua"',
+            f"let x_{case} = (x_{case}_v - {VMID})/{VFS}",
+            f'echo "x_{case} = $&x_{case}"',
+            f"let swing_{case} = (x_{case}_top - x_{case}_bottom)/{VFS}",
+            f'echo "swing_{case} = $&swing_{case}"',
+            f"let vdd_{case}_ua = -vdd_{case}_i*1e6",
+            f'echo "vdd_{case}_ua = $&vdd_{case}_ua"',
+            f"let vpd_{case}_ua = vpd_{case}_i*1e6",
+            f'echo "vpd_{case}_ua = $&vpd_{case}_ua"',
+            f"let vbl_{case}_ua = vbl_{case}_i*1e6",
+            f'echo "vbl_{case}_ua = $&vbl_{case}_ua"',
+            f"let idd_{case}_ua = vdd_{case}_ua + vpd_{case}_ua + vbl_{case}_ua",
+            f'echo "idd_{case}_ua = $&idd_{case}_ua"',
         ]
-    lines += ["let idd_ua = max(idd_plus_ua, idd_minus_ua)", 'echo "idd_ua = $&idd_ua"', ".endc", ".end", ""]
+    for span in SUPPLY_RANGES:
+        suffix = "" if span == 8 else f"_s{span}"
+        lines += [f"let idd{suffix}_ua = max(idd_plus{suffix}_ua, idd_minus{suffix}_ua)", f'echo "idd{suffix}_ua = $&idd{suffix}_ua"']
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 

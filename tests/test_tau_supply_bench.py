@@ -62,11 +62,18 @@ def test_tau_deck_programs_z_alone_and_holds_x_at_vmid():
     assert f"{decks.RELEASE:.6g} {{vdd}} {decks.RELEASE + decks.FALL:.6g} 0" in line_of(text, "VLOAD ")
 
 
-def test_supply_programming_is_eight_units_towards_each_bound():
+@pytest.mark.parametrize("span", [8, 6, 4])
+def test_supply_programming_is_the_range_towards_each_bound(span):
     for sign in (1, -1):
-        weights = decks.programming(sign)
-        assert sum(abs(value) for value in weights.values()) == 8
+        weights = decks.programming(sign, span)
+        assert sum(abs(value) for value in weights.values()) == span
         assert weights["A11"] > 0 and weights["Z"] * sign > 0
+
+
+def test_supply_row_reads_s8_under_the_bare_names():
+    cases = {case: (stem, sign, span) for case, stem, sign, span in decks.supply_cases()}
+    assert cases["plus"] == ("p", 1, 8) and cases["minus"] == ("m", -1, 8)
+    assert cases["minus_s4"] == ("m4", -1, 4)
 
 
 def test_supply_cells_have_rails_of_their_own():
@@ -155,7 +162,16 @@ def test_supply_is_the_larger_state_in_either_order(tmp_path, plus, minus):
     assert figures["idd_ua"] == pytest.approx(170.0)
 
 
+@pytest.mark.parametrize("plus, minus", [(110e-6, 100e-6), (100e-6, 110e-6)])
+def test_each_range_takes_its_larger_state(tmp_path, plus, minus):
+    figures = supply_figures(quiet(vpd_plus_s4_i=plus, vpd_minus_s4_i=minus), tmp_path)
+    assert figures["idd_s4_ua"] == pytest.approx(110.0)
+    assert figures["idd_s6_ua"] == pytest.approx(0.0)
+    assert figures["idd_ua"] == pytest.approx(160.0)
+
+
 def test_a_missing_current_gives_no_supply(tmp_path):
-    figures = supply_figures(quiet(vpd_minus_i="nosuchvector"), tmp_path)
+    figures = supply_figures(quiet(vpd_minus_i="nosuchvector", vbl_plus_s6_i="nosuchvector"), tmp_path)
     assert "idd_minus_ua" not in figures
     assert "idd_ua" not in figures
+    assert "idd_s6_ua" not in figures and "idd_s4_ua" in figures
