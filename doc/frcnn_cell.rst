@@ -228,6 +228,42 @@ The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, an
 VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA. The
 supply bench's document splits it by part (Supply bench, Where the current goes).
 
+Programming range
+-----------------
+
+The range S is the largest sum of weight magnitudes that the cell holds at its bound. The plan
+asks for the largest of 8, 6 and 4 at which the bound holds over 3 sigma of mismatch within
+150 uA. Two runs decide it, ``signoff sim signoff/frcnn_cell.toml clamp_mc --schematic --corner tt
+--samples 40`` for the bound and ``signoff sim signoff/frcnn_cell.toml supply --schematic --corner
+C`` at each corner for the supply, both on the cell as committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - S
+     - excess
+     - peak abs(x), mean + 3 sigma of 40 samples
+     - supply at tt / slow / fast, uA
+   * - 8
+     - 7
+     - 1.072
+     - 187.5 / 178.0 / 198.7
+   * - 6
+     - 5
+     - 1.052
+     - 174.4 / 166.4 / 184.1
+   * - 4
+     - 3
+     - 1.041
+     - 161.4 / 154.7 / 169.5
+
+The bound holds over mismatch at S = 4 only, and S = 6 misses it by 0.002. No range holds within
+150 uA, since the clamps draw about 110 uA at every range, so no range is stated yet and the
+datasheet will state none until the supply row is met. The drive_limit and drive_limit_low cases
+stay in tests/cases at S = 8, where they meet the bound without mismatch on the whole cell. The
+supply falls by 13 uA from S = 8 to 6 at tt and by the same again to 4, against 2 x 2 x 1.5 uA / 0.6
+= 10 uA of tails and 3 uA less excess drive through the lower follower for each step of 2.
+
 Several sizes moved from the plan while these benches were brought up:
 
 - Cx is drawn at 70 fF. The wider summing stage adds about 14 fF on X, and with 81 fF the tau
@@ -246,8 +282,8 @@ Open points of the cell, each on the pending list or in the design review table:
   share as the bench's replica.
 - The upper clamp's steering device QU5 passes BVCEO when cold, as the clamp study found.
 - The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.
-- The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach until the
-  shared clamp bias is built.
+- The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach at every
+  range (Programming range above) until the shared clamp bias is built.
 - The lower clamp sources 18 % to 19 % of Iunit at x = -0.9 at 125 C, and its gain pair QL2
   saturates at 125 C (Full-range clamp study, First attempts at the rebuilt clamp).
 

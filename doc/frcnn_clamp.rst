@@ -1063,9 +1063,10 @@ What the next issue uses
 
 VFS = 0.35 V and Iunit = 1.5 uA stay as planned. The clamp bias is VBCL at 1 uA per tail unit, 54
 units for the upper clamp and 50 for the lower one, plus the VBL line. The range that the clamp
-holds is not stated yet. The stable lower clamp meets clamp_bound and state_bound without
-mismatch, but its 3 sigma peak of 1.077 misses the bound, and it leaks 18 % to 19 % of Iunit at
-x = -0.9 when hot. The lever run puts the threshold's place next: a line at x = 0.98 brings the
+holds over 3 sigma of mismatch is S = 4 (1.041 at excess 3), S = 6 misses by 0.002 and S = 8 by
+0.022 (the full-range CNN cell, Programming range), and no range holds the cell within 150 uA. The
+stable lower clamp meets clamp_bound and state_bound without mismatch, and it leaks 18 % to 19 % of
+Iunit at x = -0.9 when hot. The lever run puts the threshold's place next: a line at x = 0.98 brings the
 study model's sum to 1.0496 with one instance a side, while more instances at the same current make the sum
 worse. The rebuilt clamp on the study model (R3 above) keeps its peaks under 1.05 but still
 oscillates at -40 C, spreads its returned idle current by 4.4 % of Iunit at 3 sigma and draws

@@ -23,12 +23,13 @@ Three decks are written by ``benches/clamp_decks.py`` (``make decks``):
        instances, for the datasheet, at tt only. The stretch row clamp_bound_range holds excess 5
        at tt.
    * - ``clamp_mc.sp``
-     - excess 7 from x = 0, both signs, for the 40 mismatch samples at tt (row
-       clamp_bound_mismatch). It reads the peaks only.
+     - excess 3, 5 and 7 from x = 0, both signs, for the 40 mismatch samples at tt (row
+       clamp_bound_mismatch at excess 7, stretch rows clamp_bound_mismatch_s6 and
+       clamp_bound_mismatch_s4 at excess 5 and 3). It reads the peaks only.
 
 Each case is an instance of its own, with its own rails, VBL reference and tail line, so that all
 cases run in one transient and each instance's currents can be read apart. Under mismatch each
-instance is a separate draw, so the peak of a sample is the larger of two draws.
+instance is a separate draw, so the peak of a sample at one excess is the larger of two draws.
 
 Operation
 ---------

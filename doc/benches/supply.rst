@@ -5,7 +5,9 @@ The supply bench reads what one ``frcnn_cell`` draws at the worst programming of
 the state held at +1 by the clamps and at -1. The template is S = 8 on two weights, A11 = 4 and
 z = 4, with z's sign choosing the bound. The tails then carry the largest total that the range
 allows, 20 uA at tt, and the drive past the bound is 7 units. The figure of the row is
-the larger of the two states. ``benches/tau_supply_decks.py`` writes the deck ``supply.sp``.
+the larger of the two states. The same deck runs S = 6 (A11 = 3, z = +-3) and S = 4 (A11 = 2,
+z = +-2) and prints idd_s6_ua and idd_s4_ua, which decide the range with the clamp bench's
+mismatch runs. ``benches/tau_supply_decks.py`` writes the deck ``supply.sp``.
 
 Operation
 ---------
