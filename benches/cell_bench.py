@@ -213,10 +213,11 @@ def z_lines(stem=""):
     """The fixed +1 lines ZP and ZN, from a predistorter of the cell's own kind with its input at VCLH."""
     from hasmir.cell.predistorter import predistorter
 
+    outputs = (f"zp{stem}", f"zn{stem}")
     rename = {"VBI0": f"vbi0{stem}", "VMID": "vmid", "VPD": "vpd", "VSS": "0", "VCLH": "vclh"}
     lines = []
-    for device in predistorter("ZB", "VCLH", f"zp{stem}", f"zn{stem}", CELL):
-        nets = [rename.get(net, net if net.startswith("z") else f"{net}{stem}") for net in device.nets]
+    for device in predistorter("ZB", "VCLH", *outputs, CELL):
+        nets = [rename.get(net, net if net in outputs else f"{net}{stem}") for net in device.nets]
         words = [f"X{device.name}{stem}", *nets, device.device] + [f"{k}={v}" for k, v in device.params.items()]
         lines.append(" ".join(words))
     return lines

@@ -129,20 +129,20 @@ ICMp vdd vcmp_ref pwl(0 0 2e-08 5.0u)
 XMCMpT vcmp_mid vcmp_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMpD vcmp_ref vcmp_ref vcmp_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMp vcmp 0 vcmp_ref 0 1
-XQZBIAp znp vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAp zpp vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBp znp vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBp zpp vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAp znp vclh zb_einp 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAp zpp vmid zb_erefp 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBp znp vclh zb_einp 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBp zpp vmid zb_erefp 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNp vpd vpd znp 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPp vpd vpd zpp 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1p zb_ein vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2p zb_ein vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1p zb_eref vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2p zb_eref vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1p zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2p zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3p zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4p zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1p zb_einp vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2p zb_einp vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1p zb_erefp vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2p zb_erefp vbi0p 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1p zb_einp zb_rd1p 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2p zb_rd1p zb_rd2p 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3p zb_rd2p zb_rd3p 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4p zb_rd3p zb_erefp 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VXINp xinp 0 pwl(0 0 2e-08 1.675)
 VDDp vddp 0 pwl(0 0 2e-08 {vdd})
 VPDp vpd vpdp 0
@@ -269,20 +269,20 @@ ICMm vdd vcmm_ref pwl(0 0 2e-08 5.0u)
 XMCMmT vcmm_mid vcmm_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMmD vcmm_ref vcmm_ref vcmm_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMm vcmm 0 vcmm_ref 0 1
-XQZBIAm znm vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAm zpm vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBm znm vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBm zpm vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAm znm vclh zb_einm 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAm zpm vmid zb_erefm 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBm znm vclh zb_einm 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBm zpm vmid zb_erefm 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNm vpd vpd znm 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPm vpd vpd zpm 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1m zb_ein vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2m zb_ein vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1m zb_eref vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2m zb_eref vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1m zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2m zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3m zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4m zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1m zb_einm vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2m zb_einm vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1m zb_erefm vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2m zb_erefm vbi0m 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1m zb_einm zb_rd1m 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2m zb_rd1m zb_rd2m 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3m zb_rd2m zb_rd3m 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4m zb_rd3m zb_erefm 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VXINm xinm 0 pwl(0 0 2e-08 1.325)
 VDDm vddm 0 pwl(0 0 2e-08 {vdd})
 VPDm vpd vpdm 0
@@ -409,20 +409,20 @@ ICMp6 vdd vcmp6_ref pwl(0 0 2e-08 5.0u)
 XMCMp6T vcmp6_mid vcmp6_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMp6D vcmp6_ref vcmp6_ref vcmp6_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMp6 vcmp6 0 vcmp6_ref 0 1
-XQZBIAp6 znp6 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAp6 zpp6 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBp6 znp6 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBp6 zpp6 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAp6 znp6 vclh zb_einp6 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAp6 zpp6 vmid zb_erefp6 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBp6 znp6 vclh zb_einp6 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBp6 zpp6 vmid zb_erefp6 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNp6 vpd vpd znp6 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPp6 vpd vpd zpp6 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1p6 zb_ein vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2p6 zb_ein vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1p6 zb_eref vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2p6 zb_eref vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1p6 zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2p6 zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3p6 zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4p6 zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1p6 zb_einp6 vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2p6 zb_einp6 vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1p6 zb_erefp6 vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2p6 zb_erefp6 vbi0p6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1p6 zb_einp6 zb_rd1p6 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2p6 zb_rd1p6 zb_rd2p6 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3p6 zb_rd2p6 zb_rd3p6 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4p6 zb_rd3p6 zb_erefp6 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VXINp6 xinp6 0 pwl(0 0 2e-08 1.675)
 VDDp6 vddp6 0 pwl(0 0 2e-08 {vdd})
 VPDp6 vpd vpdp6 0
@@ -549,20 +549,20 @@ ICMm6 vdd vcmm6_ref pwl(0 0 2e-08 5.0u)
 XMCMm6T vcmm6_mid vcmm6_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMm6D vcmm6_ref vcmm6_ref vcmm6_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMm6 vcmm6 0 vcmm6_ref 0 1
-XQZBIAm6 znm6 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAm6 zpm6 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBm6 znm6 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBm6 zpm6 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAm6 znm6 vclh zb_einm6 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAm6 zpm6 vmid zb_erefm6 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBm6 znm6 vclh zb_einm6 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBm6 zpm6 vmid zb_erefm6 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNm6 vpd vpd znm6 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPm6 vpd vpd zpm6 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1m6 zb_ein vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2m6 zb_ein vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1m6 zb_eref vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2m6 zb_eref vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1m6 zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2m6 zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3m6 zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4m6 zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1m6 zb_einm6 vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2m6 zb_einm6 vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1m6 zb_erefm6 vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2m6 zb_erefm6 vbi0m6 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1m6 zb_einm6 zb_rd1m6 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2m6 zb_rd1m6 zb_rd2m6 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3m6 zb_rd2m6 zb_rd3m6 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4m6 zb_rd3m6 zb_erefm6 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VXINm6 xinm6 0 pwl(0 0 2e-08 1.325)
 VDDm6 vddm6 0 pwl(0 0 2e-08 {vdd})
 VPDm6 vpd vpdm6 0
@@ -689,20 +689,20 @@ ICMp4 vdd vcmp4_ref pwl(0 0 2e-08 5.0u)
 XMCMp4T vcmp4_mid vcmp4_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMp4D vcmp4_ref vcmp4_ref vcmp4_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMp4 vcmp4 0 vcmp4_ref 0 1
-XQZBIAp4 znp4 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAp4 zpp4 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBp4 znp4 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBp4 zpp4 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAp4 znp4 vclh zb_einp4 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAp4 zpp4 vmid zb_erefp4 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBp4 znp4 vclh zb_einp4 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBp4 zpp4 vmid zb_erefp4 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNp4 vpd vpd znp4 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPp4 vpd vpd zpp4 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1p4 zb_ein vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2p4 zb_ein vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1p4 zb_eref vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2p4 zb_eref vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1p4 zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2p4 zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3p4 zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4p4 zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1p4 zb_einp4 vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2p4 zb_einp4 vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1p4 zb_erefp4 vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2p4 zb_erefp4 vbi0p4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1p4 zb_einp4 zb_rd1p4 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2p4 zb_rd1p4 zb_rd2p4 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3p4 zb_rd2p4 zb_rd3p4 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4p4 zb_rd3p4 zb_erefp4 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VXINp4 xinp4 0 pwl(0 0 2e-08 1.675)
 VDDp4 vddp4 0 pwl(0 0 2e-08 {vdd})
 VPDp4 vpd vpdp4 0
@@ -829,20 +829,20 @@ ICMm4 vdd vcmm4_ref pwl(0 0 2e-08 5.0u)
 XMCMm4T vcmm4_mid vcmm4_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMm4D vcmm4_ref vcmm4_ref vcmm4_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMm4 vcmm4 0 vcmm4_ref 0 1
-XQZBIAm4 znm4 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAm4 zpm4 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBm4 znm4 vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBm4 zpm4 vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAm4 znm4 vclh zb_einm4 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAm4 zpm4 vmid zb_erefm4 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBm4 znm4 vclh zb_einm4 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBm4 zpm4 vmid zb_erefm4 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNm4 vpd vpd znm4 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPm4 vpd vpd zpm4 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1m4 zb_ein vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2m4 zb_ein vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1m4 zb_eref vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2m4 zb_eref vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1m4 zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2m4 zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3m4 zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4m4 zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1m4 zb_einm4 vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2m4 zb_einm4 vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1m4 zb_erefm4 vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2m4 zb_erefm4 vbi0m4 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1m4 zb_einm4 zb_rd1m4 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2m4 zb_rd1m4 zb_rd2m4 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3m4 zb_rd2m4 zb_rd3m4 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4m4 zb_rd3m4 zb_erefm4 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VXINm4 xinm4 0 pwl(0 0 2e-08 1.325)
 VDDm4 vddm4 0 pwl(0 0 2e-08 {vdd})
 VPDm4 vpd vpdm4 0

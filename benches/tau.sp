@@ -233,20 +233,20 @@ ICMc vdd vcmc_ref pwl(0 0 2e-08 5.0u)
 XMCMcT vcmc_mid vcmc_ref 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XMCMcD vcmc_ref vcmc_ref vcmc_mid 0 sg13_hv_nmos w=4u l=2u ng=1
 EBCMc vcmc 0 vcmc_ref 0 1
-XQZBIAc znc vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAc zpc vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBc znc vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBc zpc vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAc znc vclh zb_einc 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAc zpc vmid zb_erefc 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBc znc vclh zb_einc 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBc zpc vmid zb_erefc 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNc vpd vpd znc 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPc vpd vpd zpc 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1c zb_ein vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2c zb_ein vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1c zb_eref vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2c zb_eref vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1c zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2c zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3c zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4c zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1c zb_einc vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2c zb_einc vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1c zb_erefc vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2c zb_erefc vbi0c 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1c zb_einc zb_rd1c 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2c zb_rd1c zb_rd2c 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3c zb_rd2c zb_rd3c 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4c zb_rd3c zb_erefc 0 rppd w=0.5e-6 l=51.274e-6 b=0
 VXC xc 0 pwl(0 0 2e-08 1.5 8e-07 1.5 8.2e-07 1.71 8.4e-07 1.5)
 XCELLc vdd 0 vpd vmid vclh vcll xc vmid 0 vmid ypc ync upc unc cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec cn_ec zpc znc bw_a00c bw_a01c bw_a02c bw_a10c bw_a11c bw_a12c bw_a20c bw_a21c bw_a22c bw_b00c bw_b01c bw_b02c bw_b10c bw_b11c bw_b12c bw_b20c bw_b21c bw_b22c bw_zc sg_a00c sg_a01c sg_a02c sg_a10c sg_a11c sg_a12c sg_a20c sg_a21c sg_a22c sg_b00c sg_b01c sg_b02c sg_b10c sg_b11c sg_b12c sg_b20c sg_b21c sg_b22c sg_zc vbi0c vcnc vcpc vcmc vbclc vblc frcnn_cell
 

@@ -123,20 +123,20 @@ IBOOSTb11s vdd bw_b11s_ref pwl(0 0 2e-08 1e-06 1e-07 1e-06 3e-07 0)
 XCELLs vdd 0 vpd vmid vclh vcll xs xin vdd xin yps yns ups uns cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es cn_es bw_a00s bw_a01s bw_a02s bw_a10s bw_a11s bw_a12s bw_a20s bw_a21s bw_a22s bw_b00s bw_b01s bw_b02s bw_b10s bw_b11s bw_b12s bw_b20s bw_b21s bw_b22s bw_zs vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbi0s vcns vcps vcms vbcls vbls frcnn_cell
 
 * z lines
-XQZBIAz znz vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRAz zpz vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBIBz znz vclh zb_ein 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XQZBRBz zpz vmid zb_eref 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIAz znz vclh zb_einz 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRAz zpz vmid zb_erefz 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBIBz znz vclh zb_einz 0 npn13G2 Nx=1 le=0.9u we=0.07u
+XQZBRBz zpz vmid zb_erefz 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDNz vpd vpd znz 0 npn13G2 Nx=1 le=0.9u we=0.07u
 XQZBDPz vpd vpd zpz 0 npn13G2 Nx=1 le=0.9u we=0.07u
-XMZBTI1z zb_ein vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTI2z zb_ein vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR1z zb_eref vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XMZBTR2z zb_eref vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
-XRZBD1z zb_ein zb_rd1 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD2z zb_rd1 zb_rd2 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD3z zb_rd2 zb_rd3 0 rppd w=0.5e-6 l=51.274e-6 b=0
-XRZBD4z zb_rd3 zb_eref 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XMZBTI1z zb_einz vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTI2z zb_einz vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR1z zb_erefz vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XMZBTR2z zb_erefz vbi0z 0 0 sg13_hv_nmos w=10u l=5u ng=1
+XRZBD1z zb_einz zb_rd1z 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD2z zb_rd1z zb_rd2z 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD3z zb_rd2z zb_rd3z 0 rppd w=0.5e-6 l=51.274e-6 b=0
+XRZBD4z zb_rd3z zb_erefz 0 rppd w=0.5e-6 l=51.274e-6 b=0
 
 * receiver of A10
 VWA00a10 bw_a00a10 0 0

@@ -76,6 +76,18 @@ def test_supply_row_reads_s8_under_the_bare_names():
     assert cases["minus_s4"] == ("m4", -1, 4)
 
 
+def test_z_lines_of_two_cells_share_only_the_rails():
+    from cell_bench import z_lines
+
+    def nets(stem):
+        models = {"npn13G2", "sg13_hv_nmos", "rppd"}
+        return {word for line in z_lines(stem) for word in line.split()[1:] if "=" not in word and word not in models}
+
+    shared = nets("p") & nets("m")
+    assert shared <= {"vclh", "vmid", "vpd", "0"}
+    assert {"zpp", "znp"} <= nets("p")
+
+
 def test_supply_cells_have_rails_of_their_own():
     text = decks.supply_deck()
     for stem in "pm":
