@@ -66,6 +66,14 @@ def fold(function, names):
     return expression
 
 
+def largest(result, names):
+    """Control lines that set result to the largest of names, or leave it undefined if one is missing."""
+    return [f"let {result}_all = vector({len(names)})"] + [f"let {result}_all[{index}] = {name}" for index, name in enumerate(names)] + [
+        f"let {result} = vecmax({result}_all) + " + " + ".join(f"{name}*0" for name in names),
+        echo(result),
+    ]
+
+
 def name_of(value):
     return f"{value:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
 
@@ -235,20 +243,15 @@ def deck(form):
 
     lines += [".control", f"tran {STEP} {RELEASE + span:.4g} uic"]
     lines += measures
-    lines.append(f"let peaks = vector({len(bounds)})")
+    # Each largest value adds a sum of its readings times zero, so that a missing reading leaves it undefined.
     for index, (stem, sign) in enumerate(bounds):
-        lines.append(f"let peaks[{index}] = {'' if sign > 0 else '-'}({stem}-{VMID})/{VFS}")
-    lines.append("let peak_abs_x = vecmax(peaks)")
-    lines.append(echo("peak_abs_x"))
+        lines.append(f"let peak_{index} = {'' if sign > 0 else '-'}({stem}-{VMID})/{VFS}")
+    lines += largest("peak_abs_x", [f"peak_{index}" for index in range(len(bounds))])
     excesses = sorted({excess for excess, _, _ in bound_cases(form)})
     if len(excesses) > 1:
         for excess in excesses:
-            picks = [index for index, (excess_of, _, _) in enumerate(bound_cases(form)) if excess_of == excess]
-            lines.append(f"let peaks_e{excess} = vector({len(picks)})")
-            for slot, index in enumerate(picks):
-                lines.append(f"let peaks_e{excess}[{slot}] = peaks[{index}]")
-            lines.append(f"let peak_abs_x_e{excess} = vecmax(peaks_e{excess})")
-            lines.append(echo(f"peak_abs_x_e{excess}"))
+            picks = [f"peak_{index}" for index, (excess_of, _, _) in enumerate(bound_cases(form)) if excess_of == excess]
+            lines += largest(f"peak_abs_x_e{excess}", picks)
     if settled:
         lines.append(f"let settled_abs_x_min = {fold('min', [least for least, _, _ in settled])}")
         lines.append(f"let settled_abs_x_max = {fold('max', [largest for _, largest, _ in settled])}")
@@ -258,11 +261,7 @@ def deck(form):
 
     for clamp, devices in HBTS.items():
         names = [name for name in vces if any(name.endswith(f"_{device}") for device, _, _, _ in devices)]
-        lines.append(f"let vce_{clamp} = vector({len(names)})")
-        for index, name in enumerate(names):
-            lines.append(f"let vce_{clamp}[{index}] = {name}")
-        lines.append(f"let vce_{clamp}_max_v = vecmax(vce_{clamp})")
-        lines.append(echo(f"vce_{clamp}_max_v"))
+        lines += largest(f"vce_{clamp}_max_v", names)
     lines.append("let vce_max_v = max(vce_upper_max_v, vce_lower_max_v)")
     lines.append(echo("vce_max_v"))
 

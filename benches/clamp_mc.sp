@@ -266,89 +266,95 @@ let vq_b7p000m_QL2 = v(xb7p000m.dl2)-v(xb7p000m.sl2)
 meas tran vce_b7p000m_QL2 max vq_b7p000m_QL2 from=2e-08
 let vq_b7p000m_QL7 = v(vplb7p000m)-v(xb7p000mn)
 meas tran vce_b7p000m_QL7 max vq_b7p000m_QL7 from=2e-08
-let peaks = vector(6)
-let peaks[0] = (b3p000p-1.5)/0.35
-let peaks[1] = -(b3p000m-1.5)/0.35
-let peaks[2] = (b5p000p-1.5)/0.35
-let peaks[3] = -(b5p000m-1.5)/0.35
-let peaks[4] = (b7p000p-1.5)/0.35
-let peaks[5] = -(b7p000m-1.5)/0.35
-let peak_abs_x = vecmax(peaks)
+let peak_0 = (b3p000p-1.5)/0.35
+let peak_1 = -(b3p000m-1.5)/0.35
+let peak_2 = (b5p000p-1.5)/0.35
+let peak_3 = -(b5p000m-1.5)/0.35
+let peak_4 = (b7p000p-1.5)/0.35
+let peak_5 = -(b7p000m-1.5)/0.35
+let peak_abs_x_all = vector(6)
+let peak_abs_x_all[0] = peak_0
+let peak_abs_x_all[1] = peak_1
+let peak_abs_x_all[2] = peak_2
+let peak_abs_x_all[3] = peak_3
+let peak_abs_x_all[4] = peak_4
+let peak_abs_x_all[5] = peak_5
+let peak_abs_x = vecmax(peak_abs_x_all) + peak_0*0 + peak_1*0 + peak_2*0 + peak_3*0 + peak_4*0 + peak_5*0
 echo "peak_abs_x = $&peak_abs_x"
-let peaks_e3 = vector(2)
-let peaks_e3[0] = peaks[0]
-let peaks_e3[1] = peaks[1]
-let peak_abs_x_e3 = vecmax(peaks_e3)
+let peak_abs_x_e3_all = vector(2)
+let peak_abs_x_e3_all[0] = peak_0
+let peak_abs_x_e3_all[1] = peak_1
+let peak_abs_x_e3 = vecmax(peak_abs_x_e3_all) + peak_0*0 + peak_1*0
 echo "peak_abs_x_e3 = $&peak_abs_x_e3"
-let peaks_e5 = vector(2)
-let peaks_e5[0] = peaks[2]
-let peaks_e5[1] = peaks[3]
-let peak_abs_x_e5 = vecmax(peaks_e5)
+let peak_abs_x_e5_all = vector(2)
+let peak_abs_x_e5_all[0] = peak_2
+let peak_abs_x_e5_all[1] = peak_3
+let peak_abs_x_e5 = vecmax(peak_abs_x_e5_all) + peak_2*0 + peak_3*0
 echo "peak_abs_x_e5 = $&peak_abs_x_e5"
-let peaks_e7 = vector(2)
-let peaks_e7[0] = peaks[4]
-let peaks_e7[1] = peaks[5]
-let peak_abs_x_e7 = vecmax(peaks_e7)
+let peak_abs_x_e7_all = vector(2)
+let peak_abs_x_e7_all[0] = peak_4
+let peak_abs_x_e7_all[1] = peak_5
+let peak_abs_x_e7 = vecmax(peak_abs_x_e7_all) + peak_4*0 + peak_5*0
 echo "peak_abs_x_e7 = $&peak_abs_x_e7"
-let vce_upper = vector(36)
-let vce_upper[0] = vce_b3p000p_QU1
-let vce_upper[1] = vce_b3p000p_QU2
-let vce_upper[2] = vce_b3p000p_QU3
-let vce_upper[3] = vce_b3p000p_QU4
-let vce_upper[4] = vce_b3p000p_QU5
-let vce_upper[5] = vce_b3p000p_QU6
-let vce_upper[6] = vce_b3p000m_QU1
-let vce_upper[7] = vce_b3p000m_QU2
-let vce_upper[8] = vce_b3p000m_QU3
-let vce_upper[9] = vce_b3p000m_QU4
-let vce_upper[10] = vce_b3p000m_QU5
-let vce_upper[11] = vce_b3p000m_QU6
-let vce_upper[12] = vce_b5p000p_QU1
-let vce_upper[13] = vce_b5p000p_QU2
-let vce_upper[14] = vce_b5p000p_QU3
-let vce_upper[15] = vce_b5p000p_QU4
-let vce_upper[16] = vce_b5p000p_QU5
-let vce_upper[17] = vce_b5p000p_QU6
-let vce_upper[18] = vce_b5p000m_QU1
-let vce_upper[19] = vce_b5p000m_QU2
-let vce_upper[20] = vce_b5p000m_QU3
-let vce_upper[21] = vce_b5p000m_QU4
-let vce_upper[22] = vce_b5p000m_QU5
-let vce_upper[23] = vce_b5p000m_QU6
-let vce_upper[24] = vce_b7p000p_QU1
-let vce_upper[25] = vce_b7p000p_QU2
-let vce_upper[26] = vce_b7p000p_QU3
-let vce_upper[27] = vce_b7p000p_QU4
-let vce_upper[28] = vce_b7p000p_QU5
-let vce_upper[29] = vce_b7p000p_QU6
-let vce_upper[30] = vce_b7p000m_QU1
-let vce_upper[31] = vce_b7p000m_QU2
-let vce_upper[32] = vce_b7p000m_QU3
-let vce_upper[33] = vce_b7p000m_QU4
-let vce_upper[34] = vce_b7p000m_QU5
-let vce_upper[35] = vce_b7p000m_QU6
-let vce_upper_max_v = vecmax(vce_upper)
+let vce_upper_max_v_all = vector(36)
+let vce_upper_max_v_all[0] = vce_b3p000p_QU1
+let vce_upper_max_v_all[1] = vce_b3p000p_QU2
+let vce_upper_max_v_all[2] = vce_b3p000p_QU3
+let vce_upper_max_v_all[3] = vce_b3p000p_QU4
+let vce_upper_max_v_all[4] = vce_b3p000p_QU5
+let vce_upper_max_v_all[5] = vce_b3p000p_QU6
+let vce_upper_max_v_all[6] = vce_b3p000m_QU1
+let vce_upper_max_v_all[7] = vce_b3p000m_QU2
+let vce_upper_max_v_all[8] = vce_b3p000m_QU3
+let vce_upper_max_v_all[9] = vce_b3p000m_QU4
+let vce_upper_max_v_all[10] = vce_b3p000m_QU5
+let vce_upper_max_v_all[11] = vce_b3p000m_QU6
+let vce_upper_max_v_all[12] = vce_b5p000p_QU1
+let vce_upper_max_v_all[13] = vce_b5p000p_QU2
+let vce_upper_max_v_all[14] = vce_b5p000p_QU3
+let vce_upper_max_v_all[15] = vce_b5p000p_QU4
+let vce_upper_max_v_all[16] = vce_b5p000p_QU5
+let vce_upper_max_v_all[17] = vce_b5p000p_QU6
+let vce_upper_max_v_all[18] = vce_b5p000m_QU1
+let vce_upper_max_v_all[19] = vce_b5p000m_QU2
+let vce_upper_max_v_all[20] = vce_b5p000m_QU3
+let vce_upper_max_v_all[21] = vce_b5p000m_QU4
+let vce_upper_max_v_all[22] = vce_b5p000m_QU5
+let vce_upper_max_v_all[23] = vce_b5p000m_QU6
+let vce_upper_max_v_all[24] = vce_b7p000p_QU1
+let vce_upper_max_v_all[25] = vce_b7p000p_QU2
+let vce_upper_max_v_all[26] = vce_b7p000p_QU3
+let vce_upper_max_v_all[27] = vce_b7p000p_QU4
+let vce_upper_max_v_all[28] = vce_b7p000p_QU5
+let vce_upper_max_v_all[29] = vce_b7p000p_QU6
+let vce_upper_max_v_all[30] = vce_b7p000m_QU1
+let vce_upper_max_v_all[31] = vce_b7p000m_QU2
+let vce_upper_max_v_all[32] = vce_b7p000m_QU3
+let vce_upper_max_v_all[33] = vce_b7p000m_QU4
+let vce_upper_max_v_all[34] = vce_b7p000m_QU5
+let vce_upper_max_v_all[35] = vce_b7p000m_QU6
+let vce_upper_max_v = vecmax(vce_upper_max_v_all) + vce_b3p000p_QU1*0 + vce_b3p000p_QU2*0 + vce_b3p000p_QU3*0 + vce_b3p000p_QU4*0 + vce_b3p000p_QU5*0 + vce_b3p000p_QU6*0 + vce_b3p000m_QU1*0 + vce_b3p000m_QU2*0 + vce_b3p000m_QU3*0 + vce_b3p000m_QU4*0 + vce_b3p000m_QU5*0 + vce_b3p000m_QU6*0 + vce_b5p000p_QU1*0 + vce_b5p000p_QU2*0 + vce_b5p000p_QU3*0 + vce_b5p000p_QU4*0 + vce_b5p000p_QU5*0 + vce_b5p000p_QU6*0 + vce_b5p000m_QU1*0 + vce_b5p000m_QU2*0 + vce_b5p000m_QU3*0 + vce_b5p000m_QU4*0 + vce_b5p000m_QU5*0 + vce_b5p000m_QU6*0 + vce_b7p000p_QU1*0 + vce_b7p000p_QU2*0 + vce_b7p000p_QU3*0 + vce_b7p000p_QU4*0 + vce_b7p000p_QU5*0 + vce_b7p000p_QU6*0 + vce_b7p000m_QU1*0 + vce_b7p000m_QU2*0 + vce_b7p000m_QU3*0 + vce_b7p000m_QU4*0 + vce_b7p000m_QU5*0 + vce_b7p000m_QU6*0
 echo "vce_upper_max_v = $&vce_upper_max_v"
-let vce_lower = vector(18)
-let vce_lower[0] = vce_b3p000p_QL1
-let vce_lower[1] = vce_b3p000p_QL2
-let vce_lower[2] = vce_b3p000p_QL7
-let vce_lower[3] = vce_b3p000m_QL1
-let vce_lower[4] = vce_b3p000m_QL2
-let vce_lower[5] = vce_b3p000m_QL7
-let vce_lower[6] = vce_b5p000p_QL1
-let vce_lower[7] = vce_b5p000p_QL2
-let vce_lower[8] = vce_b5p000p_QL7
-let vce_lower[9] = vce_b5p000m_QL1
-let vce_lower[10] = vce_b5p000m_QL2
-let vce_lower[11] = vce_b5p000m_QL7
-let vce_lower[12] = vce_b7p000p_QL1
-let vce_lower[13] = vce_b7p000p_QL2
-let vce_lower[14] = vce_b7p000p_QL7
-let vce_lower[15] = vce_b7p000m_QL1
-let vce_lower[16] = vce_b7p000m_QL2
-let vce_lower[17] = vce_b7p000m_QL7
-let vce_lower_max_v = vecmax(vce_lower)
+let vce_lower_max_v_all = vector(18)
+let vce_lower_max_v_all[0] = vce_b3p000p_QL1
+let vce_lower_max_v_all[1] = vce_b3p000p_QL2
+let vce_lower_max_v_all[2] = vce_b3p000p_QL7
+let vce_lower_max_v_all[3] = vce_b3p000m_QL1
+let vce_lower_max_v_all[4] = vce_b3p000m_QL2
+let vce_lower_max_v_all[5] = vce_b3p000m_QL7
+let vce_lower_max_v_all[6] = vce_b5p000p_QL1
+let vce_lower_max_v_all[7] = vce_b5p000p_QL2
+let vce_lower_max_v_all[8] = vce_b5p000p_QL7
+let vce_lower_max_v_all[9] = vce_b5p000m_QL1
+let vce_lower_max_v_all[10] = vce_b5p000m_QL2
+let vce_lower_max_v_all[11] = vce_b5p000m_QL7
+let vce_lower_max_v_all[12] = vce_b7p000p_QL1
+let vce_lower_max_v_all[13] = vce_b7p000p_QL2
+let vce_lower_max_v_all[14] = vce_b7p000p_QL7
+let vce_lower_max_v_all[15] = vce_b7p000m_QL1
+let vce_lower_max_v_all[16] = vce_b7p000m_QL2
+let vce_lower_max_v_all[17] = vce_b7p000m_QL7
+let vce_lower_max_v = vecmax(vce_lower_max_v_all) + vce_b3p000p_QL1*0 + vce_b3p000p_QL2*0 + vce_b3p000p_QL7*0 + vce_b3p000m_QL1*0 + vce_b3p000m_QL2*0 + vce_b3p000m_QL7*0 + vce_b5p000p_QL1*0 + vce_b5p000p_QL2*0 + vce_b5p000p_QL7*0 + vce_b5p000m_QL1*0 + vce_b5p000m_QL2*0 + vce_b5p000m_QL7*0 + vce_b7p000p_QL1*0 + vce_b7p000p_QL2*0 + vce_b7p000p_QL7*0 + vce_b7p000m_QL1*0 + vce_b7p000m_QL2*0 + vce_b7p000m_QL7*0
 echo "vce_lower_max_v = $&vce_lower_max_v"
 let vce_max_v = max(vce_upper_max_v, vce_lower_max_v)
 echo "vce_max_v = $&vce_max_v"

@@ -245,6 +245,18 @@ def test_a_missing_measurement_gives_no_figure(tmp_path):
     assert "leak_090_pct" not in figures
 
 
+def test_a_missing_peak_gives_no_peak(tmp_path):
+    _, figures = control_figures(quiet_values(b1p000p="nosuchvector"), tmp_path)
+    assert "peak_abs_x" not in figures and "peak_abs_x_e1" not in figures
+    assert "peak_abs_x_e7" in figures
+
+
+def test_a_missing_vce_gives_no_vce(tmp_path):
+    _, figures = control_figures(quiet_values(default=0.8, vce_lp090_QU5="nosuchvector"), tmp_path)
+    assert "vce_upper_max_v" not in figures and "vce_max_v" not in figures
+    assert figures["vce_lower_max_v"] == pytest.approx(0.8)
+
+
 def test_full_form_gives_each_excess_its_own_peak(tmp_path):
     rest = {f"b{excess}{start}{sign}": (1.5 + 0.35 if sign == "p" else 1.5 - 0.35)
             for excess in (1, 3, 5, 7) for start in ("p000", "p090") for sign in "pm"}
