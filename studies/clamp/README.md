@@ -11,6 +11,7 @@ The state node X of the CNN cell holds the state x as V(X) = VMID + x·VFS, with
 | `attempts.py` | The attempts A0 to A6 listed below, with the peak x after a step, the static x and the leak | `attempts.txt` |
 | `levers.py` | The follower clamp with one lever changed at a time (clamp current, sense instances per side, VFS, the threshold line's place, the excess), split into static, dynamic and offset parts | `levers.txt` |
 | `rebuilt.py` | Three forms (R1 to R3) of the rebuilt clamp, both clamps with one bias steered by the sign of x, the cascode under X and the returned currents | `rebuilt.txt` |
+| `upper_nodes.py` | The state node held at nine values of x on the clamp bench's corner and bias, with the upper clamp's node voltages and every HBT's Vce | `table.tsv` in the folder named on the command line |
 
 Both build each clamp from the kit's npn13G2 models at tt, with ideal tail currents, load resistors, rails and drive, and `levers.py` takes its netlist and measurements from `attempts.py`. X is modelled by an ideal Cx and Rx. VDD is 3.3 V and the load rail is 2.0 V for A0 and 2.4 V for all other clamps. For every variant the threshold line is first set at 27 C so that the clamp leaks the target current at x = 0.97, and it is then kept at that voltage for -40 C and 125 C.
 
@@ -30,6 +31,13 @@ python3 rebuilt.py rebuilt.txt
 ```
 
 The table is printed and also written to the file named on the command line.
+
+`upper_nodes.py` runs on a folder that the clamp bench left, from the project's root with the venv on the path. It takes the corner's header and the netlist from that folder, holds X at x = -1 to 1.05 for 30 ns and averages every node over the last 5 ns, with one ngspice process on one thread. Nets beyond X, eu, cu1, cu2, su and VPU are added with `--net`. For example:
+
+```
+signoff sim signoff/frcnn_cell.toml clamp --schematic --corner slow --at temp=-40 --out build/clamp_slow_cold
+python3 studies/clamp/upper_nodes.py build/clamp_slow_cold/spec/clamp/slow_temp_-40.0 build/upper_nodes --net pu
+```
 
 ## Attempts
 
