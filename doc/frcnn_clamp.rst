@@ -1058,6 +1058,402 @@ cancels part of the base current, so a beta read at a Vce of 1.5 V is about twic
 The run that wrote ``rebuilt.txt`` took 154 s with at most three ngspice processes at once, and
 the same script took about 5 minutes on a busier machine.
 
+Steering device under BVCEO
+---------------------------
+
+The upper clamp's steering device QU5 has its collector on X, and when cold its Vce passes BVCEO.
+The clamp bench reads 1.588 V at slow and -40 C (clamp_vce), and the stack bench reads 1.413 V at
+fast and 1.468 V at slow and -40 C (vce, vce_temp). We traced where that voltage comes from and ran
+nine other forms of the upper clamp. None of them went into the product. The best one keeps every
+HBT of the state node under 1.2 V and draws 9 uA less, but it saturates QU2 at 125 C and raises
+clamp_leak_050 there. Each form is kept as a patch in ``studies/clamp/rebuilt`` that applies to
+commit 290b777, except ``upper_dump_resistor.patch``, which goes on top of
+``upper_common_load.patch``. A patch changes the generator and the deck scripts only, so ``make
+cell-views decks`` follows ``git apply``.
+
+**Where the Vce comes from.** The table holds the state node of commit 290b777 at fixed states on
+the clamp bench's bias at slow and -40 C. It was made with ``signoff sim signoff/frcnn_cell.toml
+clamp --schematic --corner slow --at temp=-40 --out DIR`` and then ``python3
+studies/clamp/upper_nodes.py DIR/spec/clamp/slow_temp_-40.0 OUT --net fu1 --net fu2``, which reads
+every node as its average over the last 5 ns of a 30 ns run. VPU is 2.220 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - x
+     - X, V
+     - cu1, V
+     - cu2, V
+     - fu1, V
+     - fu2, V
+     - su, V
+     - Vce of QU5, V
+     - Vce of QU1, V
+   * - -1.00
+     - 1.1500
+     - 2.2198
+     - 1.5366
+     - 1.4216
+     - 0.7409
+     - 0.6051
+     - 0.5449
+     - 1.2037
+   * - 0.00
+     - 1.5000
+     - 2.2198
+     - 1.5367
+     - 1.4216
+     - 0.7411
+     - 0.6051
+     - 0.8949
+     - 1.2037
+   * - 0.90
+     - 1.8150
+     - 2.1126
+     - 1.6434
+     - 1.3147
+     - 0.8473
+     - 0.4988
+     - 1.3162
+     - 1.0930
+   * - 0.97
+     - 1.8395
+     - 1.9617
+     - 1.7935
+     - 1.1643
+     - 0.9968
+     - 0.3493
+     - 1.4902
+     - 0.9356
+   * - 1.00
+     - 1.8500
+     - 1.8773
+     - 1.8773
+     - 1.0803
+     - 1.0803
+     - 0.2801
+     - 1.5699
+     - 0.8467
+   * - 1.05
+     - 1.8675
+     - 1.7410
+     - 2.0124
+     - 0.9445
+     - 1.2150
+     - 0.3997
+     - 1.4678
+     - 0.6999
+
+QU5's Vce is X less su, and su sits two Vbe under the higher of the two sense outputs, one for a
+follower and one for a steering device.
+
+- While the clamp is off (x from -1 to 0.9), QU1 is off, cu1 sits at VPU and the dump device QU6
+  carries the steering tail. su is then 2.220 V - 0.798 V - 0.817 V = 0.605 V (QU3 at 5 uA, QU6
+  at 14 uA), and QU5's Vce is X - 0.605 V, which is 0.545 V at x = -1 and 0.895 V at x = 0 and
+  grows one for one with X.
+- At the threshold (x = 1.00) each sense device carries half of the tail, so both outputs sit
+  (I/2) R = 0.343 V under VPU and su follows them down. QU5's Vce is
+
+      X - VPU + (I/2) R + Vbe(QU4) + Vbe(QU5) = 1.850 - 2.220 + 0.343 + 0.797 + 0.800 = 1.570 V
+
+  against 1.5699 V read, the largest of any state.
+- While the clamp holds x at 1.05, QU2 turns off and cu2 climbs back towards VPU (2.012 V). su
+  rises with it to 0.400 V, and the Vce falls to 1.468 V.
+
+Both Vbe grow as the cell cools, about 0.80 V at -40 C against 0.61 V at 125 C at slow, so the peak
+comes at the threshold and at the coldest temperature. At slow and 125 C the same sum gives 1.19 V
+(1.188 V read). In the step runs the Vce rises about 0.02 V further while X passes the threshold at
+about 0.1 V/ns, which gives the bench's 1.588 V. The next HBTs in line are QU1 while it is off (VPU
+- VCLH + Vbe(QU2) = 0.370 V + 0.834 V = 1.204 V), the follower QU4 while the clamp is off (1.317 V)
+and QU6 while it is off near x = 1.02 (1.28 V).
+
+**What a higher rail can do.** A VPU raised by dV lowers QU5's peak by dV and raises QU1's Vce
+while it is off by dV. The two add up to (X - VCLH) + (I/2) R + 3 Vbe, about 2.77 V at slow and
+-40 C, so the two cannot both be held under 1.39 V, and the step runs add about 0.02 V to QU5.
+The other ways out are to take one Vbe out of the chain
+(the followers), to put something into QU5's collector, or to steer with a MOS pair.
+
+**Forms tried.** Every form was run with ``signoff sim signoff/frcnn_cell.toml clamp --schematic
+--corner C --at temp=-40 --out DIR`` for C = tt, slow and fast, on commit 290b777 with its patch
+applied, and the table gives each figure as tt / slow / fast. The upper peak is the largest of the
+upward cases' peaks that the bench prints (``b1p000p`` to ``b7p090p``), since peak_abs_x is the
+lower clamp's ring at -40 C in every form but the MOS pair and the level shifters. Every figure
+except the upper peak is a row of the clamp bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 14 14 12
+
+   * - form, patch
+     - clamp_vce, V
+     - upper peak, abs(x)
+     - leak_050_pct
+     - leak_090_pct
+     - idd_ua
+   * - 1, as committed
+     - 1.551 / 1.588 / 1.517
+     - 1.0464 / 1.0458 / 1.0471
+     - 0.0009 / 0.0014 / 0.0006
+     - 0.242 / 0.470 / 0.116
+     - 107.9 / 106.3 / 109.6
+   * - 2, VPU 0.19 V over VPD, from 10 uA through 18 kOhm of rppd, buffered in the bench
+       (``upper_raised_rail.patch``)
+     - 1.386 / 1.411 / 1.369
+     - 1.0455 / 1.0450 / 1.0463
+     - 0.0007 / 0.0011 / 0.0004
+     - 0.219 / 0.443 / 0.098
+     - 108.7 / 107.2 / 110.3
+   * - 3, an npn13G2 with base and collector on X in QU5's collector
+       (``upper_collector_diode.patch``)
+     - 1.352 / 1.345 / 1.341
+     - 1.0528 / 1.0499 / 1.0565
+     - 0.0009 / 0.0014 / 0.0006
+     - 0.242 / 0.470 / 0.116
+     - 107.9 / 106.3 / 109.6
+   * - 4, npn13G2 cascodes on both sense collectors with their bases on VPL, VPU 0.4 V over VPD
+       (``upper_cascoded_sense.patch``)
+     - 1.350 / 1.358 / 1.322
+     - 1.0537 / 1.0535 / 1.0541
+     - 0.0363 / 0.0434 / 0.0297
+     - 0.247 / 0.476 / 0.121
+     - 109.7 / 108.2 / 111.2
+   * - 5, an hv NMOS steering pair, 10 um by 0.45 um (``upper_mos_steering.patch``)
+     - 1.291 / 1.338 / 1.244
+     - 1.0784 / 1.0712 / 1.0874
+     - 0.0007 / 0.0011 / 0.0004
+     - 0.242 / 0.470 / 0.117
+     - 107.8 / 106.0 / 109.6
+   * - 6, level shifters of 50 kOhm of rppd with 30 fF of cap_cmim across each, on the follower
+       tails, 17.4 kOhm sense loads and 20 kOhm in the dump collector
+       (``upper_level_shifter.patch``)
+     - 1.463 / 1.534 / 1.395
+     - 1.1061 / 1.1026 / 1.1099
+     - 0.0009 / 0.0014 / 0.0006
+     - 0.245 / 0.473 / 0.119
+     - 109.8 / 108.0 / 111.6
+   * - 7, no followers, the steering bases on the sense outputs and the dump collector on VPU
+       (``upper_no_followers.patch``)
+     - 1.208 / 1.215 / 1.203
+     - 1.0475 / 1.0481 / 1.0465
+     - 0.0008 / 0.0012 / 0.0005
+     - 0.241 / 0.470 / 0.116
+     - 99.2 / 97.8 / 100.8
+   * - 8, form 7 with 5 kOhm common to both sense loads (``upper_common_load_dump_on_rail.patch``)
+     - 1.322 / 1.371 / 1.273
+     - 1.0475 / 1.0481 / 1.0467
+     - 0.0009 / 0.0014 / 0.0006
+     - 0.246 / 0.475 / 0.120
+     - 98.8 / 97.4 / 100.4
+   * - 9, form 7 with 4.5 kOhm common to both sense loads and the dump collector
+       (``upper_common_load.patch``)
+     - 1.154 / 1.190 / 1.120
+     - 1.0483 / 1.0491 / 1.0474
+     - 0.0009 / 0.0014 / 0.0006
+     - 0.246 / 0.476 / 0.121
+     - 98.7 / 97.2 / 100.3
+   * - 10, form 9 with 15 kOhm in the dump collector (``upper_dump_resistor.patch``)
+     - 1.106 / 1.138 / 1.097
+     - 1.0497 / 1.0504 / 1.0487
+     - 0.0009 / 0.0014 / 0.0006
+     - 0.246 / 0.476 / 0.121
+     - 98.7 / 97.2 / 100.3
+
+The raised rail (form 2) did what the sum above says. QU5 came to 1.394 V and QU1 to 1.411 V at
+slow, so the rail would have to be set to within a few millivolts, and still leave no margin.
+
+The diode in QU5's collector (form 3) takes QU5 down to 1.10 V to 1.14 V, but its emitter node has
+no current while QU5 is off and floats up to about 0.2 V under X. A copy of the bench deck with the
+excess 7 instance alone at fast and 125 C, with its nodes written out, showed that node at 1.630 V
+with X at 1.860 V just before the clamp acted, and it had to fall by 0.38 V before QU5's current
+reached X. The upper peak rose by up to 0.009 when cold and by 0.016 to 0.024 at 125 C (1.064, 1.059
+and 1.070 at tt, slow and fast), where the upper clamp would then set clamp_bound. This is the float
+that the hv NMOS cascodes showed earlier (Figures of the chosen clamp).
+
+The cascoded sense pair (form 4) was slower as well. With VPU at VPD the cascodes alone put the
+upper peak at 1.0566 at slow and -40 C, and the raised rail only won part of that back. Its leak at
+x = 0.5 rose to 0.03 % to 0.04 %.
+
+The hv NMOS steering pair (form 5) runs in moderate inversion at 14 uA and needs more swing than the
+npn pair to switch, so the upper peak rose to 1.071 to 1.087 and the leak at x = 0.97 to 9.6 % to
+16.5 % of Iunit. The level shifters (form 6) put their capacitors on the sense outputs and pass the
+slow part of a step through about 1.8 ns (50 kOhm and 36 fF), and the upper peak rose to 1.10 to
+1.11. Which of the two costs more was not traced. Their dump resistor also lets QU6's collector sit
+at VPU while it is off, at 1.53 V.
+
+Without followers (form 7), QU5's emitter sits one Vbe under cu2 instead of two, and its Vce at the
+threshold drops by about 0.8 V. Every HBT of the upper clamp stays at or under 1.215 V (QU1 while it
+is off), the upper peak moves by 0.0023 at most, and the two follower tails (10 units) are saved.
+The cost shows when hot. While the clamp is off, cu2 carries QU5's base and sits up to 0.3 V over X
+at x = -0.5, so QU5's collector junction opens onto X. At fast and 125 C clamp_leak_050 read 0.300 %
+against 0.096 %, the leak at x = -0.9 17.7 % against 7.3 %, and the lower clamp's least settled
+abs(x) 0.9672 against 0.9705.
+
+A common resistor above both sense loads lowers cu2 while the clamp is off. With the dump collector
+still on VPU (form 8), the same drop adds to QU6's Vce at the threshold (1.371 V at slow). With the
+dump current through the common resistor too (form 9), the drop is largest while the clamp is off
+(sense tail and dump current) and smaller at the threshold, and every HBT of the state node stays at
+or under 1.19 V. A resistor in the dump collector on top of that (form 10) takes QU6 down to 1.14 V
+but slows the clamp by about 0.0013, most likely because QU6's collector then swings and its
+collector-base capacitance loads cu1.
+
+**Form 9 over the nine runs and in the cell.** The same commands at the three corners and at
+-40 C, 27 C and 125 C gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 16 16 16 16 16
+
+   * - corner
+     - temp, C
+     - clamp_vce, V
+     - peak_abs_x
+     - upper peak
+     - leak_050_pct
+     - idd_ua
+   * - tt
+     - -40
+     - 1.551 to 1.154
+     - 1.075 to 1.075
+     - 1.0464 to 1.0483
+     - 0.0009 to 0.0009
+     - 107.9 to 98.7
+   * - tt
+     - 27
+     - 1.397 to 1.093
+     - 1.065 to 1.065
+     - 1.0458 to 1.0472
+     - 0.0054 to 0.0057
+     - 108.4 to 98.7
+   * - tt
+     - 125
+     - 1.181 to 1.088
+     - 1.052 to 1.051
+     - 1.0445 to 1.0449
+     - 0.0694 to 0.0696
+     - 109.3 to 99.1
+   * - slow
+     - -40
+     - 1.588 to 1.190
+     - 1.073 to 1.073
+     - 1.0458 to 1.0491
+     - 0.0014 to 0.0014
+     - 106.3 to 97.2
+   * - slow
+     - 27
+     - 1.438 to 1.112
+     - 1.065 to 1.065
+     - 1.0449 to 1.0478
+     - 0.0101 to 0.0106
+     - 107.1 to 97.5
+   * - slow
+     - 125
+     - 1.235 to 1.088
+     - 1.053 to 1.052
+     - 1.0430 to 1.0452
+     - 0.0816 to 0.0922
+     - 108.2 to 98.0
+   * - fast
+     - -40
+     - 1.517 to 1.120
+     - 1.077 to 1.076
+     - 1.0471 to 1.0474
+     - 0.0006 to 0.0006
+     - 109.6 to 100.3
+   * - fast
+     - 27
+     - 1.358 to 1.093
+     - 1.065 to 1.065
+     - 1.0470 to 1.0465
+     - 0.0028 to 0.0030
+     - 109.8 to 100.0
+   * - fast
+     - 125
+     - 1.131 to 1.087
+     - 1.051 to 1.050
+     - 1.0463 to 1.0446
+     - 0.0959 to 0.0971
+     - 110.4 to 100.1
+
+peak_abs_x (clamp_bound) and both settled rows came out equal or better at every run: the least
+settled abs(x) (clamp_level) read 0.852 to 0.974 against 0.851 to 0.974, and the largest
+(clamp_level_top) 1.006 to 1.076 against 1.008 to 1.077. On the whole cell, ``signoff sim
+signoff/frcnn_cell.toml BENCH --schematic --corner C`` with the patch applied gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - row (bench)
+     - tt
+     - slow
+     - fast
+   * - vce (vce), V
+     - 1.312 to 1.088
+     - 1.140 to 1.088
+     - 1.413 to 1.283
+   * - vce_temp at -40 C (vce), V
+     - 1.439 to 1.292
+     - 1.468 to 1.264
+     - 1.413 to 1.283
+   * - vce_temp at 125 C (vce), V
+     - 1.096 to 1.088
+     - 1.140 to 1.088
+     - 1.088 to 1.088
+   * - stack_vce_low at -40 C (vce), V
+     - 0.338 to -0.060
+     - 0.338 to -0.036
+     - 0.338 to -0.083
+   * - state_bound (bound)
+     - 1.0541 to 1.0542
+     - 1.0291 to 1.0291
+     - 1.0663 to 1.0663
+   * - supply (supply), uA
+     - 187.1 to 177.4
+     - 177.8 to 167.6
+     - 198.4 to 189.1
+
+With QU5 out of the way, the stack bench's largest Vce at -40 C is the sender's z pair (QZP and
+QZN), whose weight is off and whose emitters float, at 1.26 V to 1.29 V, as it was before. The
+largest at 125 C is the lower follower QL7. The state_bound figure is the lower clamp's ring on
+drive_limit_low in both forms. The bound bench's other cases moved by -0.0001 to +0.0017 and stay
+under that figure. The least Vce of the stack bench is now QU5 at x = -1.05, whose emitter then sits
+above X while it carries no current.
+
+**Why form 9 is not in the product.** clamp_leak_050 rose at 125 C, from 0.0816 % to 0.0922 % at
+slow and from 0.0959 % to 0.0971 % at fast, and by 0.0002 % to 0.0005 % at 27 C. The slow figure is
+the upper clamp at x = +0.5. With the common drop, cu2 sits at 1.266 V while the clamp is off at
+slow and 125 C (``upper_nodes.py`` on that run), so QU2 has 0.078 V of Vce against 0.308 V before
+and saturates. A saturated QU2 needs more Vbe for the same emitter current, eu falls by 5.5 mV, and
+QU1's base current, which X supplies, grows by exp(5.5 mV / 34.3 mV) = 1.17, against the 1.13 that
+the leak grew by. The held instances' VCLH current rose from 690 nA to 998 nA over the nine of them.
+The fast figure is what is left of QU5's collector junction opening onto X.
+
+The two sit on either side of one voltage. cu2 while the clamp is off must stay about 0.2 V over eu
+for QU2, about 1.39 V at 125 C, and under about 1.52 V for QU5 at x = -0.5, which leaves 0.13 V. cu2
+is set by the sense tail, a mirror of VBCL that does not follow the rppd corner, times rppd, so it
+spreads with the rppd corner: 0.597 V on the reference-side load at fast and 0.713 V at slow, both
+at 125 C. No common resistor fits both corners. With 3.5 kOhm the fast figure was 0.0991 %. A sense
+tail made across a replica of rppd, as the weights' tails are made across replicas of Rx, would hold
+the drop at every corner. VBCL is shared with the lower clamp, so that was not tried here.
+
+**Checks by calculation.** QU5 at the threshold is checked above against the table. For form 9 at
+slow and -40 C, with nominal values (30 uA in the sense tail, 7 uA in QU6, a Vbe of 0.80 V), QU5's
+Vce at the threshold is
+
+    X - VPU + 4.5 kOhm x 37 uA + 20 kOhm x 15 uA + Vbe = 1.850 - 2.220 + 0.167 + 0.300 + 0.800 = 0.897 V
+
+against 0.969 V read with ``upper_nodes.py`` (0.946 V to 1.048 V at -40 C in the step runs). At slow
+and -40 C the rppd loads read about 9 % over their nominal value (0.683 V on RU2 for 31.3 uA) and
+the sense tail about 4 % over 30 uA, which accounts for the difference. The supply checks against
+the tails alone. Form 9 drops MU3 and MU4 and lifts MU5's drain from su = 0.605 V to 1.169 V. A DC
+run of those tails on the bench's VBCL reference at slow and -40 C (not part of the scripts) gave
+5.572 uA and 4.963 uA for MU3 and MU4 at their drain voltages, and 13.50 uA and 15.00 uA for MU5 at
+the two drains, so the upper clamp should draw 10.53 uA - 1.50 uA = 9.03 uA less. The bench read
+55.33 uA and 46.29 uA, 9.04 uA less.
+
+The forms 2 to 8 and 10 were run at -40 C only, except where a figure at 125 C is quoted above.
+clamp_full, clamp_mc, stack_full and the tau and weight benches were not run on any form.
+
 What the next issue uses
 ------------------------
 
@@ -1072,3 +1468,9 @@ worse. The rebuilt clamp on the study model (R3 above) keeps its peaks under 1.0
 oscillates at -40 C, spreads its returned idle current by 4.4 % of Iunit at 3 sigma and draws
 91.5 uA. The steered bias, the lower clamp's npn sense pair and the cascode under X stay open,
 each with the fault that it showed, and they are listed in the design review table.
+
+The upper clamp's steering device is still over BVCEO when cold (Steering device under BVCEO
+above). The form without followers under a common load (``upper_common_load.patch``) holds every
+HBT under 1.2 V and draws 9 uA less, but it saturates QU2 at slow and 125 C and lets QU5's collector
+junction open onto X at fast and 125 C. It needs a sense drop that does not spread with the rppd
+corner, such as a sense tail made across a replica of rppd, before it can go in.
