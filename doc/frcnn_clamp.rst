@@ -1064,12 +1064,12 @@ Steering device under BVCEO
 The upper clamp's steering device QU5 has its collector on X, and when cold its Vce passes BVCEO.
 The clamp bench reads 1.588 V at slow and -40 C (clamp_vce), and the stack bench reads 1.413 V at
 fast and 1.468 V at slow and -40 C (vce, vce_temp). We traced where that voltage comes from and ran
-nine other forms of the upper clamp. None of them went into the product. The best one keeps every
-HBT of the state node under 1.2 V and draws 9 uA less, but it saturates QU2 at 125 C and raises
+ten other forms of the upper clamp. None of them went into the product. The best one keeps every HBT
+of the state node under 1.2 V and draws 9 uA less, but it saturates QU2 at 125 C and raises
 clamp_leak_050 there. Each form is kept as a patch in ``studies/clamp/rebuilt`` that applies to
-commit 290b777, except ``upper_dump_resistor.patch``, which goes on top of
-``upper_common_load.patch``. A patch changes the generator and the deck scripts only, so ``make
-cell-views decks`` follows ``git apply``.
+commit 290b777, except ``upper_dump_resistor.patch`` and ``upper_tracking_sense_tail.patch``, which
+go on top of ``upper_common_load.patch``. A patch changes source files only, so ``make cell-views
+decks`` follows ``git apply``.
 
 **Where the Vce comes from.** The table holds the state node of commit 290b777 at fixed states on
 the clamp bench's bias at slow and -40 C. It was made with ``signoff sim signoff/frcnn_cell.toml
@@ -1257,6 +1257,13 @@ except the upper peak is a row of the clamp bench.
      - 0.0009 / 0.0014 / 0.0006
      - 0.246 / 0.476 / 0.121
      - 98.7 / 97.2 / 100.3
+   * - 11, form 9 with the sense tail on a line of its own made across a replica of rppd
+       (``upper_tracking_sense_tail.patch``)
+     - 1.153 / 1.159 / 1.148
+     - 1.0484 / 1.0484 / 1.0483
+     - 0.0009 / 0.0013 / 0.0006
+     - 0.248 / 0.437 / 0.134
+     - 98.9 / 94.7 / 103.9
 
 The raised rail (form 2) did what the sum above says. QU5 came to 1.394 V and QU1 to 1.411 V at
 slow, so the rail would have to be set to within a few millivolts, and still leave no margin.
@@ -1433,8 +1440,15 @@ for QU2, about 1.39 V at 125 C, and under about 1.52 V for QU5 at x = -0.5, whic
 is set by the sense tail, a mirror of VBCL that does not follow the rppd corner, times rppd, so it
 spreads with the rppd corner: 0.597 V on the reference-side load at fast and 0.713 V at slow, both
 at 125 C. No common resistor fits both corners. With 3.5 kOhm the fast figure was 0.0991 %. A sense
-tail made across a replica of rppd, as the weights' tails are made across replicas of Rx, would hold
-the drop at every corner. VBCL is shared with the lower clamp, so that was not tried here.
+tail that follows rppd would hold the drop at every corner. Form 11 gives the upper sense tail a
+line of its own, VBCU, made as the unit currents are, 0.2 V across 20 kOhm of rppd into a reference
+of ten tail units, and it runs on the clamp bench only (the cell's generator ties VBCU to VBCL). At
+slow and 125 C the upper leak at x = 0.5 fell to 0.0763 % (0.0816 % before), but the upper clamp's
+settled level at excess 1 fell from 0.9760 to 0.9725, under the lower clamp's 0.9743, so clamp_level
+read 0.9725 against 0.9739. At fast and 125 C clamp_leak_050 read 0.0963 % against 0.0959 %. The
+sense tail now carries less at slow and more at fast (idd_ua 94.7 and 103.9 uA at -40 C against 97.2
+and 100.3 uA for form 9), and why that moves the settled level at slow was not traced. VBCL itself
+is shared with the lower clamp and was not changed.
 
 **Checks by calculation.** QU5 at the threshold is checked above against the table. For form 9 at
 slow and -40 C, with nominal values (30 uA in the sense tail, 7 uA in QU6, a Vbe of 0.80 V), QU5's
@@ -1451,7 +1465,7 @@ run of those tails on the bench's VBCL reference at slow and -40 C (not part of 
 the two drains, so the upper clamp should draw 10.53 uA - 1.50 uA = 9.03 uA less. The bench read
 55.33 uA and 46.29 uA, 9.04 uA less.
 
-The forms 2 to 8 and 10 were run at -40 C only, except where a figure at 125 C is quoted above.
+The forms 2 to 8, 10 and 11 were run at -40 C only, except where a figure at 125 C is quoted above.
 clamp_full, clamp_mc, stack_full and the tau and weight benches were not run on any form.
 
 What the next issue uses
@@ -1469,8 +1483,9 @@ oscillates at -40 C, spreads its returned idle current by 4.4 % of Iunit at 3 si
 91.5 uA. The steered bias, the lower clamp's npn sense pair and the cascode under X stay open,
 each with the fault that it showed, and they are listed in the design review table.
 
-The upper clamp's steering device is still over BVCEO when cold (Steering device under BVCEO
-above). The form without followers under a common load (``upper_common_load.patch``) holds every
-HBT under 1.2 V and draws 9 uA less, but it saturates QU2 at slow and 125 C and lets QU5's collector
-junction open onto X at fast and 125 C. It needs a sense drop that does not spread with the rppd
-corner, such as a sense tail made across a replica of rppd, before it can go in.
+The upper clamp's steering device is still over BVCEO when cold (Steering device under BVCEO above).
+The form without followers under a common load (``upper_common_load.patch``) holds every HBT under
+1.2 V and draws 9 uA less, but it saturates QU2 at slow and 125 C and lets QU5's collector junction
+open onto X at fast and 125 C. It needs a sense drop that does not spread with the rppd corner
+before it can go in. A sense tail made across a replica of rppd (form 11) came within 0.0004 % of
+clamp_leak_050 at fast and 125 C but lowered the upper settled level at slow and 125 C.
