@@ -35,8 +35,8 @@ TAIL_REFERENCE_UNITS = 10
 
 # HBTs of frcnn_state by collector, base and emitter net. Every probe of a clamp device goes through this table.
 HBTS = {
-    "upper": [("QU1", "cu1", "X", "eu"), ("QU2", "cu2", "VCLH", "eu"), ("QU3", "ku1", "cu1", "fu1"),
-              ("QU4", "ku2", "cu2", "fu2"), ("QU5", "X", "fu2", "su"), ("QU6", "du", "fu1", "su")],
+    "upper": [("QU1", "cu1", "X", "eu"), ("QU2", "cu2", "VCLH", "eu"), ("QU5", "X", "cu2", "su"),
+              ("QU6", "pu", "cu1", "su")],
     "lower": [("QL1", "dl1", "cl1", "sl1"), ("QL2", "dl2", "cl2", "sl2"), ("QL7", "VPL", "dl2", "X")],
 }
 LEAK_LEVELS = (0.5, 0.9, 0.97, 1.0, 1.02, -0.5, -0.9, -0.97, -1.0, -1.02)

@@ -154,13 +154,9 @@ let vq_b3p000p_QU1 = v(xb3p000p.cu1)-v(xb3p000p.eu)
 meas tran vce_b3p000p_QU1 max vq_b3p000p_QU1 from=2e-08
 let vq_b3p000p_QU2 = v(xb3p000p.cu2)-v(xb3p000p.eu)
 meas tran vce_b3p000p_QU2 max vq_b3p000p_QU2 from=2e-08
-let vq_b3p000p_QU3 = v(xb3p000p.ku1)-v(xb3p000p.fu1)
-meas tran vce_b3p000p_QU3 max vq_b3p000p_QU3 from=2e-08
-let vq_b3p000p_QU4 = v(xb3p000p.ku2)-v(xb3p000p.fu2)
-meas tran vce_b3p000p_QU4 max vq_b3p000p_QU4 from=2e-08
 let vq_b3p000p_QU5 = v(xb3p000pn)-v(xb3p000p.su)
 meas tran vce_b3p000p_QU5 max vq_b3p000p_QU5 from=2e-08
-let vq_b3p000p_QU6 = v(xb3p000p.du)-v(xb3p000p.su)
+let vq_b3p000p_QU6 = v(xb3p000p.pu)-v(xb3p000p.su)
 meas tran vce_b3p000p_QU6 max vq_b3p000p_QU6 from=2e-08
 let vq_b3p000p_QL1 = v(xb3p000p.dl1)-v(xb3p000p.sl1)
 meas tran vce_b3p000p_QL1 max vq_b3p000p_QL1 from=2e-08
@@ -173,13 +169,9 @@ let vq_b3p000m_QU1 = v(xb3p000m.cu1)-v(xb3p000m.eu)
 meas tran vce_b3p000m_QU1 max vq_b3p000m_QU1 from=2e-08
 let vq_b3p000m_QU2 = v(xb3p000m.cu2)-v(xb3p000m.eu)
 meas tran vce_b3p000m_QU2 max vq_b3p000m_QU2 from=2e-08
-let vq_b3p000m_QU3 = v(xb3p000m.ku1)-v(xb3p000m.fu1)
-meas tran vce_b3p000m_QU3 max vq_b3p000m_QU3 from=2e-08
-let vq_b3p000m_QU4 = v(xb3p000m.ku2)-v(xb3p000m.fu2)
-meas tran vce_b3p000m_QU4 max vq_b3p000m_QU4 from=2e-08
 let vq_b3p000m_QU5 = v(xb3p000mn)-v(xb3p000m.su)
 meas tran vce_b3p000m_QU5 max vq_b3p000m_QU5 from=2e-08
-let vq_b3p000m_QU6 = v(xb3p000m.du)-v(xb3p000m.su)
+let vq_b3p000m_QU6 = v(xb3p000m.pu)-v(xb3p000m.su)
 meas tran vce_b3p000m_QU6 max vq_b3p000m_QU6 from=2e-08
 let vq_b3p000m_QL1 = v(xb3p000m.dl1)-v(xb3p000m.sl1)
 meas tran vce_b3p000m_QL1 max vq_b3p000m_QL1 from=2e-08
@@ -192,13 +184,9 @@ let vq_b5p000p_QU1 = v(xb5p000p.cu1)-v(xb5p000p.eu)
 meas tran vce_b5p000p_QU1 max vq_b5p000p_QU1 from=2e-08
 let vq_b5p000p_QU2 = v(xb5p000p.cu2)-v(xb5p000p.eu)
 meas tran vce_b5p000p_QU2 max vq_b5p000p_QU2 from=2e-08
-let vq_b5p000p_QU3 = v(xb5p000p.ku1)-v(xb5p000p.fu1)
-meas tran vce_b5p000p_QU3 max vq_b5p000p_QU3 from=2e-08
-let vq_b5p000p_QU4 = v(xb5p000p.ku2)-v(xb5p000p.fu2)
-meas tran vce_b5p000p_QU4 max vq_b5p000p_QU4 from=2e-08
 let vq_b5p000p_QU5 = v(xb5p000pn)-v(xb5p000p.su)
 meas tran vce_b5p000p_QU5 max vq_b5p000p_QU5 from=2e-08
-let vq_b5p000p_QU6 = v(xb5p000p.du)-v(xb5p000p.su)
+let vq_b5p000p_QU6 = v(xb5p000p.pu)-v(xb5p000p.su)
 meas tran vce_b5p000p_QU6 max vq_b5p000p_QU6 from=2e-08
 let vq_b5p000p_QL1 = v(xb5p000p.dl1)-v(xb5p000p.sl1)
 meas tran vce_b5p000p_QL1 max vq_b5p000p_QL1 from=2e-08
@@ -211,13 +199,9 @@ let vq_b5p000m_QU1 = v(xb5p000m.cu1)-v(xb5p000m.eu)
 meas tran vce_b5p000m_QU1 max vq_b5p000m_QU1 from=2e-08
 let vq_b5p000m_QU2 = v(xb5p000m.cu2)-v(xb5p000m.eu)
 meas tran vce_b5p000m_QU2 max vq_b5p000m_QU2 from=2e-08
-let vq_b5p000m_QU3 = v(xb5p000m.ku1)-v(xb5p000m.fu1)
-meas tran vce_b5p000m_QU3 max vq_b5p000m_QU3 from=2e-08
-let vq_b5p000m_QU4 = v(xb5p000m.ku2)-v(xb5p000m.fu2)
-meas tran vce_b5p000m_QU4 max vq_b5p000m_QU4 from=2e-08
 let vq_b5p000m_QU5 = v(xb5p000mn)-v(xb5p000m.su)
 meas tran vce_b5p000m_QU5 max vq_b5p000m_QU5 from=2e-08
-let vq_b5p000m_QU6 = v(xb5p000m.du)-v(xb5p000m.su)
+let vq_b5p000m_QU6 = v(xb5p000m.pu)-v(xb5p000m.su)
 meas tran vce_b5p000m_QU6 max vq_b5p000m_QU6 from=2e-08
 let vq_b5p000m_QL1 = v(xb5p000m.dl1)-v(xb5p000m.sl1)
 meas tran vce_b5p000m_QL1 max vq_b5p000m_QL1 from=2e-08
@@ -233,13 +217,9 @@ let vq_b7p000p_QU1 = v(xb7p000p.cu1)-v(xb7p000p.eu)
 meas tran vce_b7p000p_QU1 max vq_b7p000p_QU1 from=2e-08
 let vq_b7p000p_QU2 = v(xb7p000p.cu2)-v(xb7p000p.eu)
 meas tran vce_b7p000p_QU2 max vq_b7p000p_QU2 from=2e-08
-let vq_b7p000p_QU3 = v(xb7p000p.ku1)-v(xb7p000p.fu1)
-meas tran vce_b7p000p_QU3 max vq_b7p000p_QU3 from=2e-08
-let vq_b7p000p_QU4 = v(xb7p000p.ku2)-v(xb7p000p.fu2)
-meas tran vce_b7p000p_QU4 max vq_b7p000p_QU4 from=2e-08
 let vq_b7p000p_QU5 = v(xb7p000pn)-v(xb7p000p.su)
 meas tran vce_b7p000p_QU5 max vq_b7p000p_QU5 from=2e-08
-let vq_b7p000p_QU6 = v(xb7p000p.du)-v(xb7p000p.su)
+let vq_b7p000p_QU6 = v(xb7p000p.pu)-v(xb7p000p.su)
 meas tran vce_b7p000p_QU6 max vq_b7p000p_QU6 from=2e-08
 let vq_b7p000p_QL1 = v(xb7p000p.dl1)-v(xb7p000p.sl1)
 meas tran vce_b7p000p_QL1 max vq_b7p000p_QL1 from=2e-08
@@ -252,13 +232,9 @@ let vq_b7p000m_QU1 = v(xb7p000m.cu1)-v(xb7p000m.eu)
 meas tran vce_b7p000m_QU1 max vq_b7p000m_QU1 from=2e-08
 let vq_b7p000m_QU2 = v(xb7p000m.cu2)-v(xb7p000m.eu)
 meas tran vce_b7p000m_QU2 max vq_b7p000m_QU2 from=2e-08
-let vq_b7p000m_QU3 = v(xb7p000m.ku1)-v(xb7p000m.fu1)
-meas tran vce_b7p000m_QU3 max vq_b7p000m_QU3 from=2e-08
-let vq_b7p000m_QU4 = v(xb7p000m.ku2)-v(xb7p000m.fu2)
-meas tran vce_b7p000m_QU4 max vq_b7p000m_QU4 from=2e-08
 let vq_b7p000m_QU5 = v(xb7p000mn)-v(xb7p000m.su)
 meas tran vce_b7p000m_QU5 max vq_b7p000m_QU5 from=2e-08
-let vq_b7p000m_QU6 = v(xb7p000m.du)-v(xb7p000m.su)
+let vq_b7p000m_QU6 = v(xb7p000m.pu)-v(xb7p000m.su)
 meas tran vce_b7p000m_QU6 max vq_b7p000m_QU6 from=2e-08
 let vq_b7p000m_QL1 = v(xb7p000m.dl1)-v(xb7p000m.sl1)
 meas tran vce_b7p000m_QL1 max vq_b7p000m_QL1 from=2e-08
@@ -296,44 +272,32 @@ let peak_abs_x_e7_all[0] = peak_4
 let peak_abs_x_e7_all[1] = peak_5
 let peak_abs_x_e7 = vecmax(peak_abs_x_e7_all) + peak_4*0 + peak_5*0
 echo "peak_abs_x_e7 = $&peak_abs_x_e7"
-let vce_upper_max_v_all = vector(36)
+let vce_upper_max_v_all = vector(24)
 let vce_upper_max_v_all[0] = vce_b3p000p_QU1
 let vce_upper_max_v_all[1] = vce_b3p000p_QU2
-let vce_upper_max_v_all[2] = vce_b3p000p_QU3
-let vce_upper_max_v_all[3] = vce_b3p000p_QU4
-let vce_upper_max_v_all[4] = vce_b3p000p_QU5
-let vce_upper_max_v_all[5] = vce_b3p000p_QU6
-let vce_upper_max_v_all[6] = vce_b3p000m_QU1
-let vce_upper_max_v_all[7] = vce_b3p000m_QU2
-let vce_upper_max_v_all[8] = vce_b3p000m_QU3
-let vce_upper_max_v_all[9] = vce_b3p000m_QU4
-let vce_upper_max_v_all[10] = vce_b3p000m_QU5
-let vce_upper_max_v_all[11] = vce_b3p000m_QU6
-let vce_upper_max_v_all[12] = vce_b5p000p_QU1
-let vce_upper_max_v_all[13] = vce_b5p000p_QU2
-let vce_upper_max_v_all[14] = vce_b5p000p_QU3
-let vce_upper_max_v_all[15] = vce_b5p000p_QU4
-let vce_upper_max_v_all[16] = vce_b5p000p_QU5
-let vce_upper_max_v_all[17] = vce_b5p000p_QU6
-let vce_upper_max_v_all[18] = vce_b5p000m_QU1
-let vce_upper_max_v_all[19] = vce_b5p000m_QU2
-let vce_upper_max_v_all[20] = vce_b5p000m_QU3
-let vce_upper_max_v_all[21] = vce_b5p000m_QU4
-let vce_upper_max_v_all[22] = vce_b5p000m_QU5
-let vce_upper_max_v_all[23] = vce_b5p000m_QU6
-let vce_upper_max_v_all[24] = vce_b7p000p_QU1
-let vce_upper_max_v_all[25] = vce_b7p000p_QU2
-let vce_upper_max_v_all[26] = vce_b7p000p_QU3
-let vce_upper_max_v_all[27] = vce_b7p000p_QU4
-let vce_upper_max_v_all[28] = vce_b7p000p_QU5
-let vce_upper_max_v_all[29] = vce_b7p000p_QU6
-let vce_upper_max_v_all[30] = vce_b7p000m_QU1
-let vce_upper_max_v_all[31] = vce_b7p000m_QU2
-let vce_upper_max_v_all[32] = vce_b7p000m_QU3
-let vce_upper_max_v_all[33] = vce_b7p000m_QU4
-let vce_upper_max_v_all[34] = vce_b7p000m_QU5
-let vce_upper_max_v_all[35] = vce_b7p000m_QU6
-let vce_upper_max_v = vecmax(vce_upper_max_v_all) + vce_b3p000p_QU1*0 + vce_b3p000p_QU2*0 + vce_b3p000p_QU3*0 + vce_b3p000p_QU4*0 + vce_b3p000p_QU5*0 + vce_b3p000p_QU6*0 + vce_b3p000m_QU1*0 + vce_b3p000m_QU2*0 + vce_b3p000m_QU3*0 + vce_b3p000m_QU4*0 + vce_b3p000m_QU5*0 + vce_b3p000m_QU6*0 + vce_b5p000p_QU1*0 + vce_b5p000p_QU2*0 + vce_b5p000p_QU3*0 + vce_b5p000p_QU4*0 + vce_b5p000p_QU5*0 + vce_b5p000p_QU6*0 + vce_b5p000m_QU1*0 + vce_b5p000m_QU2*0 + vce_b5p000m_QU3*0 + vce_b5p000m_QU4*0 + vce_b5p000m_QU5*0 + vce_b5p000m_QU6*0 + vce_b7p000p_QU1*0 + vce_b7p000p_QU2*0 + vce_b7p000p_QU3*0 + vce_b7p000p_QU4*0 + vce_b7p000p_QU5*0 + vce_b7p000p_QU6*0 + vce_b7p000m_QU1*0 + vce_b7p000m_QU2*0 + vce_b7p000m_QU3*0 + vce_b7p000m_QU4*0 + vce_b7p000m_QU5*0 + vce_b7p000m_QU6*0
+let vce_upper_max_v_all[2] = vce_b3p000p_QU5
+let vce_upper_max_v_all[3] = vce_b3p000p_QU6
+let vce_upper_max_v_all[4] = vce_b3p000m_QU1
+let vce_upper_max_v_all[5] = vce_b3p000m_QU2
+let vce_upper_max_v_all[6] = vce_b3p000m_QU5
+let vce_upper_max_v_all[7] = vce_b3p000m_QU6
+let vce_upper_max_v_all[8] = vce_b5p000p_QU1
+let vce_upper_max_v_all[9] = vce_b5p000p_QU2
+let vce_upper_max_v_all[10] = vce_b5p000p_QU5
+let vce_upper_max_v_all[11] = vce_b5p000p_QU6
+let vce_upper_max_v_all[12] = vce_b5p000m_QU1
+let vce_upper_max_v_all[13] = vce_b5p000m_QU2
+let vce_upper_max_v_all[14] = vce_b5p000m_QU5
+let vce_upper_max_v_all[15] = vce_b5p000m_QU6
+let vce_upper_max_v_all[16] = vce_b7p000p_QU1
+let vce_upper_max_v_all[17] = vce_b7p000p_QU2
+let vce_upper_max_v_all[18] = vce_b7p000p_QU5
+let vce_upper_max_v_all[19] = vce_b7p000p_QU6
+let vce_upper_max_v_all[20] = vce_b7p000m_QU1
+let vce_upper_max_v_all[21] = vce_b7p000m_QU2
+let vce_upper_max_v_all[22] = vce_b7p000m_QU5
+let vce_upper_max_v_all[23] = vce_b7p000m_QU6
+let vce_upper_max_v = vecmax(vce_upper_max_v_all) + vce_b3p000p_QU1*0 + vce_b3p000p_QU2*0 + vce_b3p000p_QU5*0 + vce_b3p000p_QU6*0 + vce_b3p000m_QU1*0 + vce_b3p000m_QU2*0 + vce_b3p000m_QU5*0 + vce_b3p000m_QU6*0 + vce_b5p000p_QU1*0 + vce_b5p000p_QU2*0 + vce_b5p000p_QU5*0 + vce_b5p000p_QU6*0 + vce_b5p000m_QU1*0 + vce_b5p000m_QU2*0 + vce_b5p000m_QU5*0 + vce_b5p000m_QU6*0 + vce_b7p000p_QU1*0 + vce_b7p000p_QU2*0 + vce_b7p000p_QU5*0 + vce_b7p000p_QU6*0 + vce_b7p000m_QU1*0 + vce_b7p000m_QU2*0 + vce_b7p000m_QU5*0 + vce_b7p000m_QU6*0
 echo "vce_upper_max_v = $&vce_upper_max_v"
 let vce_lower_max_v_all = vector(18)
 let vce_lower_max_v_all[0] = vce_b3p000p_QL1

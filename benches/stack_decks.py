@@ -37,7 +37,7 @@ FIGURES = ("vce_max_v", "vce_margin_v", "stack_vce_min_v", "stack_vbc_max_v", "s
 LEVELS = {"short": (-1.05, 0.0, 1.05), "full": (-1.05, -0.5, 0.0, 0.5, 1.05)}
 
 # summing stage and clamp tails by device name
-CLAMP_TAILS = ("MU1", "MU3", "MU4", "MU5", "ML0", "ML3")
+CLAMP_TAILS = ("MU1", "MU5", "ML0", "ML3")
 CASCODES = ("MCP", "MCN", "MPP3", "MPP4", "MPN3", "MPN4", "MNM3", "MNM4")
 MIRRORS = ("MPP1", "MPP2", "MPN1", "MPN2", "MNM1", "MNM2")
 

@@ -128,8 +128,8 @@ def test_smallest_vce_in_either_order(tmp_path):
 
 
 def test_largest_vbc_in_either_order(tmp_path):
-    first = control_figures(values(vbc_a_QU3=0.31, vbc_s_QL1=0.1), tmp_path)
-    second = control_figures(values(vbc_a_QU3=0.1, vbc_s_QL1=0.31), tmp_path)
+    first = control_figures(values(vbc_a_QU6=0.31, vbc_s_QL1=0.1), tmp_path)
+    second = control_figures(values(vbc_a_QU6=0.1, vbc_s_QL1=0.31), tmp_path)
     assert first["stack_vbc_max_v"] == pytest.approx(0.31)
     assert second["stack_vbc_max_v"] == pytest.approx(0.31)
 

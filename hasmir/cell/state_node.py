@@ -24,12 +24,11 @@ class Sizes:
     tail_width: float = 1.0      # um per unit
     tail_length: float = 1.0
     upper_sense_units: int = 30
-    upper_follower_units: int = 5
     upper_steer_units: int = 14
     upper_sense_devices: int = 1     # npn13G2 instances on each side of the sense pair
     upper_load_kohm: float = 20.0
     upper_load_skew: float = 1.0     # X-side load over reference-side load, sets the threshold offset
-    follower_collector_kohm: float = 30.0
+    upper_common_kohm: float = 4.5   # common load above both sense loads, carries the dump current as well
     lower_sense_units: int = 30
     lower_load_kohm: float = 10.0
     lower_gain_units: int = 20
@@ -48,7 +47,7 @@ def check(sizes):
         value = getattr(sizes, field.name)
         if not isinstance(value, (int, float)) or value <= 0:
             raise ParameterError(f"state node size {field.name} must be positive, not {value!r}")
-    for name in ("rx_segments", "upper_sense_units", "upper_follower_units", "upper_steer_units", "upper_sense_devices",
+    for name in ("rx_segments", "upper_sense_units", "upper_steer_units", "upper_sense_devices",
                  "lower_sense_units", "lower_gain_units", "lower_input_fingers"):
         if not isinstance(getattr(sizes, name), int):
             raise ParameterError(f"state node size {name} must be a whole number")
@@ -97,27 +96,23 @@ def state_network(sizes):
 
 
 def upper_clamp(sizes):
-    """Sinks the excess from X above VCLH: sense pair, followers, steering pair with its collector on X."""
+    """Sinks the excess from X above VCLH: sense pair straight into a steering pair with its collector on X."""
     devices = []
     for i in range(sizes.upper_sense_devices):
         devices.append(npn(f"QU1{chr(65 + i)}", "cu1", "X", "eu", "upper"))
         devices.append(npn(f"QU2{chr(65 + i)}", "cu2", "VCLH", "eu", "upper"))
     devices += [
         tail("MU1", "eu", sizes.upper_sense_units, sizes, "upper"),
-        rppd("RU1", "VPU", "cu1", sizes.upper_load_kohm * sizes.upper_load_skew, "upper"),
-        rppd("RU2", "VPU", "cu2", sizes.upper_load_kohm, "upper"),
-        # The followers' collector resistors keep their Vce under BVCEO while a sense output sits low.
-        rppd("RU3", "VPU", "ku1", sizes.follower_collector_kohm, "upper"),
-        rppd("RU4", "VPU", "ku2", sizes.follower_collector_kohm, "upper"),
-        npn("QU3", "ku1", "cu1", "fu1", "upper"),
-        npn("QU4", "ku2", "cu2", "fu2", "upper"),
-        tail("MU3", "fu1", sizes.upper_follower_units, sizes, "upper"),
-        tail("MU4", "fu2", sizes.upper_follower_units, sizes, "upper"),
-        npn("QU5", "X", "fu2", "su", "upper"),
-        npn("QU6", "du", "fu1", "su", "upper"),
+        # While the dump side conducts, the common load holds cu2 low enough that QU5's collector junction
+        # does not open onto X near x = -1.
+        rppd("RU3", "VPU", "pu", sizes.upper_common_kohm, "upper"),
+        rppd("RU1", "pu", "cu1", sizes.upper_load_kohm * sizes.upper_load_skew, "upper"),
+        rppd("RU2", "pu", "cu2", sizes.upper_load_kohm, "upper"),
+        # The steering bases sit on the sense outputs with no follower, so that QU5's emitter stays one Vbe
+        # under cu2 and its Vce under BVCEO when cold.
+        npn("QU5", "X", "cu2", "su", "upper"),
+        npn("QU6", "pu", "cu1", "su", "upper"),
         tail("MU5", "su", sizes.upper_steer_units, sizes, "upper"),
-        # The dump collector sits one Vgs under VPU, so that its Vce stays under BVCEO.
-        hv_nmos("MU6", "VPU", "VPU", "du", "upper", 4.0, 0.45),
     ]
     return devices
 

@@ -16,18 +16,12 @@ XMIP loadb LOAD VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XQU1A cu1 X eu VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQU2A cu2 VCLH eu VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XMU1 eu VBCL VSS VSS sg13_hv_nmos w=30u l=1u ng=30
-XRU1 VPU cu1 VSS rppd w=0.5e-6 l=39.170e-6 b=0
-XRU2 VPU cu2 VSS rppd w=0.5e-6 l=39.170e-6 b=0
-XRU3 VPU ku1 VSS rppd w=0.5e-6 l=58.754e-6 b=0
-XRU4 VPU ku2 VSS rppd w=0.5e-6 l=58.754e-6 b=0
-XQU3 ku1 cu1 fu1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQU4 ku2 cu2 fu2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XMU3 fu1 VBCL VSS VSS sg13_hv_nmos w=5u l=1u ng=5
-XMU4 fu2 VBCL VSS VSS sg13_hv_nmos w=5u l=1u ng=5
-XQU5 X fu2 su VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQU6 du fu1 su VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XRU3 VPU pu VSS rppd w=0.5e-6 l=8.813e-6 b=0
+XRU1 pu cu1 VSS rppd w=0.5e-6 l=39.170e-6 b=0
+XRU2 pu cu2 VSS rppd w=0.5e-6 l=39.170e-6 b=0
+XQU5 X cu2 su VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQU6 pu cu1 su VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XMU5 su VBCL VSS VSS sg13_hv_nmos w=14u l=1u ng=14
-XMU6 VPU VPU du VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XML1 cl1 X el VSS sg13_hv_nmos w=20u l=0.5u ng=4
 XML2 cl2 VCLL el VSS sg13_hv_nmos w=20u l=0.5u ng=4
 XML0 el VBCL VSS VSS sg13_hv_nmos w=30u l=1u ng=30
