@@ -258,10 +258,13 @@ passes.
      - The upper clamp's steering device with its collector on X sees about 1.36 V at tt and 27 C
        and 1.52 V at -40 C, over BVCEO. The followers reach 1.39 V.
      - serious
-     - Cascodes of their own for the clamp devices, as the plan asks. Collector resistors on the
-       followers are built. A cascode in the steering collector was tried and slowed the clamp
-       (clamp study), so the cascode has to come with the faster clamp of fix 3.
-     - clamp_vce on the clamp bench, which reads 1.58 V at fast and -40 C on the schematic.
+     - The upper clamp has no followers, and a common load above its sense loads and dump
+       collector, so that the steering device's emitter sits one Vbe under a sense output. Ten
+       forms were run, cascodes among them, which slowed the clamp (Full-range clamp study,
+       Steering device under BVCEO).
+     - clamp_vce on the clamp bench, which reads 1.08 V to 1.19 V over the nine runs on the
+       schematic, and the stack bench (1.29 V at most in the cell). Open until they pass on the
+       extracted state node.
    * - 2
      - The two clamps draw about 57 uA and 52 uA, so a cell comes to about 164 uA at tt against
        150 uA.

@@ -178,49 +178,49 @@ The benches and their hand comparisons are in their own documents.
    * - weight_error (% FS)
      - 3
      - 1.90
-     - 2.30
+     - 2.31
      - 2.20
      - met on the schematic
    * - weight_mismatch (%)
      - 5
-     - 9.05
+     - 8.35
      -
      -
      - missed, mean + 3 sigma over 40 samples at tt
    * - tau (ns)
      - 20 to 40
      - 31.1
-     - 36.5
+     - 36.6
      - 26.3
      - met on the schematic
    * - supply (uA)
      - 150
-     - 187.5
-     - 178.0
-     - 198.7
-     - missed, the clamps take about 110 uA
+     - 177.8
+     - 167.9
+     - 189.4
+     - missed, the clamps take about 100 uA
    * - vce (V)
      - 1.4
-     - 1.31
-     - 1.14
-     - 1.41
-     - missed at fast, on the upper clamp's QU5
+     - 1.09
+     - 1.09
+     - 1.28
+     - met on the schematic
    * - vce at -40 C (V)
      - 1.4
-     - 1.44
-     - 1.47
-     - 1.41
-     - missed, QU5
+     - 1.29
+     - 1.26
+     - 1.28
+     - met, the sender's off z pair the largest
    * - vce at 125 C (V)
      - 1.4
-     - 1.10
-     - 1.14
+     - 1.09
+     - 1.09
      - 1.09
      - met
    * - state_bound (abs(x))
      - 1.05
-     - 1.019
-     - 1.013
+     - 1.021
+     - 1.015
      - 1.024
      - met on the schematic
 
@@ -246,19 +246,22 @@ C`` at each corner for the supply, both on the cell as committed.
      - supply at tt / slow / fast, uA
    * - 8
      - 7
-     - 1.072
-     - 187.5 / 178.0 / 198.7
+     - 1.076
+     - 177.8 / 167.9 / 189.4
    * - 6
      - 5
-     - 1.052
-     - 174.4 / 166.4 / 184.1
+     - 1.058
+     - 164.7 / 156.2 / 174.8
    * - 4
      - 3
-     - 1.041
-     - 161.4 / 154.7 / 169.5
+     - 1.042
+     - 151.7 / 144.6 / 160.2
 
-The bound holds over mismatch at S = 4 only, and S = 6 misses it by 0.002. No range holds within
-150 uA, since the clamps draw about 110 uA at every range, so no range is stated yet and the
+The bound holds over mismatch at S = 4 only. At S = 6 the upper clamp's 3 sigma peak is 1.059 and
+the lower clamp's 1.051, so moving the upper threshold alone would not bring it in, and the lower
+one has no room, since its settled level at slow and 125 C is 0.9506 against clamp_level's 0.95. No
+range holds within 150 uA at every corner, since the clamps draw about 100 uA at every range. S = 4
+is met at slow and missed by 1.7 uA at tt and 10.2 uA at fast, so no range is stated yet and the
 datasheet will state none until the supply row is met. The drive_limit and drive_limit_low cases
 stay in tests/cases at S = 8, where they meet the bound without mismatch on the whole cell. The
 supply falls by 13 uA from S = 8 to 6 at tt and by the same again to 4, against 2 x 2 x 1.5 uA / 0.6
@@ -280,9 +283,10 @@ Open points of the cell, each on the pending list or in the design review table:
 - The tail references add base current so that the weights hold 3 % FS at 125 C. The compression
   of the senders' lines by their fan-out is left, and the bias block's reference must add the same
   share as the bench's replica.
-- The upper clamp's steering device QU5 passes BVCEO when cold, as the clamp study found.
+- The upper clamp has no followers, so every HBT of the state node stays at or under 1.19 V. Its
+  sense device QU2 saturates while the clamp is off at slow and 125 C.
 - The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.
-- The clamps draw about 110 uA of the 150 uA, which keeps the supply row out of reach at every
+- The clamps draw about 100 uA of the 150 uA, which keeps the supply row out of reach at every
   range (Programming range above) until the shared clamp bias is built.
 - The lower clamp sources 18 % to 19 % of Iunit at x = -0.9 at 125 C, and its gain pair QL2
   saturates at 125 C (Full-range clamp study, First attempts at the rebuilt clamp).

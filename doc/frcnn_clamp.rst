@@ -1426,14 +1426,18 @@ drive_limit_low in both forms. The bound bench's other cases moved by -0.0001 to
 under that figure. The least Vce of the stack bench is now QU5 at x = -1.05, whose emitter then sits
 above X while it carries no current.
 
-**Why form 9 is not in the product.** clamp_leak_050 rose at 125 C, from 0.0816 % to 0.0922 % at
-slow and from 0.0959 % to 0.0971 % at fast, and by 0.0002 % to 0.0005 % at 27 C. The slow figure is
-the upper clamp at x = +0.5. With the common drop, cu2 sits at 1.266 V while the clamp is off at
-slow and 125 C (``upper_nodes.py`` on that run), so QU2 has 0.078 V of Vce against 0.308 V before
-and saturates. A saturated QU2 needs more Vbe for the same emitter current, eu falls by 5.5 mV, and
-QU1's base current, which X supplies, grows by exp(5.5 mV / 34.3 mV) = 1.17, against the 1.13 that
-the leak grew by. The held instances' VCLH current rose from 690 nA to 998 nA over the nine of them.
-The fast figure is what is left of QU5's collector junction opening onto X.
+**Form 9 in the product.** Form 9 is the upper clamp as committed, since it meets clamp_vce and the
+cell's vce rows at every run and draws about 9 uA less. Its cost is at 125 C. clamp_leak_050 rose,
+from 0.0816 % to 0.0922 % at slow and from 0.0959 % to 0.0971 % at fast, and by 0.0002 % to 0.0005 %
+at 27 C. The slow figure is the upper clamp at x = +0.5. With the common drop, cu2 sits at 1.266 V
+while the clamp is off at slow and 125 C (``upper_nodes.py`` on that run), so QU2 has 0.078 V of Vce
+against 0.308 V before and saturates. A saturated QU2 needs more Vbe for the same emitter current,
+eu falls by 5.5 mV, and QU1's base current, which X supplies, grows by exp(5.5 mV / 34.3 mV) = 1.17,
+against the 1.13 that the leak grew by. The held instances' VCLH current rose from 690 nA to 998 nA
+over the nine of them. The fast figure is what is left of QU5's collector junction opening onto X.
+With the stable lower clamp, one ``signoff run signoff/frcnn_cell.toml`` of the committed cell read
+clamp_vce at 1.08 V to 1.19 V, clamp_bound at 1.045 to 1.049 and clamp_leak_050 at 0.092 % at most
+over the nine runs, and the cell's vce at 1.09 V to 1.29 V.
 
 The two sit on either side of one voltage. cu2 while the clamp is off must stay about 0.2 V over eu
 for QU2, about 1.39 V at 125 C, and under about 1.52 V for QU5 at x = -0.5, which leaves 0.13 V. cu2
@@ -1483,9 +1487,10 @@ oscillates at -40 C, spreads its returned idle current by 4.4 % of Iunit at 3 si
 91.5 uA. The steered bias, the lower clamp's npn sense pair and the cascode under X stay open,
 each with the fault that it showed, and they are listed in the design review table.
 
-The upper clamp's steering device is still over BVCEO when cold (Steering device under BVCEO above).
-The form without followers under a common load (``upper_common_load.patch``) holds every HBT under
-1.2 V and draws 9 uA less, but it saturates QU2 at slow and 125 C and lets QU5's collector junction
-open onto X at fast and 125 C. It needs a sense drop that does not spread with the rppd corner
-before it can go in. A sense tail made across a replica of rppd (form 11) came within 0.0004 % of
-clamp_leak_050 at fast and 125 C but lowered the upper settled level at slow and 125 C.
+The upper clamp is now the form without followers under a common load (form 9 of Steering device
+under BVCEO above, ``upper_common_load.patch`` as the record). It holds every HBT of the state node
+at or under 1.19 V and draws about 9 uA less. It saturates QU2 while the clamp is off at slow and
+125 C and lets QU5's collector junction pass a little current onto X at fast and 125 C, which raised
+clamp_leak_050 from 0.082 % to 0.092 % of Iunit against the row's 0.5 %. A sense drop that does not
+spread with the rppd corner would remove both. A sense tail made across a replica of rppd (form 11)
+came close but lowered the upper settled level at slow and 125 C.
