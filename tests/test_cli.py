@@ -58,3 +58,13 @@ def test_ring_with_output(tmp_path):
     result = run(["prim", "ring", "--type", "ptap", "--around", "4", "3", "-o", "r/ring.gds"], tmp_path)
     assert result.returncode == 0, result.stderr
     assert {path.name for path in (tmp_path / "r").iterdir()} == {"ring.gds", "ring.spice", "ring.lef"}
+
+
+def test_python_dash_m_runs_the_same_command(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "hasmir", "cell", "state-node", "-o", str(tmp_path / "state")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "state.spice").exists()
+    wrong = subprocess.run([sys.executable, "-m", "hasmir", "cell", "frcnn", "--weights", "5x5", "-o", str(tmp_path / "c")],
+                           capture_output=True, text=True, timeout=120)
+    assert wrong.returncode == 2 and wrong.stderr.startswith("hasmir: error:")

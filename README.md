@@ -40,6 +40,8 @@ specification's and are never edited here.
     pair = prim.hbt_pair(emitters=4, pattern="ABBA")
     pair.ports["CA"]
 
+`python -m hasmir` takes the same command line, for a shell whose PATH lacks the venv's bin.
+
 A command without `-o` writes into `build/` under a name made from its parameters. The kit PCells
 are made by one `klayout -zz -r` call per set of variants and cached in `build/pcells`.
 
