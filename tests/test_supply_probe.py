@@ -107,3 +107,17 @@ def test_garbled_probe_current_fails(tmp_path):
     log.write_text(log.read_text().replace("i v.xcellp.vpvdd_xmpp1 = 1e-06", "i v.xcellp.vpvdd_xmpp1 = "))
     with pytest.raises(SystemExit, match="missing"):
         probe.read(tmp_path)
+
+
+# probed copy
+
+def test_copy_runs_on_one_thread(tmp_path):
+    run, out = tmp_path / "run", tmp_path / "out"
+    run.mkdir()
+    (run / "cells.spice").write_text(CELL)
+    (run / "run.sp").write_text("* supply\nVSWA11P swa11p 0 0\n.control\ntran 1n 2u uic\n.endc\n.end\n")
+    probe.write(run, out)
+    spiceinit = (out / ".spiceinit").read_text()
+    assert spiceinit.startswith(probe.SPICEINIT.read_text())
+    assert spiceinit.endswith("set num_threads=1\n")
+    assert "\nset num_threads=1\n" in (out / "run.sp").read_text()

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -125,7 +124,7 @@ def write(run, out):
     out.mkdir(parents=True, exist_ok=True)
     (out / "cells.spice").write_text(cells)
     (out / "run.sp").write_text(deck)
-    shutil.copy(SPICEINIT, out / ".spiceinit")
+    (out / ".spiceinit").write_text(SPICEINIT.read_text() + "set num_threads=1\n")
     (out / "probes.txt").write_text("".join(f"{s} {n} {d} {parts[d]}\n" for s, n, d in probes))
 
 
@@ -218,7 +217,6 @@ def main(argv):
     args = parser.parse_args(argv)
     if not args.report_only:
         write(args.run, args.out)
-        # The kit's .spiceinit sets no thread count, so one thread is asked for here as well.
         with open(args.out / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=args.out, stdout=log, stderr=subprocess.STDOUT,
                                     env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
