@@ -50,8 +50,8 @@ the step by about a nanosecond.
 
 The short and full forms run 35 ns past the release, and the mismatch form 25 ns. At excess 1 the
 state takes about tau ln 2 to reach the bound, up to 26 ns for the 24 ns to 37 ns that tau spans
-over the corners, and in the runs below it got there about 24 ns after the release at the slow
-corner. Every case was within 0.002 of its end value from 25 ns after the release on. Settled x is
+over the corners, and in the runs below the upward case reached its peak 16 ns to 23 ns after the
+release, latest at the slow corner. Settled x is
 read at the end of the run, and the least and largest abs(x) of each case are taken over the last
 5 ns, so that a case that never settles counts with both ends of its swing. The first lower clamp,
 without degeneration in its gain pair, did not settle below 125 C and rang at about 0.9 GHz with a
@@ -120,9 +120,10 @@ Figures
 -------
 
 The runs below are ``signoff sim signoff/frcnn_cell.toml clamp --schematic --corner C --at
-temp=T`` for C = tt, slow and fast and T = -40, 27 and 125, on the schematic with the stable lower
-clamp. The earlier read is the same bench before the replica and the averaged reads, Rx's current
-at x = 0.5 over 0.5 at the release, from an earlier run.
+temp=T`` for C = tt, slow and fast and T = -40, 27 and 125, on the schematic of the state node as
+committed, with the stable lower clamp and the upper clamp without followers under a 4.5 kOhm
+common load (Full-range clamp study, Steering device under BVCEO, form 9). iunit_x050_ua is Rx's
+current at x = 0.5 over 0.5, read at the end of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -135,131 +136,312 @@ at x = 0.5 over 0.5 at the release, from an earlier run.
      - largest swing
      - leak at 0.5, % Iunit
      - Iunit, uA
-     - earlier read, uA
+     - iunit_x050_ua
    * - tt
      - -40
      - 0.977
-     - 1.007
-     - 0.00009
+     - 1.004
+     - 0.00006
      - 0.0009
      - 1.5171
-     - 1.5126
+     - 1.5172
    * - tt
      - 27
      - 0.969
-     - 1.008
-     - 0.00007
-     - 0.0053
+     - 1.006
+     - 0.00005
+     - 0.0057
      - 1.5031
-     - 1.5002
+     - 1.5033
    * - tt
      - 125
      - 0.954
-     - 1.011
-     - 0.00007
-     - 0.044
+     - 1.010
+     - 0.00006
+     - 0.047
      - 1.4737
-     - 1.4494
+     - 1.4751
    * - slow
      - -40
      - 0.975
-     - 1.005
-     - 0.00009
-     - 0.0013
+     - 1.003
+     - 0.00006
+     - 0.0014
      - 1.3799
-     - 1.3647
+     - 1.3799
    * - slow
      - 27
      - 0.966
-     - 1.006
-     - 0.00007
-     - 0.010
+     - 1.004
+     - 0.00005
+     - 0.011
      - 1.3671
-     - 1.3651
+     - 1.3674
    * - slow
      - 125
      - 0.951
-     - 1.008
-     - 0.00018
-     - 0.082
+     - 1.006
+     - 0.00016
+     - 0.092
      - 1.3402
-     - 1.3151
+     - 1.3427
    * - fast
      - -40
      - 0.980
-     - 1.010
-     - 0.00008
+     - 1.006
+     - 0.00006
      - 0.0006
      - 1.6847
-     - 1.6889
+     - 1.6848
    * - fast
      - 27
-     - 0.971
-     - 1.013
-     - 0.00007
-     - 0.0027
+     - 0.972
+     - 1.009
+     - 0.00005
+     - 0.0030
      - 1.6692
-     - 1.6715
+     - 1.6693
    * - fast
      - 125
      - 0.958
      - 1.019
-     - 0.00006
-     - 0.044
+     - 0.00005
+     - 0.045
      - 1.6367
-     - 1.6162
+     - 1.6375
 
 Every case settles, and clamp_level and clamp_level_top are met at all nine runs. The upper clamp
-holds 0.974 to 0.993 at excess 1 and 1.005 to 1.017 at excess 7, and the lower clamp holds 0.951
-to 0.980 at excess 1 and 0.995 to 1.019 at excess 7. The least abs(x) is always the lower clamp's
-at excess 1, which comes closest to 0.95 at 125 C. The swing is at most 0.00018 of x (excess 1
-downward, slow, 125 C, where x still creeps toward its level). The leak at abs(x) = 0.5 stays
-under 0.1 % of Iunit, with the largest at 125 C, where the upper clamp's is the larger except at
-fast. The earlier read of
-Iunit was 0.14 % to 0.25 % high at fast below 125 C and 0.14 % to 1.87 % low everywhere else,
-mostly from the breakpoint at the release. The x = 0.5 read at the end of the run
-(iunit_x050_ua) agrees with the replica within 0.17 %, which is twice the upper leak at 0.5.
+holds 0.974 to 0.992 at excess 1 and 1.003 to 1.015 at excess 7, and the lower clamp holds 0.951 to
+0.980 at excess 1 and 0.995 to 1.019 at excess 7. The least abs(x) is always the lower clamp's at
+excess 1, which comes closest to 0.95 at slow and 125 C (0.9506). The stretch row clamp_level_fine
+(0.97) is missed at every run at 125 C and at tt and slow at 27 C. The swing is at most 0.00016 of x
+(excess 1 downward, slow, 125 C, where x still creeps toward its level). The leak at abs(x) = 0.5
+stays under 0.1 % of Iunit, with the largest at 125 C, where the upper clamp's is the larger except
+at fast (0.025 % upper, 0.045 % lower). The x = 0.5 read agrees with the replica within 0.19 %,
+which is twice the upper leak at 0.5 at slow and 125 C.
+
+The same runs give the other rows. The upper and lower peaks are the largest abs(x) over the
+bench's upward and downward cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 7 11 11 11 15 11 12 13
+
+   * - corner
+     - temp, C
+     - peak_abs_x
+     - upper peak
+     - lower peak
+     - vce_max_v, V
+     - idd_ua, uA
+     - leak_090_pct
+     - leak_097_pct
+   * - tt
+     - -40
+     - 1.0482
+     - 1.0482
+     - 1.0383
+     - 1.154 (QU6)
+     - 98.5
+     - 0.25
+     - 46.8
+   * - tt
+     - 27
+     - 1.0472
+     - 1.0472
+     - 1.0363
+     - 1.083 (QL7)
+     - 98.6
+     - 2.80
+     - 102.0
+   * - tt
+     - 125
+     - 1.0449
+     - 1.0449
+     - 1.0384
+     - 1.083 (QL7)
+     - 98.9
+     - 18.7
+     - 170.2
+   * - slow
+     - -40
+     - 1.0489
+     - 1.0489
+     - 1.0358
+     - 1.190 (QU6)
+     - 97.0
+     - 0.48
+     - 54.9
+   * - slow
+     - 27
+     - 1.0477
+     - 1.0477
+     - 1.0331
+     - 1.112 (QU6)
+     - 97.3
+     - 2.50
+     - 119.4
+   * - slow
+     - 125
+     - 1.0452
+     - 1.0451
+     - 1.0333
+     - 1.082 (QL7)
+     - 97.8
+     - 18.4
+     - 199.1
+   * - fast
+     - -40
+     - 1.0474
+     - 1.0474
+     - 1.0410
+     - 1.120 (QU6)
+     - 100.1
+     - 0.30
+     - 40.7
+   * - fast
+     - 27
+     - 1.0466
+     - 1.0466
+     - 1.0399
+     - 1.084 (QL7)
+     - 99.9
+     - 3.20
+     - 88.1
+   * - fast
+     - 125
+     - 1.0447
+     - 1.0447
+     - 1.0441
+     - 1.085 (QL7)
+     - 100.0
+     - 19.2
+     - 146.1
+
+clamp_bound and clamp_vce are met at all nine runs, and the upper clamp sets the peak in each of
+them, at 1.0447 to 1.0489. The largest Vce is the upper clamp's dump device QU6 on the upward excess
+7 case at -40 C and at slow and 27 C, 1.11 V to 1.19 V, and otherwise the lower follower QL7 at the
+downward peak of excess 7. QL7's collector is VPD and its emitter X, so it reads 2.22 V - 1.137 V =
+1.083 V at x = -1.036 at tt and 27 C. clamp_supply (66 uA) is missed by 31 uA to 34 uA. The leak at
+0.9 and 0.97 is the lower clamp's except at -40 C, where at 0.9 the upper clamp's is the larger at
+tt and slow. Above 100 % at 0.97 the lower clamp already carries more than Iunit. Those two rows are
+stretch rows.
+
+The full form, ``signoff sim signoff/frcnn_cell.toml clamp_full --schematic --corner tt`` (27 C),
+gave the peaks below. The row clamp_bound_range (excess 5) reads 1.0307 and is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - excess
+     - 1
+     - 3
+     - 5
+     - 7
+   * - upper, from x = 0
+     - 0.9893
+     - 1.0121
+     - 1.0307
+     - 1.0472
+   * - upper, from x = 0.9
+     - 0.9891
+     - 1.0065
+     - 1.0173
+     - 1.0255
+   * - lower, from x = 0
+     - 0.9687
+     - 0.9948
+     - 1.0167
+     - 1.0363
+   * - lower, from x = -0.9
+     - 0.9686
+     - 0.9946
+     - 1.0161
+     - 1.0354
+
+The peaks from x = +-0.9 are lower than those from x = 0 at every excess, and the cause was not
+traced in these runs. At excess 1 the lower clamp has no overshoot, and its largest abs(x) is its
+settled level.
+
+The mismatch form, ``signoff sim signoff/frcnn_cell.toml clamp_mc --schematic --corner tt
+--samples 40`` (27 C), gave the figures below. The figure at each excess is the larger of the
+upward and the downward case of each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - excess (range)
+     - row
+     - mean
+     - sigma
+     - mean + 3 sigma
+     - upper clamp, mean + 3 sigma
+     - lower clamp, mean + 3 sigma
+   * - 7 (S = 8)
+     - clamp_bound_mismatch
+     - 1.0489
+     - 0.0089
+     - 1.0757
+     - 1.0772
+     - 1.0615
+   * - 5 (S = 6)
+     - clamp_bound_mismatch_s6
+     - 1.0299
+     - 0.0093
+     - 1.0578
+     - 1.0592
+     - 1.0506
+   * - 3 (S = 4)
+     - clamp_bound_mismatch_s4
+     - 1.0139
+     - 0.0092
+     - 1.0415
+     - 1.0474
+     - 1.0293
+
+The bound holds at 3 sigma at excess 3 only. At excess 7 and 5 the upper clamp is the worse one.
+The upper and lower columns are taken over the same 40 samples from each case's own peak in the
+run logs. The largest sample reads 1.0677 at excess 7, 1.0450 at excess 5 and 1.0417 at
+excess 3.
 
 Comparison with a hand calculation
 ----------------------------------
 
-The figures here are from the run of ``signoff run signoff/frcnn_cell.toml`` that the clamp study
-quotes, at tt and 27 C.
+The checks below use the tt run at 27 C of the tables above unless they say otherwise.
 
 Ramp rate before the clamp acts. With the drive at (1 + 7) Iunit and x between 0.25 and 0.5, the
 state moves at (8 - x) Iunit / (C VFS) in x per second, where C is all the capacitance on X. The
 drawn Cx is 70 fF (about 71 fF with its edge). The eight rppd segments of Rx carry about 44 fF to
 the substrate by the kit's model, of which about a third loads X while the ramp is slower than Rx's
-own RC of about 1 ns. The devices on X add about 35 fF, mostly the lower clamp's hv NMOS gate
-(about 15 fF), the emitter of its follower and the base of the upper sense device. That gives about
-121 fF, and with Iunit = 1.503 uA at x = 0.375 a rate of 7.625 x 1.503 uA / (121 fF x 0.35 V) =
-0.271 per ns. The tt and 27 C run of the clamp bench in a ``.ci/run`` on a clean clone of commit
-26c2e0d read ramp_x_per_ns = 0.2534, 6 % lower, with the sign of the drive. The
-replica of Rx that makes the drive rounds the step by about a nanosecond and lowers the early rate.
-The tau bench of the cell must settle what tau is.
+own RC of about 1 ns. The devices on X add about 35 fF, mostly the lower clamp's hv NMOS gate (about
+15 fF), the emitter of its follower and the base of the upper sense device. That gives about 121 fF,
+and with Iunit = 1.503 uA at x = 0.375 a rate of 7.625 x 1.503 uA / (121 fF x 0.35 V) = 0.271 per
+ns. The bench read ramp_x_per_ns = 0.2546, 6 % lower, with the sign of the drive. The replica of Rx
+that makes the drive rounds the step by about a nanosecond and lowers the early rate. The tau bench
+of the cell must settle what tau is.
 
-The checks below use the tt run of the table above, at 27 C unless they say otherwise.
-
-Static overshoot from the clamp's transconductance. The upper clamp sank 6.74 uA at x = 1.00 and
-12.89 uA at x = 1.02, so its transconductance there is 6.16 uA / (0.02 x 0.35 V) = 0.88 mS. At
-excess 7 the clamp must sink (8 - x) Iunit = 10.51 uA once x is near 1, which is 3.77 uA more than
-at x = 1.00, so the static x is 1.00 + 3.77 uA / (0.88 mS x 0.35 V) = 1.012. The bench read
-settled_abs_x_e7_up = 1.0083. The hand figure is 0.004 higher, because the clamp current grows
+Static overshoot from the clamp's transconductance. The upper clamp sank 7.32 uA at x = 1.00 and
+14.09 uA at x = 1.02, so its transconductance there is 6.77 uA / (0.02 x 0.35 V) = 0.97 mS. At
+excess 7 the clamp must sink (8 - x) Iunit = 10.51 uA once x is near 1, which is 3.19 uA more than
+at x = 1.00, so the static x is 1.00 + 3.19 uA / (0.97 mS x 0.35 V) = 1.009. The bench read
+settled_abs_x_e7_up = 1.0061. The hand figure is 0.003 higher, because the clamp current grows
 faster than linearly between the two points. The residual has not been traced further.
 
 Settled level at excess 1. The drive is 2 Iunit and Rx takes x Iunit, so the clamp carries
-(2 - x) Iunit = 1.52 uA once x has settled. The upper clamp sank 8.43 % of Iunit (0.127 uA) at
-x = 0.97 and 6.74 uA at x = 1.00. Taking its current as exponential in x between the two, it
-reaches 1.52 uA at x = 0.97 + 0.03 ln(1.52 / 0.127) / ln(6.74 / 0.127) = 0.989. The bench read
-settled_abs_x_e1_up = 0.9866. The lower clamp sourced 1.534 uA (102.0 % of Iunit) at x = -0.97
+(2 - x) Iunit = 1.52 uA once x has settled. The upper clamp sank 9.01 % of Iunit (0.135 uA) at
+x = 0.97 and 7.32 uA at x = 1.00. Taking its current as exponential in x between the two, it
+reaches 1.52 uA at x = 0.97 + 0.03 ln(1.52 / 0.135) / ln(7.32 / 0.135) = 0.988. The bench read
+settled_abs_x_e1_up = 0.9860. The lower clamp sourced 1.534 uA (102.0 % of Iunit) at x = -0.97
 and 9.47 uA at x = -1.00. It must source (2 - 0.97) Iunit = 1.548 uA, a little more than at -0.97,
 so the same law puts it at abs(x) = 0.97 + 0.03 ln(1.548 / 1.534) / ln(9.47 / 1.534) = 0.970. The
 bench read settled_abs_x_e1_down = 0.9687, 0.0014 lower, and that residual has not been traced.
 
-Swing. The swing has no hand figure, so it was compared with the waveform instead. For each of the
-nine runs a copy of the deck wrote out x of every instance, and over the last 10 ns no case moved
-by more than 0.0026, the excess 1 case driven down at slow and 125 C as it crept toward its level.
-Over the last 5 ns that case moved by 0.00018, the swing that the bench reads there.
+Swing. The swing has no hand figure, so it was compared with the waveform instead, on the runs of
+the upper clamp with followers. For each of the nine runs a copy of the deck wrote out x of every
+instance, and over the last 10 ns no case moved by more than 0.0026, the excess 1 case driven down
+at slow and 125 C as it crept toward its level. Over the last 5 ns that case moved by 0.00018, the
+swing that the bench read there. The same case reads the largest swing in the runs above, 0.00016.
+The copies were not repeated on the cell as committed.
 
 Iunit. Rx is 233 kOhm, so Iunit is 0.35 V / 233 kOhm = 1.502 uA at tt and 27 C. The replica read
 iunit_ua = 1.5031, 0.07 % higher. The segments are sized from a figure of 510.6 Ohm per um of
@@ -273,8 +455,13 @@ diode, an npn13G2 of the same size at 3 uA, plus 3 uA on 65 kOhm (0.195 V) over 
 or 0.282 V with both rppd 2.05 % up at 125 C. The bench read follower_vbe_m050_v = 0.2564 V and
 vbl_diode_vbe_m050_v = 0.5614 V at tt and 125 C, 0.305 V apart. The extra 23 mV matches 1.5 uA
 above the nominal 20 uA in the 15 kOhm load, and an earlier run of the first lower clamp found the
-tail at 21.9 uA there. The tail's current was not read in this run. With the bench's Vbe the follower carries the
-diode's current times exp(-0.305 V / (1.018 x 34.3 mV)), where 1.018 is the emission coefficient
-of the kit's npn13G2 model. That is 3 uA x 1.6e-4 = 0.48 nA, or 0.033 % of Iunit (1.474 uA), and
-the bench read leak_lower_050_pct = 0.0345 %. The nominal bias (0.282 V) gives 0.93 nA, or 0.063 %.
-At 27 C the same law gives 0.0015 % against the bench's 0.0014 %, about 22 pA.
+tail at 21.9 uA there. The tail's current was not read in these runs. With the bench's Vbe the
+follower carries the diode's current times exp(-0.305 V / (1.018 x 34.3 mV)), where 1.018 is the
+emission coefficient of the kit's npn13G2 model. That is 3 uA x 1.6e-4 = 0.48 nA, or 0.033 % of
+Iunit (1.474 uA), and the bench read leak_lower_050_pct = 0.0347 %. The nominal bias (0.282 V)
+gives 0.93 nA, or 0.063 %. At 27 C the Vbe read 0.3833 V and 0.6945 V, 0.311 V apart, and the same
+law gives 0.0015 % against the bench's 0.0014 %, about 21 pA.
+
+Mismatch. A single npn13G2 pair with 10 % area sigma per device gives 3.7 mV of offset (one
+sigma), 0.011 of x, at the sense pair of either clamp. The 40 samples spread the peak by a sigma of
+0.0082 to 0.0119 of x over the three excesses and the two clamps.
