@@ -84,8 +84,9 @@ release.
 Results
 -------
 
-The figures are from ``signoff sim signoff/frcnn_cell.toml bound --schematic``, which runs the
-three corners, on the schematic with the stable lower clamp. The row is met at every corner.
+The figures are from ``signoff sim signoff/frcnn_cell.toml bound --schematic --corner C`` for
+C = tt, slow and fast, on the cell as committed, with the stable lower clamp and the upper clamp
+without followers under a 4.5 kOhm common load. The row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -99,46 +100,46 @@ three corners, on the schematic with the stable lower clamp. The row is met at e
      - fast, up
      - fast, down
    * - ccd_row8, row_excess
-     - 0.9994
-     - 0.9876
-     - 0.9898
-     - 0.9794
-     - 1.0046
-     - 0.9972
+     - 1.0004
+     - 0.9877
+     - 0.9906
+     - 0.9798
+     - 1.0052
+     - 0.9971
    * - drive_limit
-     - 1.0194
-     - 1.0194
-     - 1.0126
-     - 1.0126
-     - 1.0222
-     - 1.0222
+     - 1.0209
+     - 1.0209
+     - 1.0148
+     - 1.0148
+     - 1.0232
+     - 1.0232
    * - drive_limit_low
-     - 1.0172
-     - 1.0172
-     - 1.0080
-     - 1.0080
-     - 1.0242
-     - 1.0242
+     - 1.0173
+     - 1.0173
+     - 1.0086
+     - 1.0086
+     - 1.0243
+     - 1.0243
    * - noise_removal
-     - 1.0128
-     - 1.0070
-     - 1.0054
-     - 0.9968
-     - 1.0163
+     - 1.0144
+     - 1.0072
+     - 1.0075
+     - 0.9974
+     - 1.0173
      - 1.0150
    * - two_cell
-     - 1.0042
-     - 0.9755
-     - 0.9951
-     - 0.9603
-     - 1.0087
+     - 1.0053
+     - 0.9756
+     - 0.9966
+     - 0.9608
+     - 1.0095
      - 0.9845
    * - peak_abs_x
-     - 1.0194
+     - 1.0209
      -
-     - 1.0126
+     - 1.0148
      -
-     - 1.0242
+     - 1.0243
      -
 
 .. list-table::
@@ -155,23 +156,29 @@ three corners, on the schematic with the stable lower clamp. The row is met at e
      - met
 
 Both clamps hold every case under 1.025. The largest is the lower clamp's with drive_limit_low at
-fast, and the upper clamp's largest is 1.022 with drive_limit at fast. A copy of each run's deck
-that wrote out x of every instance showed every case settled: over the last 10 ns no instance moved
-by more than 0.0024 of x, and that one (two_cell driven down at slow, which settles at -0.960)
-was still creeping toward its level. The first lower clamp read 1.054 at tt, 1.029 at slow and
-1.066 at fast, where drive_limit_low and noise_removal oscillated at its bound near 0.9 GHz to
-1 GHz (Full-range clamp study, First attempts at the rebuilt clamp).
+fast, and the upper clamp's largest is 1.023 with drive_limit at fast. With the upper clamp's
+followers, the same bench read 1.0194, 1.0126 and 1.0242 at tt, slow and fast, so the upper clamp
+without followers peaks 0.001 to 0.002 higher and the lower clamp's cases moved by 0.0006 or less.
+
+Each run was followed by ``python3 studies/bound/ramp.py build/runs/bound_C/spec/bound/C
+build/ramp/C`` on the folder that the bench left (``--out build/runs/bound_C``). The script runs a
+copy of the deck that writes out x of every instance and reads each instance's peak from the
+waveform, its rates and the range of x over the last 10 ns. Its peaks equal the bench's to the
+fourth decimal, and every case settled. Over the last 10 ns no instance moved by more than 0.0021
+of x, and that one (two_cell driven down at slow, which settles at -0.961) was still creeping
+toward its level. The others moved by 0.00007 or less. The first lower clamp read 1.054 at tt,
+1.029 at slow and 1.066 at fast, where drive_limit_low and noise_removal oscillated at its bound
+near 0.9 GHz to 1 GHz (Full-range clamp study, First attempts at the rebuilt clamp).
 
 Comparison with a hand calculation
 ----------------------------------
 
 Just below the bound, x ramps at (drive - x) / tau, with the case's drive in units of Iunit and
-the tau bench's tau at the corner (Tau bench, Results: 31.19 ns at tt, 36.66 ns at slow, 26.38 ns
+the tau bench's tau at the corner (Tau bench, Results: 31.10 ns at tt, 36.56 ns at slow, 26.29 ns
 at fast). For drive_limit driven up, the drive at x = 0.9 is 4 x 0.9 + 4 = 7.6, so x should ramp at
-6.7 / 31.19 ns = 0.215 per ns at tt. For two_cell driven down it is 1.5 x (-0.9) - 2 + 1 = -2.35,
-and the ramp -1.45 / 31.19 ns = -0.0465 per ns. The bench's rates are from runs of the committed
-deck with its waveforms written out, at each corner, taken from the times at which x crosses 0.85
-and 0.95 (or -0.85 and -0.95).
+6.7 / 31.10 ns = 0.215 per ns at tt. For two_cell driven down it is 1.5 x (-0.9) - 2 + 1 = -2.35,
+and the ramp -1.45 / 31.10 ns = -0.0466 per ns. The bench's rates are from the ``ramp.py`` runs
+above, taken from the times at which x crosses 0.85 and 0.95 (or -0.85 and -0.95).
 
 .. list-table::
    :header-rows: 1
@@ -185,43 +192,49 @@ and 0.95 (or -0.85 and -0.95).
    * - drive_limit, up
      - tt
      - 0.215
-     - 0.143
+     - 0.144
      - 0.67
    * - drive_limit, up
      - slow
      - 0.183
-     - 0.115
+     - 0.116
      - 0.63
    * - drive_limit, up
      - fast
-     - 0.254
-     - 0.174
+     - 0.255
+     - 0.175
      - 0.69
    * - two_cell, down
      - tt
-     - -0.0465
-     - -0.0343
-     - 0.74
+     - -0.0466
+     - -0.0334
+     - 0.72
    * - two_cell, down
      - slow
-     - -0.0396
-     - -0.0265
-     - 0.67
+     - -0.0397
+     - -0.0215
+     - 0.54
    * - two_cell, down
      - fast
-     - -0.0550
-     - -0.0418
-     - 0.76
+     - -0.0552
+     - -0.0423
+     - 0.77
 
-The signs agree and the rates are 24 % to 37 % lower than the hand figure. The missing part is the
-self-feedback term. At x = 0.1, where A11 adds little, the bench's rate is 0.90 to 1.02 of the hand
-figure for drive_limit and ccd_row8 driven up and two_cell both ways, at every corner. The one
-exception is drive_limit at slow (1.19), whose x starts at 0.087, so that x = 0.1 falls within the
-release's own transient. A run at tt with copies of the drive_limit and two_cell instances whose A11
-line is at 0 V ramped at 0.99 to 1.04 of (drive - x) / tau over the whole ramp, with the drive less
-its A11 term (for drive_limit, 0.0982 per ns at x = 0.9 against 3.1 / 31.19 ns = 0.0994). The A11
-term reaches X late, through the cell's own predistorter, the A11 pair and both summing mirrors, so
-it falls short of a11 x while x ramps. How late it is has not been traced. A single lag does not
+The signs agree and the rates are 23 % to 46 % lower than the hand figure. The missing part is
+mostly the self-feedback term. At x = 0.1, where A11 adds little, the bench's rate is 0.91 to 1.03
+of the hand figure for drive_limit and ccd_row8 driven up and two_cell both ways, at every corner.
+The one exception is drive_limit at fast (1.18), which passes x = 0.1 half a nanosecond after the
+release, and why it reads high was not traced. two_cell driven down at slow settles at -0.961, just
+past -0.95, and at 125 C the lower clamp already sources 18 % of Iunit at x = -0.9 (Clamp bench,
+Figures), which takes (drive - x) from -1.45 to about -1.27 there and accounts for part of its
+lower ratio. With the first lower clamp the same ratios were 0.63 to 0.76.
+
+A run at tt on the first lower clamp, with copies of the drive_limit and two_cell instances whose
+A11 line is at 0 V, ramped at 0.99 to 1.04 of (drive - x) / tau over the whole ramp, with the drive
+less its A11 term (for drive_limit, 0.0982 per ns at x = 0.9 against 3.1 / 31.19 ns = 0.0994, with
+the tau that the tau bench read then). It was not repeated on the cell as committed. The A11 term
+reaches X late, through the cell's own predistorter, the A11 pair and both summing mirrors, so it
+falls short of a11 x while x ramps. How late it is has not been traced. A single lag does not
 describe it, because the first-order lag that fits a trajectory best runs from under 2 ns to 15 ns
 over the cases and corners.
 
@@ -236,3 +249,8 @@ passing. It runs the deck's peak arithmetic in ngspice on chosen readings, with 
 the up and in the down instance, in either of two cases, and at the upper bound of an instance
 driven down, and with one reading missing, which leaves the row without its figure. The committed
 deck must equal the generated one.
+
+``tests/test_bound_ramp.py`` checks ``studies/bound/ramp.py`` on chosen waveforms: the crossing
+times and rates in both directions, an instance that never reaches the bound, which gets no rate,
+the last span's range for a rising and a falling x, and a missing, short or garbled waveform file,
+which stops the script.
