@@ -52,8 +52,9 @@ and on a charge circuit of chosen resistance and capacitance, and a step that ne
 Results
 -------
 
-The figures are from ``signoff run signoff/frcnn_cell.toml``, one run at each corner, on the cell
-as committed (Cx drawn at 70 fF, with the wider summing stage).
+The figures are from ``signoff sim signoff/frcnn_cell.toml tau --schematic --corner C``, one run
+at each corner, on the cell as committed (Cx drawn at 70 fF, the wider summing stage, the stable
+lower clamp and the upper clamp without followers).
 
 .. list-table::
    :header-rows: 1
@@ -66,21 +67,21 @@ as committed (Cx drawn at 70 fF, with the wider summing stage).
      - settled_x
      - row tau
    * - tt, 3.3 V, 27 C
-     - 31.19
-     - 132.3
-     - 30.8
-     - 0.491
+     - 31.10
+     - 131.9
+     - 30.7
+     - 0.493
      - met
    * - slow, ss wcs, 3.0 V, 125 C
-     - 36.66
-     - 141.9
-     - 33.1
-     - 0.475
+     - 36.56
+     - 141.5
+     - 33.0
+     - 0.481
      - met
    * - fast, ff bcs, 3.6 V, -40 C
-     - 26.38
-     - 123.2
-     - 28.7
+     - 26.29
+     - 122.7
+     - 28.6
      - 0.497
      - met
 
@@ -89,7 +90,7 @@ slow (over the limit) and 28.49 ns at fast, with 144.5 fF on X at tt. The plan p
 X in total for 30 ns, with the drawn cap_cmim being what is left once the parasitic capacitance is
 known, so Cx was drawn 15 fF smaller. The wider summing stage then added about 14 fF on X and the
 slow corner read 39.8 ns with Cx at 81 fF, so Cx is now drawn at 70 fF. The charge run's cx_ff is the capacitance on X. Its
-resistance reading (rx_kohm, and rxcx_ns from it) scattered from 204 kOhm to 333 kOhm between runs
+resistance reading (rx_kohm, and rxcx_ns from it) scattered from 187 kOhm to 333 kOhm between runs
 and is not used. The column above multiplies the measured capacitance by the nominal Rx instead,
 which leaves out the spread of rppd over the corners (9.6 % at wcs, Hasmir architecture, Budgets).
 
@@ -103,12 +104,12 @@ mostly the lower clamp's hv NMOS gate. The whole cell adds the bases of the pred
 devices and the drains of the two summing mirror outputs, which that figure leaves out. With Cx at
 96 fF the charge run read 144.5 fF, 2 % under it, and the hand figure for tau, 233 kOhm times
 147 fF, is 34.3 ns against 34.04 ns from the step. With Cx at 70 fF and the summing stage's 14 fF
-the hand figure is 147 - 26 + 14 = 135 fF and 31.5 ns, against 132.3 fF and 31.19 ns measured at
+the hand figure is 147 - 26 + 14 = 135 fF and 31.5 ns, against 131.9 fF and 31.10 ns measured at
 tt.
 
-At the slow corner the step reads 36.66 ns against 33.1 ns from the measured capacitance and the
+At the slow corner the step reads 36.56 ns against 33.0 ns from the measured capacitance and the
 nominal Rx. The plan's spread of rppd (9.6 % at wcs and 1.7 % at 125 C) puts Rx near 260 kOhm
-there, which gives 36.9 ns, 1 % from the step. None of these differences comes near a factor of 2.
+there, which gives 36.8 ns, 0.5 % from the step. None of these differences comes near a factor of 2.
 
 The fault state_cap_open leaves Cx's top plate on a net of its own. With Cx at 96 fF it read
 tau_ns = 11.29 and cx_ff = 47.2 at tt, and in ``signoff run signoff/frcnn_cell.toml`` with Cx at

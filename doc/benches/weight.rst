@@ -100,10 +100,12 @@ and -40 C, so the tails rise by 1.17 %, 0.41 % and 0.12 % at the slow, tt and fa
 Results
 -------
 
-The figures below are from ``signoff run signoff/frcnn_cell.toml`` on the cell as committed, run
-on every core of an 8-core machine that another job shared (8 min 51 s for the whole
-configuration). It runs ``weight.sp`` once at each corner and 40 mismatch samples at tt. The
-column before the change is the same bench run with ``signoff sim`` on the same cell with tail
+The figures below are from ``signoff sim signoff/frcnn_cell.toml weight --schematic --corner C
+--samples 0`` at each corner, and the mismatch figure from ``signoff sim signoff/frcnn_cell.toml
+weight --schematic --corner tt --samples 40``, which ran ``weight.sp`` once at tt and for 40
+mismatch samples in 12 min 23 s on two cores. Both are on the cell as committed, with the stable
+lower clamp and the upper clamp without followers. The column before the change is the same bench
+run with ``signoff sim`` on an earlier form of the cell, with the first lower clamp and tail
 references that carry no base current.
 
 .. list-table::
@@ -120,9 +122,9 @@ references that carry no base current.
      - 1.90
      - B11 in the loaded phase, 1.4 % high
    * - slow (125 C)
-     - 1.352
+     - 1.353
      - 3.44
-     - 2.30
+     - 2.31
      - A10 at +2, 2.0 % low
    * - fast (-40 C)
      - 1.688
@@ -131,12 +133,12 @@ references that carry no base current.
      - B11 in the loaded phase, 1.6 % high
 
 At the slow corner every weight read 2 % to 3 % low before the change, and the error fell by
-1.14 points against the 1.17 % that the replica adds. At tt and fast the phases at +-1 and at the
+1.13 points against the 1.17 % that the replica adds. At tt and fast the phases at +-1 and at the
 largest magnitude moved by 0.4 to 0.5 points and by 0.13 to 0.19 points of gain, near the 0.41 %
 and 0.12 % calculated (``signoff sim`` runs of each corner before and after the change, on the
 earlier lower clamp). The +1/8 phase and the loaded phase moved by more, 0.74 and 1.05 points at tt
 and 0.39 to 0.66 at fast, which has not been traced. Over the 40 samples the largest gain deviation
-of a run came to 9.05 % at the upper end of mean +- 3 sigma (mean 3.83 %, sigma 1.74 %), against
+of a run came to 8.35 % at the upper end of mean +- 3 sigma (mean 3.52 %, sigma 1.61 %), against
 the row's 5 %. Every replica is a kit device with its own mismatch draw, and the run before the
 change read 8.19 %.
 
@@ -186,7 +188,9 @@ readings in ``tests/test_weight_bench.py``, in both orders of the worst case and
 missing.
 
 Under the fault ``tail_mirror_wide`` (one A10 tail unit twice as wide as its reference) A10 comes
-out near 1.5 times its value, since that unit carries twice its share of the two-unit tail. A run
-of ``weight.sp`` at tt on the patched schematic read A10's error at 52 % to 54 % FS in every phase,
-against 1.6 % on the clean one. The fault's entry in the configuration is caught by the signoff run
-above, in which the row is met at every corner on the clean schematic.
+out near 1.5 times its value, since that unit carries twice its share of the two-unit tail. A run of
+``weight.sp`` at tt on the patched schematic read A10's error at 52 % to 54 % FS in every phase,
+against 1.6 % on the clean one. The fault's entry in the configuration was caught by a ``signoff run
+signoff/frcnn_cell.toml`` of the cell with the beta-tracking tail references and the upper clamp
+with followers, in which the row was met at every corner on the clean schematic. The fault was not
+run again on the cell as committed.
