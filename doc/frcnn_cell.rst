@@ -292,5 +292,6 @@ Open points of the cell, each on the pending list or in the design review table:
   saturates at 125 C (Full-range clamp study, First attempts at the rebuilt clamp).
 
 The bound bench also found that the self-feedback A11 reaches X several nanoseconds late, so that
-x ramps towards the bound 24 % to 37 % slower than (drive - x) / tau (Bound bench, Comparison with
-a hand calculation). Its path has not been traced.
+x ramps towards the bound 23 % to 37 % slower than (drive - x) / tau, and 46 % slower for two_cell
+at slow, where the lower clamp's leak at 125 C adds to it (Bound bench, Comparison with a hand
+calculation). Its path has not been traced.
