@@ -28,7 +28,7 @@ SUPPLY_STATES = {"plus": 1, "minus": -1}
 SUPPLY_RANGES = (8, 6, 4)
 SUPPLY_START = 0.5
 SUPPLY_RELEASE = 500e-9
-SUPPLY_FROM = 1.2e-6        # the state at -1 swings with a period of about 300 ns, so currents are averaged
+SUPPLY_FROM = 1.2e-6        # currents are averaged over the last 0.8 us, long after the state reaches its bound
 SUPPLY_STOP = 2e-6
 SUPPLY_STEP = 500e-12
 
