@@ -68,10 +68,10 @@ def fold(function, names):
 
 def largest(result, names):
     """Control lines that set result to the largest of names, or leave it undefined if one is missing."""
-    return [f"let {result}_all = vector({len(names)})"] + [f"let {result}_all[{index}] = {name}" for index, name in enumerate(names)] + [
-        f"let {result} = vecmax({result}_all) + " + " + ".join(f"{name}*0" for name in names),
-        echo(result),
-    ]
+    lines = [f"let {result}_all = vector({len(names)})"]
+    lines += [f"let {result}_all[{index}] = {name}" for index, name in enumerate(names)]
+    guard = " + ".join(f"{name}*0" for name in names)
+    return lines + [f"let {result} = vecmax({result}_all) + {guard}", echo(result)]
 
 
 def name_of(value):
