@@ -11,7 +11,7 @@ PRIM_CELLS := hbt_pair_e4_abba_ptap hbt_pair_e4_abba_nwell hbt_pair_e4_abba_nwel
 PRIM_GDS := $(PRIM_CELLS:%=build/prims/%.gds)
 # A lone ring holds no device, so the centroid check has nothing to compare there.
 MATCHED_CELLS := $(filter-out ring_%,$(PRIM_CELLS))
-CELL_SPICE := build/cells/frcnn_state.spice build/cells/frcnn_cell.spice
+CELL_SPICE := build/cells/frcnn_state.spice build/cells/frcnn_cell.spice build/cells/frcnn_bias.spice
 
 .PHONY: all prims cells frcnn_cell decks views cell-views centroid rings signoff test clean
 
@@ -30,13 +30,17 @@ build/cells/frcnn_state.spice: $(SOURCES)
 build/cells/frcnn_cell.spice: $(SOURCES)
 	$(HASMIR) cell frcnn --weights 3x3 -o build/cells/frcnn_cell
 
+build/cells/frcnn_bias.spice: $(SOURCES)
+	$(HASMIR) cell bias -o build/cells/frcnn_bias
+
 decks: benches/clamp_decks.py benches/stack_decks.py benches/weight_decks.py benches/tau_supply_decks.py \
-	benches/bound_decks.py
+	benches/bound_decks.py benches/bias_decks.py
 	$(PYTHON) benches/clamp_decks.py
 	$(PYTHON) benches/stack_decks.py
 	$(PYTHON) benches/weight_decks.py
 	$(PYTHON) benches/tau_supply_decks.py
 	$(PYTHON) benches/bound_decks.py
+	$(PYTHON) benches/bias_decks.py
 
 build/prims/hbt_pair_e4_abba_ptap.gds: $(SOURCES)
 	$(HASMIR) prim hbt-pair --emitters 4 --pattern ABBA --ring ptap -o $@

@@ -65,6 +65,11 @@ def _frcnn(args):
     return frcnn_cell(weights=args.weights, kit=args.kit)
 
 
+def _bias(args):
+    from .cell.bias import bias_block
+    return bias_block(kit=args.kit, code=args.code)
+
+
 def _centroid(args):
     try:
         from .checks.centroid import check
@@ -160,6 +165,9 @@ def parser():
     frcnn = cells.add_parser("frcnn", help="the whole frcnn cell at schematic level")
     frcnn.add_argument("--weights", default="3x3", help="template size; 3x3 is built")
     frcnn.set_defaults(make=_frcnn)
+    bias = cells.add_parser("bias", help="the bias block: reference, Iunit, VBI0 and one weight line at a fixed code")
+    bias.add_argument("--code", type=int, default=8, help="the weight line's code in eighths, 1 to 16")
+    bias.set_defaults(make=_bias)
 
     model = groups.add_parser("model", help="settle a template case in the reference model")
     model.add_argument("case", metavar="CASE.toml")
@@ -179,7 +187,7 @@ def parser():
     for one in (pair, mirror, ring):
         one.add_argument("--kit", default=KIT)
         one.add_argument("-o", "--output", help="FILE.gds; the .spice and .lef go beside it")
-    for one in (state, frcnn):
+    for one in (state, frcnn, bias):
         one.add_argument("--kit", default=KIT)
         one.add_argument("-o", "--output", help="FILE.spice; a schematic has no layout yet")
     return top

@@ -30,6 +30,8 @@ BAD = [
     (["prim", "ring", "--around", "0", "3"], "positive size"),
     (["prim", "ring", "--kit", "nokit"], "unknown kit 'nokit'"),
     (["prim", "nothing"], "invalid choice"),
+    (["cell", "bias", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["cell", "bias", "--code", "0"], "code 0 is not built"),
 ]
 
 
@@ -68,3 +70,10 @@ def test_python_dash_m_runs_the_same_command(tmp_path):
     wrong = subprocess.run([sys.executable, "-m", "hasmir", "cell", "frcnn", "--weights", "5x5", "-o", str(tmp_path / "c")],
                            capture_output=True, text=True, timeout=120)
     assert wrong.returncode == 2 and wrong.stderr.startswith("hasmir: error:")
+
+
+def test_bias_block_writes_its_ports(tmp_path):
+    result = run(["cell", "bias", "-o", "out/frcnn_bias"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out" / "frcnn_bias.spice").read_text()
+    assert ".subckt frcnn_bias VDD VSS IUNIT VBI0 BW" in text
