@@ -1,0 +1,35 @@
+bias_lines
+==========
+
+The bench runs frcnn_bias as a transient in which VDD and the fragment's ideal rails ramp from zero over 10 us, and
+reads every figure at 40 us. The time step is held to 20 ns, so that an oscillating loop can't pass as settled.
+IUNIT feeds a replica of Rx that hangs from VMID, so its top is the input at x = +1. A behavioural source makes the
+mirror image, VMID - VFS, for x = -1, through 100 ns of low-pass. A fixture subcircuit, a predistorter of the cell's
+kind on VBI0 with one neighbour weight pair of two tail units on BW, is placed once at each input. The pair's
+collectors sit at VCLH, as in the cell's tail references.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - iunit_ua
+     - current of IUNIT through the Rx replica
+   * - vfs_mv
+     - voltage across that replica
+   * - i0_unit_ua, w_unit_ua
+     - current of one probe unit on VBI0 and on BW, drain at VMID
+   * - scale
+     - a = (I(+1) - I(-1)) / (2 Iunit), I being the pair's differential collector current
+   * - scale_dev_pct
+     - abs(a / 1.0302 - 1) in %, the row bias_scale (at most 1 %)
+
+The deviation is taken from a at tt and 27 C (1.0302 from the first bias_lines run) and not from code / 8. The fragment
+leaves out the state node, whose base-current load the beta share is sized for, so its a reads 3 % high at every corner
+and temperature, and that offset is not a drift of the block.
+
+Hand check at tt and 27 C: the predistorter unit is (VFS - 1.386 VT) / (1.2 RD) = (350 - 35.9) mV / 125.6 kOhm =
+2.50 uA, against 2.58 uA read. The weight unit at code 8 is 1.5 uA x 5/6 x (1 + 3 / beta) = 1.26 uA at beta = 300,
+against 1.31 uA read. The rest is taken to be the mirrors' output conductance, which was not traced. a = 2 Iw m / (2 Iunit) = 2 x 1.25 x 0.6 / 1.5 = 1.00 before the beta share, against 1.030 read.
+
+The nine runs take about 20 s of CPU together. Their figures are tabled in the bias block document.
