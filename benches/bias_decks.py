@@ -24,8 +24,10 @@ CODE = 8                # the block's weight line, a neighbour weight of 1
 # so the beta share over-corrects it by about 3 % against code / 8; the row holds the drift from this value.
 REFERENCE_SCALE = 1.0302
 RISE = 10e-6            # VDD ramp
-STOP = 40e-6
-STEP = 20e-9
+READ = 24e-6
+STOP = 25e-6
+# The fastest of the block's loops crosses unity under 6 MHz (loop study), so a ring spans over 80 steps.
+STEP = 2e-9
 DECKS = ("bias_lines.sp",)
 
 
@@ -74,7 +76,9 @@ def deck():
     for name, probe in (("iu", "i(viu)"), ("rx_top", "v(iunit)"), ("i0_unit", "i(vi0)"),
                         ("w_unit", "i(vw)"), ("plus_p", "i(v.xplus.vcp)"), ("plus_n", "i(v.xplus.vcn)"),
                         ("minus_p", "i(v.xminus.vcp)"), ("minus_n", "i(v.xminus.vcn)")):
-        lines.append(f"meas tran {name} find {probe} at={STOP:g}")
+        lines.append(f"meas tran {name} find {probe} at={READ:g}")
+    for name, net in (("core", "vg0"), ("rx", "x_g"), ("rd", "d_g")):
+        lines.append(f"meas tran {name}_pp pp v(xbias.{net}) from={READ - 4e-6:g} to={READ:g}")
     lines += [
         "",
         "let iunit_ua = iu * 1e6",
@@ -85,6 +89,13 @@ def deck():
         'echo "i0_unit_ua = $&i0_unit_ua"',
         "let w_unit_ua = w_unit * 1e6",
         'echo "w_unit_ua = $&w_unit_ua"',
+        "* swing of each amplifier's output over the 4 us before the reading",
+        "let core_swing_mv = core_pp * 1e3",
+        'echo "core_swing_mv = $&core_swing_mv"',
+        "let rx_swing_mv = rx_pp * 1e3",
+        'echo "rx_swing_mv = $&rx_swing_mv"',
+        "let rd_swing_mv = rd_pp * 1e3",
+        'echo "rd_swing_mv = $&rd_swing_mv"',
         "* collector currents flow from VCLH into the pair; the differential swing over 2 Iunit",
         "let scale = ((plus_p - plus_n) - (minus_p - minus_n)) / (2 * iu)",
         'echo "scale = $&scale"',

@@ -61,15 +61,18 @@ XMW wd bw 0 0 sg13_hv_nmos w=2u l=20u ng=1
 VW vmid wd 0
 
 .control
-tran 2e-08 4e-05 0 2e-08 uic
-meas tran iu find i(viu) at=4e-05
-meas tran rx_top find v(iunit) at=4e-05
-meas tran i0_unit find i(vi0) at=4e-05
-meas tran w_unit find i(vw) at=4e-05
-meas tran plus_p find i(v.xplus.vcp) at=4e-05
-meas tran plus_n find i(v.xplus.vcn) at=4e-05
-meas tran minus_p find i(v.xminus.vcp) at=4e-05
-meas tran minus_n find i(v.xminus.vcn) at=4e-05
+tran 2e-09 2.5e-05 0 2e-09 uic
+meas tran iu find i(viu) at=2.4e-05
+meas tran rx_top find v(iunit) at=2.4e-05
+meas tran i0_unit find i(vi0) at=2.4e-05
+meas tran w_unit find i(vw) at=2.4e-05
+meas tran plus_p find i(v.xplus.vcp) at=2.4e-05
+meas tran plus_n find i(v.xplus.vcn) at=2.4e-05
+meas tran minus_p find i(v.xminus.vcp) at=2.4e-05
+meas tran minus_n find i(v.xminus.vcn) at=2.4e-05
+meas tran core_pp pp v(xbias.vg0) from=2e-05 to=2.4e-05
+meas tran rx_pp pp v(xbias.x_g) from=2e-05 to=2.4e-05
+meas tran rd_pp pp v(xbias.d_g) from=2e-05 to=2.4e-05
 
 let iunit_ua = iu * 1e6
 echo "iunit_ua = $&iunit_ua"
@@ -79,6 +82,13 @@ let i0_unit_ua = i0_unit * 1e6
 echo "i0_unit_ua = $&i0_unit_ua"
 let w_unit_ua = w_unit * 1e6
 echo "w_unit_ua = $&w_unit_ua"
+* swing of each amplifier's output over the 4 us before the reading
+let core_swing_mv = core_pp * 1e3
+echo "core_swing_mv = $&core_swing_mv"
+let rx_swing_mv = rx_pp * 1e3
+echo "rx_swing_mv = $&rx_swing_mv"
+let rd_swing_mv = rd_pp * 1e3
+echo "rd_swing_mv = $&rd_swing_mv"
 * collector currents flow from VCLH into the pair; the differential swing over 2 Iunit
 let scale = ((plus_p - plus_n) - (minus_p - minus_n)) / (2 * iu)
 echo "scale = $&scale"

@@ -27,8 +27,7 @@ or more, well outside what the runs below read.
 The core has a state with no current. While the core PMOS copy MS2 carries nothing, MS5 pulls node ss high and MS1
 pulls the core PMOS gates down, and once the core runs, MS3 and MS4 pull ss to ground and MS1 is off. The amplifiers'
 tails run on VBP, a PMOS diode on 800 kOhm of rppd, which has no off state. The core amplifier drives five PMOS gates
-and needs a 2 pF Miller capacitor. With 0.3 pF it oscillated at -40 C, and only a run with its time step held to 2 ns
-showed it.
+and has a 2 pF Miller capacitor, which keeps it out of a start-up limit cycle (see Stability below).
 
 Unit currents
 -------------
@@ -57,6 +56,61 @@ fingers.
 QW1's emitter carries three units of BW (MW7), so its base current, copied by MW9 and MW10, makes each tail
 Iw (1 + 3 / beta) as the bench references do. QW1's collector diode is wide and short and its base diode narrow and
 long, so that its collector-base junction stays a few tens of mV reverse and its Vce about one Vbe.
+
+Stability
+---------
+
+Each of the three loops (the core, the Rx stage and the RD stage) is a two-stage Miller amplifier closed through
+devices that add little phase. The core closes through the core PMOS into the two bandgap branches, and each stage
+closes through its NMOS follower into the replica. The loop study (``studies/bias/loops.py``, output in
+``studies/bias/loops.txt``) breaks each loop at its amplifier's output with Middlebrook's double injection, so the
+gate load stays on the amplifier. It runs every loop at tt, slow and fast and at -40, 27 and 125 C with the bench's
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - Miller capacitor
+     - loop gain at DC (dB)
+     - unity-gain frequency (MHz)
+     - phase margin (degrees)
+   * - core
+     - 2 pF
+     - 65.1 to 74.1
+     - 0.18 to 0.51
+     - 81.1 to 83.8
+   * - Rx stage
+     - 0.5 pF
+     - 86.1 to 92.4
+     - 2.13 to 5.29
+     - 59.0 to 66.9
+   * - RD stage
+     - 0.5 pF
+     - 85.6 to 92.0
+     - 2.01 to 5.06
+     - 60.8 to 68.6
+
+The least margin is 59.0 degrees (Rx stage, fast, -40 C). With the stages' first 0.3 pF it was 48.4 degrees there,
+which is too close to 45 degrees once the layout adds its own capacitance, so the stages now have 0.5 pF.
+
+Hand check at tt and 27 C, with small-signal values from the study's operating point: the Rx stage's input device has
+gm = 16.0 uS, and its follower has gm = 26.0 uS and gmb = 7.0 uS into Rx = 233 kOhm, which gives a follower gain of
+6.06 / (1 + 7.69) = 0.70. The unity-gain frequency is then 0.70 x 16.0 uS / (2 pi x 0.3 pF) = 5.9 MHz at 0.3 pF,
+against 5.63 MHz read at that size, and 3.5 MHz at 0.5 pF against 3.49 MHz. For the core, a core PMOS (gm = 9.6 uS)
+drives ca, which is 14.0 kOhm (1/gm of QC1 at 1.82 uA, beside R2), and cb, which is 40.1 kOhm (R1 plus the eight
+devices, beside R2). The amplifier sees the difference, a feedback factor of 9.6 uS x 26.1 kOhm = 0.25, so the
+unity-gain frequency is 0.25 x 16.0 uS / (2 pi x 2 pF) = 0.32 MHz against 0.318 MHz read.
+
+The core also has a large-signal failure that the loop gain does not show. With 0.3 pF its margin at tt and -40 C is
+still 57 degrees, but the bench's 10 us supply ramp leaves it in a limit cycle near 3 MHz. The gate line then swings
+2.5 V, and the start-up switch turns on and off once per cycle. A 1 us ramp and small steps from the operating point
+do not start it. At 1 pF the 10 us ramp starts cleanly at tt and fast, -40 C, and the block has 2 pF.
+
+In the study's transient, the block is started by that ramp and then takes a 50 nA step into each loop's held node
+and each output line. The run uses a 0.2 ns maximum time step. No step overshoots by more than 0.6 % of its change.
+The core settles to 5 % in 0.85 to 2.1 us and the stages in 0.1 to 0.35 us. In the 2 us before the first step, the
+core's gate line moves by at most 1.1 mV (slow, 125 C), which is the tail of its settling rather than a ring.
 
 Ports
 -----

@@ -84,3 +84,23 @@ def test_missing_reading_fails(tmp_path):
     del values["minus_n"]
     _, pairs = figures(values, tmp_path)
     assert "scale" not in pairs or not pairs["scale"].strip()
+
+
+def test_amplifier_swings_are_read_in_millivolts(tmp_path):
+    values = dict(readings(1.0), core_pp=2e-3, rx_pp=3e-6, rd_pp=0.0)
+    _, pairs = figures(values, tmp_path)
+    assert float(pairs["core_swing_mv"]) == pytest.approx(2.0)
+    assert float(pairs["rx_swing_mv"]) == pytest.approx(3e-3)
+    assert float(pairs["rd_swing_mv"]) == 0
+
+
+def test_missing_swing_fails(tmp_path):
+    values = dict(readings(1.0), core_pp=2e-3, rd_pp=0.0)
+    _, pairs = figures(values, tmp_path)
+    assert "rx_swing_mv" not in pairs or not pairs["rx_swing_mv"].strip()
+
+
+def test_bench_reads_before_its_last_step_and_fine_enough_for_a_ring():
+    assert bias_decks.READ < bias_decks.STOP
+    # the fastest loop's unity-gain frequency in the loop study is under 6 MHz
+    assert bias_decks.STEP <= 1 / 6e6 / 50

@@ -2,7 +2,12 @@ bias_lines
 ==========
 
 The bench runs frcnn_bias as a transient in which VDD and the fragment's ideal rails ramp from zero over 10 us, and
-reads every figure at 40 us. The time step is held to 20 ns, so that an oscillating loop can't pass as settled.
+reads every figure at 24 us. The time step is held to at most 2 ns. The block's fastest loop crosses unity under
+6 MHz, so a ring would span more than 80 steps. With the core's Miller capacitor at 0.3 pF, a 2 ns run at tt and
+-40 C shows the core's start-up limit cycle (period about 330 ns) as a 2.5 V swing on its gate line, while the same
+run with the earlier 20 ns cap stops at 6.9 us with a time step too small. Each amplifier's output swing over the
+4 us before the reading is printed, so a ring is seen in the log. Stability itself is shown by the loop study (Stability, in the bias block
+document).
 IUNIT feeds a replica of Rx that hangs from VMID, so its top is the input at x = +1. A behavioural source makes the
 mirror image, VMID - VFS, for x = -1, through 100 ns of low-pass. A fixture subcircuit, a predistorter of the cell's
 kind on VBI0 with one neighbour weight pair of two tail units on BW, is placed once at each input. The pair's
@@ -21,6 +26,8 @@ collectors sit at VCLH, as in the cell's tail references.
      - current of one probe unit on VBI0 and on BW, drain at VMID
    * - scale
      - a = (I(+1) - I(-1)) / (2 Iunit), I being the pair's differential collector current
+   * - core_swing_mv, rx_swing_mv, rd_swing_mv
+     - peak-to-peak swing of the core's gate line and of each stage's follower gate from 20 us to 24 us
    * - scale_dev_pct
      - abs(a / 1.0302 - 1) in %, the row bias_scale (at most 1 %)
 

@@ -67,7 +67,7 @@ XMAX3 ax_l ax_l VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMAX4 ax_r ax_l VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMAX5 x_g ax_r VSS VSS sg13_hv_nmos w=16u l=4u ng=4
 XMAX6 x_g vbp VDD VDD sg13_hv_pmos w=8u l=4u ng=2
-XCAX x_g ax_r cap_cmim w=14.142e-6 l=14.142e-6
+XCAX x_g ax_r cap_cmim w=18.257e-6 l=18.257e-6
 XMXO xd x_g xt VSS sg13_hv_nmos w=10u l=2u ng=1
 XRX1 xt rx_1 VSS rppd w=0.5e-6 l=57.041e-6 b=0
 XRX2 rx_1 rx_2 VSS rppd w=0.5e-6 l=57.041e-6 b=0
@@ -84,7 +84,7 @@ XMAD3 ad_l ad_l VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMAD4 ad_r ad_l VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMAD5 d_g ad_r VSS VSS sg13_hv_nmos w=16u l=4u ng=4
 XMAD6 d_g vbp VDD VDD sg13_hv_pmos w=8u l=4u ng=2
-XCAD d_g ad_r cap_cmim w=14.142e-6 l=14.142e-6
+XCAD d_g ad_r cap_cmim w=18.257e-6 l=18.257e-6
 XMDO dd d_g dt VSS sg13_hv_nmos w=10u l=2u ng=1
 XRD1 dt rd_1 VSS rppd w=0.5e-6 l=51.274e-6 b=0
 XRD2 rd_1 rd_2 VSS rppd w=0.5e-6 l=51.274e-6 b=0

@@ -22,7 +22,7 @@ class BiasSizes:
     bias_segments: int = 8
     amplifier_input: tuple = (10.0, 2.0)
     amplifier_load: tuple = (4.0, 4.0)
-    compensation_ff: float = 300.0
+    compensation_ff: float = 500.0
     core_compensation_ff: float = 2000.0
     core_pmos: tuple = (4.0, 8.0)
     core_ratio: int = 8
