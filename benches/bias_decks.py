@@ -20,9 +20,8 @@ from hasmir.cell.state_node import Sizes  # noqa: E402
 CELL = CellSizes()
 STATE = Sizes()
 CODE = 8                # the block's weight line, a neighbour weight of 1
-# a at tt and 27 C from the bias_lines run of the first block. The fragment has no X to load and no sign switch,
-# so the beta share over-corrects it by about 3 % against code / 8; the row holds the drift from this value.
-REFERENCE_SCALE = 1.0302
+# a at tt and 27 C from the bias_lines run after the PTAT step's trim; the row holds the drift from this value.
+REFERENCE_SCALE = 1.0284
 RISE = 10e-6            # VDD ramp
 READ = 24e-6
 STOP = 25e-6
@@ -75,7 +74,8 @@ def deck():
     lines += [".control", f"tran {STEP:g} {STOP:g} 0 {STEP:g} uic"]
     for name, probe in (("iu", "i(viu)"), ("rx_top", "v(iunit)"), ("i0_unit", "i(vi0)"),
                         ("w_unit", "i(vw)"), ("plus_p", "i(v.xplus.vcp)"), ("plus_n", "i(v.xplus.vcn)"),
-                        ("minus_p", "i(v.xminus.vcp)"), ("minus_n", "i(v.xminus.vcn)")):
+                        ("minus_p", "i(v.xminus.vcp)"), ("minus_n", "i(v.xminus.vcn)"),
+                        ("vfs_node", "v(xbias.vfs)"), ("vrd_node", "v(xbias.vrd)")):
         lines.append(f"meas tran {name} find {probe} at={READ:g}")
     for name, net in (("core", "vg0"), ("rx", "x_g"), ("rd", "d_g")):
         lines.append(f"meas tran {name}_pp pp v(xbias.{net}) from={READ - 4e-6:g} to={READ:g}")
@@ -89,6 +89,8 @@ def deck():
         'echo "i0_unit_ua = $&i0_unit_ua"',
         "let w_unit_ua = w_unit * 1e6",
         'echo "w_unit_ua = $&w_unit_ua"',
+        "let ptat_step_mv = (vfs_node - vrd_node) * 1e3",
+        'echo "ptat_step_mv = $&ptat_step_mv"',
         "* swing of each amplifier's output over the 4 us before the reading",
         "let core_swing_mv = core_pp * 1e3",
         'echo "core_swing_mv = $&core_swing_mv"',

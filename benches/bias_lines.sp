@@ -70,6 +70,8 @@ meas tran plus_p find i(v.xplus.vcp) at=2.4e-05
 meas tran plus_n find i(v.xplus.vcn) at=2.4e-05
 meas tran minus_p find i(v.xminus.vcp) at=2.4e-05
 meas tran minus_n find i(v.xminus.vcn) at=2.4e-05
+meas tran vfs_node find v(xbias.vfs) at=2.4e-05
+meas tran vrd_node find v(xbias.vrd) at=2.4e-05
 meas tran core_pp pp v(xbias.vg0) from=2e-05 to=2.4e-05
 meas tran rx_pp pp v(xbias.x_g) from=2e-05 to=2.4e-05
 meas tran rd_pp pp v(xbias.d_g) from=2e-05 to=2.4e-05
@@ -82,6 +84,8 @@ let i0_unit_ua = i0_unit * 1e6
 echo "i0_unit_ua = $&i0_unit_ua"
 let w_unit_ua = w_unit * 1e6
 echo "w_unit_ua = $&w_unit_ua"
+let ptat_step_mv = (vfs_node - vrd_node) * 1e3
+echo "ptat_step_mv = $&ptat_step_mv"
 * swing of each amplifier's output over the 4 us before the reading
 let core_swing_mv = core_pp * 1e3
 echo "core_swing_mv = $&core_swing_mv"
@@ -92,7 +96,7 @@ echo "rd_swing_mv = $&rd_swing_mv"
 * collector currents flow from VCLH into the pair; the differential swing over 2 Iunit
 let scale = ((plus_p - plus_n) - (minus_p - minus_n)) / (2 * iu)
 echo "scale = $&scale"
-let scale_dev_pct = 100 * abs(scale / 1.0302 - 1)
+let scale_dev_pct = 100 * abs(scale / 1.0284 - 1)
 echo "scale_dev_pct = $&scale_dev_pct"
 .endc
 .end

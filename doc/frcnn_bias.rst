@@ -15,14 +15,20 @@ PMOS therefore carries Vbe / R2 + VT ln 8 / R1. Two such copies into R3 (67.4 kO
 that is taken from VFS through R_S, so VFS = R3 (2 Vbe / R2 + VT ln 8 / R1). R2 is sized so that the slope of 2 Vbe /
 R2 (about -2.55 mV/K over R2) cancels that of the PTAT term (0.18 mV/K over R1).
 
-QL3 copies QC1, whose current is VT ln 8 / R1, and draws it from VFS through R_S = 20 kOhm. The node under R_S is
-VRD = VFS - (R_S / R1) VT ln 8. With R_S / R1 = 2/3 this is VFS - VT ln 4, and since 2 atanh(0.6) = ln 4 it is exactly
-the predistorter's term, 1.386 VT. Both R1 and R_S are whole 10 kOhm segments of rppd, so the ratio holds over the
-process. QL3's collector sits about 0.35 V below its base, which is far from saturation at every temperature.
+QL3 copies QC1, whose current is the core's Delta Vbe over R1, and draws it from VFS through R_S. The node under R_S
+is VRD = VFS - (R_S / R1) Delta Vbe, and the step must be the predistorter's term, 2 atanh(0.6) VT = VT ln 4 =
+1.386 VT. With an ideal Delta Vbe of VT ln 8 this needs R_S / R1 = 2/3. The kit's npn13G2 pair at 1.8 uA and 0.23 uA
+a device gives a Delta Vbe 2.4 % above VT ln 8 at 27 C (55.08 mV against 53.79 mV), so R_S is trimmed from 20 kOhm
+to 19.62 kOhm. R_S is two segments of 9.81 kOhm and R1 three of 10 kOhm, all of the same rppd width, so the ratio
+holds over the sheet resistance's spread. QL3's collector sits about 0.35 V below its base at 27 C, and at most
+0.44 V below it at -40 C, where the base-collector junction is still far from conducting.
 
-Hand check at 27 C: VT = 25.87 mV, so VT ln 8 / R1 = 53.8 mV / 30 kOhm = 1.79 uA, and the PTAT step is 1.79 uA x
-20 kOhm = 35.9 mV against 1.386 VT = 35.9 mV. A factor of 2 in either resistor or a wrong sign would move VRD by 36 mV
-or more, well outside what the runs below read.
+Hand check at 27 C: VT = 25.865 mV, and the step must be 1.386 x 25.865 mV = 35.86 mV. The core's Delta Vbe of
+55.08 mV over R1 = 30 kOhm is 1.836 uA, QL3 carries 0.2 % less than QC1, and 1.833 uA x 19.62 kOhm = 35.96 mV. The
+bench reads 35.87 mV at tt. A factor of 2 in either resistor or a wrong sign would move VRD by 36 mV or more.
+
+The step still has a temperature slope of its own. At tt it is 0.9 % under VT ln 4 at -40 C and 1.5 % over it at
+125 C, because Delta Vbe rises faster than VT.
 
 The core has a state with no current. While the core PMOS copy MS2 carries nothing, MS5 pulls node ss high and MS1
 pulls the core PMOS gates down, and once the core runs, MS3 and MS4 pull ss to ground and MS1 is off. The amplifiers'
@@ -138,8 +144,9 @@ Figures
 -------
 
 The bias_lines bench (see the bias_lines testbench document) runs the block as a ramped transient. The figures below
-come from ``signoff sim signoff/frcnn_cell.toml bias_lines --schematic --corner CORNER --at temp=-40,27,125`` at the
-three corners. The row bias_scale holds the drift of a from its tt, 27 C value (1.0302) to 1 %.
+come from ``signoff sim signoff/frcnn_cell.toml bias_lines --schematic --corner CORNER --at temp=T``, one run for each
+corner and temperature, after the trim of R_S and with the stages at 0.5 pF. The row bias_scale holds the drift of a
+from its tt, 27 C value (1.0284) to 1 %. VT ln 4 is 27.85, 35.86 and 47.56 mV at -40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +155,7 @@ three corners. The row bias_scale holds the drift of a from its tt, 27 C value (
      - temperature
      - Iunit (uA)
      - VFS (mV)
+     - VFS - VRD (mV)
      - VBI0 unit (uA)
      - BW unit (uA)
      - a
@@ -156,32 +164,37 @@ three corners. The row bias_scale holds the drift of a from its tt, 27 C value (
      - -40 / 27 / 125 C
      - 1.527 / 1.511 / 1.475
      - 352.8 / 352.2 / 350.7
-     - 2.667 / 2.577 / 2.424
+     - 27.59 / 35.87 / 48.27
+     - 2.672 / 2.583 / 2.431
      - 1.316 / 1.306 / 1.282
-     - 1.0364 / 1.0302 / 1.0247
-     - 0.60 / 0.00 / 0.53
+     - 1.0350 / 1.0284 / 1.0222
+     - 0.64 / 0.00 / 0.60
    * - slow
      - -40 / 27 / 125 C
      - 1.389 / 1.372 / 1.339
      - 352.7 / 351.9 / 350.1
-     - 2.433 / 2.356 / 2.224
+     - 27.56 / 35.78 / 48.07
+     - 2.437 / 2.361 / 2.230
      - 1.197 / 1.193 / 1.176
-     - 1.0340 / 1.0287 / 1.0244
-     - 0.37 / 0.15 / 0.57
+     - 1.0326 / 1.0269 / 1.0219
+     - 0.40 / 0.15 / 0.63
    * - fast
      - -40 / 27 / 125 C
      - 1.698 / 1.680 / 1.641
      - 353.1 / 352.7 / 351.3
-     - 2.960 / 2.856 / 2.680
+     - 27.61 / 35.92 / 48.39
+     - 2.964 / 2.862 / 2.688
      - 1.466 / 1.452 / 1.420
-     - 1.0397 / 1.0331 / 1.0271
-     - 0.92 / 0.28 / 0.30
+     - 1.0382 / 1.0312 / 1.0246
+     - 0.95 / 0.27 / 0.37
 
-bias_scale is met at all nine points, with 0.92 % at fast and -40 C, close to the limit. The PTAT step reads about 2 %
-high at 27 C and 3.4 % high at 125 C against VT ln 4 (VFS - VRD of 36.5 mV and 49.2 mV in an operating point of the
-block alone), and a falls by about 1.1 % from -40 C to 125 C at each corner. Trimming R_S against R1 is the first thing
-to try when the margin is needed. a itself sits 3 % above code / 8, because the fragment has no state node to load
-and the beta share over-corrects it there.
+The step is within 0.5 % of VT ln 4 at 27 C at every corner (+0.03 % at tt, -0.23 % at slow, +0.17 % at fast).
+bias_scale is met at all nine points, with 0.95 % at fast and -40 C, so the trim did not widen the margin. Before the
+trim, a read 1.0364 / 1.0302 / 1.0247 at tt, and the largest drift was 0.92 % at the same point. The trim moved a
+down by about 0.17 % at every point and left its slope. At tt, a falls 1.25 % from -40 C to 125 C while Iw / Iunit
+rises 0.9 %, so the pair's swing for a given tail falls about 2.1 % over the range. Over the same range, the step's
+error against VT ln 4 rises by 2.4 %. The drift therefore follows the step's own temperature slope and not its
+level, and a trim of a resistor ratio can't remove it. A correction of that slope is not tried here.
 
 Not built yet
 -------------

@@ -104,3 +104,15 @@ def test_bench_reads_before_its_last_step_and_fine_enough_for_a_ring():
     assert bias_decks.READ < bias_decks.STOP
     # the fastest loop's unity-gain frequency in the loop study is under 6 MHz
     assert bias_decks.STEP <= 1 / 6e6 / 50
+
+
+def test_ptat_step_is_read_in_millivolts(tmp_path):
+    values = dict(readings(1.0), vfs_node=0.352, vrd_node=0.3161)
+    _, pairs = figures(values, tmp_path)
+    assert float(pairs["ptat_step_mv"]) == pytest.approx(35.9)
+
+
+def test_missing_node_leaves_the_ptat_step_undefined(tmp_path):
+    values = dict(readings(1.0), vfs_node=0.352)
+    _, pairs = figures(values, tmp_path)
+    assert "ptat_step_mv" not in pairs or not pairs["ptat_step_mv"].strip()

@@ -28,10 +28,13 @@ collectors sit at VCLH, as in the cell's tail references.
      - a = (I(+1) - I(-1)) / (2 Iunit), I being the pair's differential collector current
    * - core_swing_mv, rx_swing_mv, rd_swing_mv
      - peak-to-peak swing of the core's gate line and of each stage's follower gate from 20 us to 24 us
+   * - ptat_step_mv
+     - VFS - VRD inside the block, the PTAT step
    * - scale_dev_pct
-     - abs(a / 1.0302 - 1) in %, the row bias_scale (at most 1 %)
+     - abs(a / 1.0284 - 1) in %, the row bias_scale (at most 1 %)
 
-The deviation is taken from a at tt and 27 C (1.0302 from the first bias_lines run) and not from code / 8. The fragment
+The deviation is taken from a at tt and 27 C (1.0284 from the bias_lines run after the trim of R_S) and not from
+code / 8. The fragment
 leaves out the state node, whose base-current load the beta share is sized for, so its a reads 3 % high at every corner
 and temperature, and that offset is not a drift of the block.
 
@@ -39,4 +42,4 @@ Hand check at tt and 27 C: the predistorter unit is (VFS - 1.386 VT) / (1.2 RD) 
 2.50 uA, against 2.58 uA read. The weight unit at code 8 is 1.5 uA x 5/6 x (1 + 3 / beta) = 1.26 uA at beta = 300,
 against 1.31 uA read. The rest is taken to be the mirrors' output conductance, which was not traced. a = 2 Iw m / (2 Iunit) = 2 x 1.25 x 0.6 / 1.5 = 1.00 before the beta share, against 1.030 read.
 
-The nine runs take about 20 s of CPU together. Their figures are tabled in the bias block document.
+The nine runs take about 2 minutes of CPU together (118 s for the runs tabled). Their figures are tabled in the bias block document.

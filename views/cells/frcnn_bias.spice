@@ -58,8 +58,8 @@ XRL31 vfs rl3_1 VSS rppd w=0.5e-6 l=33.000e-6 b=0
 XRL32 rl3_1 rl3_2 VSS rppd w=0.5e-6 l=33.000e-6 b=0
 XRL33 rl3_2 rl3_3 VSS rppd w=0.5e-6 l=33.000e-6 b=0
 XRL34 rl3_3 VSS VSS rppd w=0.5e-6 l=33.000e-6 b=0
-XRLS1 vfs rls_1 VSS rppd w=0.5e-6 l=19.585e-6 b=0
-XRLS2 rls_1 vrd VSS rppd w=0.5e-6 l=19.585e-6 b=0
+XRLS1 vfs rls_1 VSS rppd w=0.5e-6 l=19.213e-6 b=0
+XRLS2 rls_1 vrd VSS rppd w=0.5e-6 l=19.213e-6 b=0
 XMAXT ax_s vbp VDD VDD sg13_hv_pmos w=4u l=4u ng=1
 XMAX1 ax_l xt ax_s VDD sg13_hv_pmos w=10u l=2u ng=1
 XMAX2 ax_r vfs ax_s VDD sg13_hv_pmos w=10u l=2u ng=1

@@ -28,7 +28,8 @@ class BiasSizes:
     core_ratio: int = 8
     unit_kohm: float = 10.0
     r1_units: int = 3
-    rs_units: int = 2
+    rs_kohm: float = 19.62
+    rs_segments: int = 2
     r2_kohm: float = 400.0
     r2_segments: int = 8
     vfs_copies: int = 2

@@ -48,16 +48,16 @@ def start_up(sizes):
 def levels(sizes):
     """VFS on R3 from copies of the core current; VRD sits under it by R_S times the PTAT current of QC1.
 
-    QC3 copies QC1, whose current is VT ln N / R1, so VFS - VRD = (R_S / R1) VT ln N. With R_S / R1 = 2 / 3 and
-    N = 8 that is VT ln 4 = 2 VT atanh(0.6), exactly the predistorter's term. QC3's collector sits about 0.35 V
-    under its base, which leaves it far from saturation at every temperature.
+    QL3 copies QC1, whose current is the core's Delta Vbe over R1, so VFS - VRD = (R_S / R1) Delta Vbe. The
+    kit's npn13G2 gives a Delta Vbe about 2.4 % above VT ln 8 at 27 C, so R_S is trimmed from 2/3 of R1 to
+    19.62 kOhm to make the step VT ln 4 = 2 VT atanh(0.6), the predistorter's term, at 27 C.
     """
     group = "levels"
     copies = sizes.vfs_copies
     devices = [hv_pmos("ML1", "vfs", "vg0", "VDD", group, copies * sizes.core_pmos[0], sizes.core_pmos[1], copies),
                npn("QL3", "vrd", "ca", "VSS", group)]
     devices += resistor_string("RL3", "vfs", "VSS", sizes.r3_kohm, sizes.r3_segments, group)
-    devices += resistor_string("RLS", "vfs", "vrd", sizes.unit_kohm * sizes.rs_units, sizes.rs_units, group)
+    devices += resistor_string("RLS", "vfs", "vrd", sizes.rs_kohm, sizes.rs_segments, group)
     return devices
 
 
