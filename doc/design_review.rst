@@ -31,9 +31,10 @@ First review
        from a replica predistorter, weight pair and Rx.
      - The weight bench (``benches/weight.sp``) at the three corners, which are -40 C, 27 C and
        125 C, every weight at 1/8, 1 and its largest, both signs. It runs in the cell's
-       configuration on the schematic and meets 3 % FS at every corner (2.35 % at slow) once the
-       tail references add base current that tracks beta. The finding stays open until it passes on
-       the extracted cell with the bias block's reference.
+       configuration on the schematic and meets 3 % FS at every corner (2.31 % at slow) with the
+       benches' reference lines, whose tails add base current that tracks beta. With the bias
+       block's VBI0 and BW it fails on the schematic at fast, and at tt for 1/8 and for B11. The
+       finding stays open until it passes on the extracted cell with the bias block's lines.
    * - 2
      - The voltage stack did not close. The predistorter wanted its output level at 2.24 V or more,
        and the SP cascode stacked into X left no swing at 3.0 V.
@@ -208,10 +209,11 @@ The third review ran short ngspice decks on the kit's models for its numbers. Fo
      - No chopped servo. Iunit, I0 and Iw come from one reference across rppd matched to Rx and RD,
        with a temperature shape that takes out the VT term. A start-up calibration that holds its
        result is the fallback. The second review's case 1 is replaced by this rule.
-     - The bias block is not built. The benches make I0 with the VT term and Iw across replicas of
-       Rx at the corner, with the base current of an npn13G2 replica added to each tail reference,
-       and the weight bench meets 3 % FS at every corner on the schematic. The rule is met once the
-       bias block's reference does the same.
+     - The benches make I0 with the VT term and Iw across replicas of Rx at the corner, with the
+       base current of an npn13G2 replica added to each tail reference, and the weight bench meets
+       3 % FS at every corner on the schematic. The bias block's first part makes Iunit, VBI0 and BW
+       from one reference in this way, but weight_error fails with its lines, so the rule is not met
+       yet.
    * - 3
      - Every weight on a sender's lines draws base current from them and compresses m by about
        2 T / (beta I0). At wcs and 125 C this is 2.1 % for the CCD row, 3.5 % for two-dimensional

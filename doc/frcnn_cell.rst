@@ -98,14 +98,16 @@ states.
 Bias lines in the benches
 -------------------------
 
-The bias block is not built. The benches make every line it will make from a kit reference device
-fed by a bench current (``benches/cell_bench.py``): each tail line from a diode-connected tail unit
+The bias block's first part, which makes Iunit, VBI0 and BW, is built (Bias block document), but
+no cell bench runs from it yet. The benches make every line from a kit reference device fed by a
+bench current (``benches/cell_bench.py``): each tail line from a diode-connected tail unit
 whose current is made across a replica of Rx at the corner, with the base current of an npn13G2
 replica added so that the tail tracks beta (Weight bench, Tail references), VBI0 from a unit whose current is made
 across a replica of RD with the VT term of the predistorter equation, VCN from an npn diode on VPD,
 VFS across a replica of Rx and a diode-connected cascode, VCP and VCM each from a diode of the
 cascode's length stacked on a device in triode that shares its gate, and ZP and ZN from a predistorter of the cell's own kind with its
-input at VCLH. No bias line is a fixed voltage chosen for the bench.
+input at VCLH. No bias line is a fixed voltage chosen for the bench. With the block's own VBI0 and
+BW in place of these references, weight_error fails (Figures below).
 
 The kit's HBT models make ngspice's DC operating point fail on the cell, so every bench of the cell
 is a transient from ramped sources with ``uic``, read once it has settled.
@@ -131,9 +133,12 @@ Ports
    * - X
      - output
      - state node
-   * - XIN, LOAD
+   * - XIN
      - input
-     - initial state and its load switch
+     - initial state
+   * - LOAD
+     - logic input, VSS to VDD
+     - load switch, high connects XIN to X
    * - U
      - input
      - the cell's input u as a voltage
@@ -150,11 +155,18 @@ Ports
      - input
      - tail gate lines, one per weight
    * - SG_A00 .. SG_B22, SG_Z
-     - input
+     - logic input, VSS to VDD
      - sign lines, one per weight, high for a positive weight
    * - VBI0, VCN, VCP, VCM, VBCL, VBL
      - input
      - predistorter tail, cascode, clamp tail and lower clamp lines
+
+Each sign switch passes the weight pair's collector currents through hv NMOS devices whose sources
+sit at the collector level, and has its own inverter on VDD. The load switch is an hv transmission
+gate with the same kind of inverter. SG_name and LOAD must therefore swing from VSS to VDD, and
+1.2 V core logic needs a level shifter to drive them. A sign line at 1.2 V leaves the straight
+devices off while the inverter turns the crossed ones on, so a sign line driven straight from
+1.2 V logic gives a negative weight at both of its levels.
 
 Weight positions follow the template: A11 is the self-feedback, A01 reads the neighbour to the north
 and A10 the one to the west, and so on.
@@ -180,7 +192,8 @@ The benches and their hand comparisons are in their own documents.
      - 1.90
      - 2.31
      - 2.20
-     - met on the schematic
+     - met on the schematic with the benches' reference lines; failing with the bias block's lines
+       at fast, and at tt for 1/8 and for B11
    * - weight_mismatch (%)
      - 5
      - 8.35
@@ -223,6 +236,9 @@ The benches and their hand comparisons are in their own documents.
      - 1.015
      - 1.024
      - met on the schematic
+
+weight_error fails with the bias block's lines because the block's scale a is 1.028 at tt and 27 C
+(bias_lines, Bias block document), and the row bias_scale limits only its drift from that value.
 
 The supply figure is at S = 8 (A11 = 4, z = +-4) with the state at the bound, and counts the cell's
 VDD, VPD and VBL currents. It leaves out the bias block's share, which the plan puts at 5 uA. The
@@ -280,9 +296,9 @@ Several sizes moved from the plan while these benches were brought up:
 
 Open points of the cell, each on the pending list or in the design review table:
 
-- The tail references add base current so that the weights hold 3 % FS at 125 C. The compression
-  of the senders' lines by their fan-out is left, and the bias block's reference must add the same
-  share as the bench's replica.
+- The tail references add base current so that the weights hold 3 % FS at 125 C, and the bias
+  block's BW line adds the same share. The compression of the senders' lines by their fan-out is
+  left.
 - The upper clamp has no followers, so every HBT of the state node stays at or under 1.19 V. Its
   sense device QU2 saturates while the clamp is off at slow and 125 C.
 - The mirror cascodes MNM3 and MPP3 are up to 0.03 V short of saturation at 125 C at the fast corner.

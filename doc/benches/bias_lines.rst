@@ -34,12 +34,13 @@ collectors sit at VCLH, as in the cell's tail references.
      - abs(a / 1.0284 - 1) in %, the row bias_scale (at most 1 %)
 
 The deviation is taken from a at tt and 27 C (1.0284 from the bias_lines run after the trim of R_S) and not from
-code / 8. The fragment
-leaves out the state node, whose base-current load the beta share is sized for, so its a reads 3 % high at every corner
-and temperature, and that offset is not a drift of the block.
+code / 8, because a reads 2 % to 4 % high at every corner and temperature. The whole cell on the block's VBI0 and BW
+reads about 3 % high as well, so the offset is the block's and not the fragment's. Its cause has not been traced, and
+weight_error fails with the block's lines (Figures, in the cell document).
 
 Hand check at tt and 27 C: the predistorter unit is (VFS - 1.386 VT) / (1.2 RD) = (350 - 35.9) mV / 125.6 kOhm =
 2.50 uA, against 2.58 uA read. The weight unit at code 8 is 1.5 uA x 5/6 x (1 + 3 / beta) = 1.26 uA at beta = 300,
-against 1.31 uA read. The rest is taken to be the mirrors' output conductance, which was not traced. a = 2 Iw m / (2 Iunit) = 2 x 1.25 x 0.6 / 1.5 = 1.00 before the beta share, against 1.030 read.
+against 1.31 uA read, and the rest has not been traced. a = 2 Iw m / (2 Iunit) = 2 x 1.25 x 0.6 / 1.5 = 1.00 before
+the beta share, against 1.028 read.
 
 The nine runs take about 2 minutes of CPU together (118 s for the runs tabled). Their figures are tabled in the bias block document.
