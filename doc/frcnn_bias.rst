@@ -196,11 +196,10 @@ rises 0.9 %, so the pair's swing for a given tail falls about 2.1 % over the ran
 error against VT ln 4 rises by 2.4 %. The drift therefore follows the step's own temperature slope and not its
 level, and a trim of a resistor ratio can't remove it. A correction of that slope is not tried here.
 
-The scale a itself sits 2 % to 4 % above 1 at every point, and bias_scale does not limit that level. The weights of a whole
-cell on the block's VBI0 and BW read about 3 % high as well, so the offset is the block's own and not an effect of
-the bench's fragment. Its cause has not been traced. With the block's lines in place of the cell benches' references,
-weight_error fails at fast, and at tt for 1/8 and for B11. That comes from a DC run of two whole cells on the block's
-operating-point VBI0 and BW, which is not one of the committed benches.
+The scale a itself sits 2 % to 4 % above 1 at every point, and bias_scale does not limit that level. In a DC run of
+two whole cells on the block's operating-point VBI0 and BW, which is not one of the committed benches, the weights
+read about 3 % high as well, so the offset is the block's own and not an effect of the bench's fragment. Its cause
+has not been traced, and weight_error fails with the block's lines (Figures, in the cell document).
 
 Not built yet
 -------------
